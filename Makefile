@@ -1,0 +1,42 @@
+# Mbarel
+
+BENCHES := regulate load_step loop_ac startup bias_start iq psr disabled
+BLOCKS := ea_fc_block nlc_block bias_bm_block
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+JOBS ?= 4
+
+.PHONY: sim blocks test check-measure signoff pending clean
+
+# every bench at the typical corner, one table
+sim:
+	@mkdir -p build/sim
+	@echo "running $(words $(BENCHES)) benches at tt, $(JOBS) at a time"
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
+	  'signoff sim signoff/mbarel.toml {} --corner tt --samples 0 > build/sim/{}.log 2>&1; echo "  {} done"'
+	@$(PYTHON) tools/sim_table.py build/sim $(BENCHES)
+
+# block benches at one corner
+CORNER ?= tt
+blocks:
+	@mkdir -p build/sim
+	@for bench in $(BLOCKS); do \
+	  signoff sim signoff/mbarel.toml $$bench --corner $(CORNER) --samples 0 | tee build/sim/$$bench.log; done
+
+test: check-measure signoff pending
+
+check-measure:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; done
+
+pending:
+	@echo "open items (signoff/pending):"
+	@sed -e '/^#/d' -e '/^$$/d' -e 's/^/  /' signoff/pending
+
+clean:
+	rm -rf build

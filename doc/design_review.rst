@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was broken by reading before any circuit existed, and again by a second reading of the plan and the specification. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that shows it. Rows R1 to R11 come from the first reading and rows S1 and S2 from the second. Unless a row says otherwise, its bench has so far been run on the schematic at the typical corner only, in ``make sim``. ``signoff run`` in CI runs every row of the limits file at the three corners, but most rows are still open there (see ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 17
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A correction branch that idles just below its threshold gains only a decade of current for every 84 to 110 mV. Going from 50 nA to 100 uA then needs 280 to 360 mV of droop, and undershoot and overshoot fail at every corner.
+     - Each branch has gain ahead of a current threshold. The threshold is a bias current subtracted before the output device, so the branch goes from idle to hundreds of microamps within about 30 mV at the output.
+     - ``nlc_block`` (transfer, band edges, current 15 mV past the edge); ``load_step``
+   * - R2
+     - high
+     - After the source branch fires on the 5 mA to 50 uA step, the charge left on VG moves VOUT across the opposite threshold through Cc. The branches then take turns and the output rings for microseconds.
+     - Each branch is clamped by a replica of the pass device (source branch near 20 uA of pass current, sink branch near 6 mA) and turns off within a few nanoseconds of re-entering its band.
+     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``nlc_block`` (``toff_ns``)
+   * - R3
+     - high
+     - The divider's 100 kOhm with 0.35 to 0.5 pF on VFB puts a pole near 3 MHz, which takes 13 degrees at 0.75 MHz.
+     - ``fb_div`` carries Cff (1 pF cmim) across R1, so R1 Cff exceeds R2 C(VFB), and the VFB node is part of the loop budget.
+     - ``loop_ac`` at 50 uA, 0.5 mA and 5 mA
+   * - R4
+     - high
+     - Cc ties VG to VOUT more strongly than Cgs ties it to VIN, so the open loop rejects almost nothing, and a 2 MHz loop gives about 24 dB at 100 kHz.
+     - The amplifier tail grows with load through a replica of the pass device, for a unity-gain frequency of 4 MHz or more at 5 mA.
+     - ``psr`` (240 Ohm load and ideal sink); ``loop_ac`` prints ``ugf_mhz``
+   * - R5
+     - medium
+     - Voltage injection at the amplifier input misses the correction circuit's own path from the output and reads a few degrees high.
+     - VSNS is a pin of its own, joined to VOUT at the load. The loop is broken between VOUT and VSNS and measured by Tian's method, so every feedback path lies inside the break.
+     - ``loop_ac``; ``tests/test_measure.py`` checks the loop-gain arithmetic on a known two-pole loop
+   * - R6
+     - high
+     - At enable the output is far below regulation, so a sink branch that senses DC conducts fully and drives VOUT through Cc to about 1.6 V.
+     - An arm latch in ``nlc``, cleared while disabled, keeps the source branch off and limits the sink branch to a start current of 10 to 20 uA until VFB first reaches the band.
+     - ``startup`` at 50 uA and 5 mA (``vout_peak_v``)
+   * - R7
+     - high
+     - With the Miller loop alone as soft start, releasing the pass gate on a few microamps takes 1 to 2 us, and start-up takes up to 6 us at the slow corner.
+     - The start current of R6 releases the gate and sets the ramp to I_start/Cc.
+     - ``startup`` (``t_settle_us``)
+   * - R8
+     - medium
+     - Thresholds taken from hv device thresholds spread by about 190 mV over corners against a 20 mV band, so the sink branch either conducts in regulation or fires too late.
+     - ``nlc`` takes VREF and VFB, and each threshold is an offset from VREF across matched devices.
+     - ``nlc_block`` (band edges); ``regulate``; ``load_step``
+   * - R9
+     - medium
+     - With a failed operating point the bias stays at zero, and a dead regulator passes the supply-rejection and start-up rows.
+     - Every bench prints its figure only when the bias core carries 0.5 uA or more and the output lies within 1.176 to 1.224 V. The AC benches seed the operating point with ``.nodeset`` and print the bias current.
+     - every bench; ``tests/test_measure.py`` (a dead record prints nothing)
+   * - R10
+     - high
+     - A wide pass device at ff, 85 C and 3.0 V leaks close to the light load inside the amplifier's swing, so the loop loses gain at 50 uA.
+     - The pass device is 1500 um at L = 0.5 um, sized at both ends (see ``doc/pass_pmos.rst``), and its light-load gate sits well inside the amplifier's upper swing.
+     - ``regulate`` and ``loop_ac`` at the fast corner; ``doc/pass_pmos.rst``
+   * - R11
+     - medium
+     - A light-load unity-gain frequency of 1 MHz at typical rises at the fast corner while the output pole falls, leaving about 34 degrees.
+     - The light-load unity-gain frequency is set near 0.6 MHz, half the output pole.
+     - ``loop_ac`` at 50 uA, fast corner
+   * - S1
+     - high
+     - EN rises while VOUT is still at 1.1 V between bursts. The divider foot was open, so VFB starts at 1.1 V and decays for about 0.4 us. An NLC that arms at once sets its latch, VFB then drops below the band, and the sink branch gives its full current, so VOUT overshoots past 1.32 V. The start-up rows begin from a discharged output and do not show it.
+     - The arm latch cannot be set until the NLC bias is up and a hold time of about 1 us has passed, by which time VFB has settled to half of VOUT.
+     - start-up from 0.6 V and 1.1 V, run outside CI (``doc/crossings.rst``); a row in CI at every corner is still open
+   * - S2
+     - high
+     - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
+     - The band's inner edge is kept beyond the combined offset of the amplifier and the NLC, within the 40 mV maximum, and both input pairs are sized for small offset.
+     - ``nlc_block`` band edges under mismatch; gated mismatch runs of phase margin and settling are still open

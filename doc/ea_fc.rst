@@ -1,0 +1,144 @@
+Error amplifier (ea_fc)
+=======================
+
+The error amplifier is a folded cascode with a PMOS input pair in weak
+inversion. Each input device has its bulk tied to the common source (TAIL), so
+the pair works at a 0.6 V common mode at the slow corner. The pair folds into
+NMOS sinks and NMOS cascodes, and a wide-swing PMOS cascode mirror makes the
+output single-ended at VG, which drives the pass device gate. The Miller
+capacitor (5.0 pF cap_cmim, VG to VOUT) is placed inside the cell.
+
+The tail has a fixed part of 3 uA, mirrored from the 1 uA that bias_bm sinks
+from IB, and a load-adaptive part. The adaptive part comes from a replica of
+the pass device (XMPR1, 9u/0.5u, gate on VG, source at VIN) whose drain feeds
+TAIL directly. It adds about 30 uA at 5 mA. A second, smaller replica (XMPR2,
+2u/0.5u) feeds the NMOS reference diode, so each folding sink grows with the
+load as well. At 5 mA each sink carries 24 uA against 16.5 uA from its pair
+device. Fixed sinks large enough for the heavy-load tail would cost about
+35 uA at light load. Note that the sink replica must always give the sinks
+more than half of the tail increase. If it gave less, the folds would be
+starved at low VG and the output would be left floating.
+
+When ENB is high, a local inverter turns on PMOS switches that hold VG, IB and
+the mirror gate at VIN, and NMOS switches that ground the sink reference and
+the cascode bias. Every branch is then off.
+
+Ports
+-----
+
+=====  ==========================================================
+Port   Connection
+=====  ==========================================================
+VIN    supply, 1.6 V to 3.0 V
+VSS    ground
+INP    VREF (0.6 V through 10 kOhm)
+INN    VFB, the divider tap
+VG     pass device gate and nlc output
+VOUT   regulator output (Miller capacitor only)
+IB     1 uA sunk by bias_bm (diode-connected PMOS from VIN inside)
+ENB    VIN-level, high disables
+=====  ==========================================================
+
+VG rises when INN rises above INP. The pair device on INP folds into the
+output side.
+
+Operating point
+---------------
+
+These values come from the schematic, from benches/ea_fc_block.sp at tt
+(1.8 V, 27 C), with a 50 uA load.
+
+==================  ========  ===============================================
+Node or branch      Value     Note
+==================  ========  ===============================================
+TAIL                1.12 V    tail VSD 0.68 V (0.24 V at slow, 5 mA)
+FOLDL, FOLDR        0.36 V    sink VDS, VDSAT 0.15 V
+MIRG                1.06 V    mirror gate
+SRCR                1.64 V    mirror VSD 0.17 V
+VG                  1.24 V    0.92 V at slow, VIN - 0.41 V at fast
+pair current        1.7 uA    each side, gm 41 uS
+branch current      1.5 uA    each cascode branch
+==================  ========  ===============================================
+
+Measured figures
+----------------
+
+All figures come from the schematic, from benches/ea_fc_block.sp. That
+bench closes the loop with a bench copy of the pass device, a 104 pF output
+capacitor, the 200 kOhm rppd divider with a 1 pF feed-forward capacitor,
+resistive loads and an ideal 1 uA bias current. The loop is broken for ac at
+the divider input (1 GH, 1 F), and the loop gain includes the divider.
+
+==========================  =======  =======  =======
+Figure                      tt       slow     fast
+==========================  =======  =======  =======
+VOUT at 50 uA, 5 mA (V)     1.200    1.200    1.200
+supply current, 50 uA (uA)  10.6     10.5     10.8
+supply current, 5 mA (uA)   66.5     64.6     67.5
+disabled current (uA)       <0.001   <0.001   0.0002
+dc loop gain, 50 uA (dB)    107      108      96
+dc loop gain, 5 mA (dB)     92       89       95
+UGF, 50 uA (MHz)            0.59     0.66     0.53
+UGF, 0.5 mA (MHz)           1.18     1.32     1.03
+UGF, 5 mA (MHz)             4.64     4.67     4.35
+phase margin, 50 uA (deg)   72       72       71
+phase margin, 0.5 mA (deg)  86       84       86
+phase margin, 5 mA (deg)    75       75       76
+loop gain, 100 kHz, 5 mA    30.9     30.6     30.7
+start-up to 1.176 V (us)    3.6      4.2      3.3
+==========================  =======  =======  =======
+
+The start-up row is measured on a closed-loop copy with 5 mA load, from the
+ENB edge with IB switched on at the same time. The same copy has its gate
+pulled to ground for 200 ns. It is back inside 1.176 V to 1.224 V within
+0.5 us to 0.9 us at every corner, so the amplifier does not latch at low VG.
+
+With ten mismatch samples at tt, the output deviates by 1.9 mV rms at 50 uA
+and 3.0 mV rms at 5 mA (worst case 4.7 mV). Divider mismatch is included.
+This is 1.0 mV and 1.5 mV rms at the input, which is well inside the
+1.176 V to 1.224 V window.
+
+Open points
+-----------
+
+* The loop gain at 100 kHz and 5 mA is only 0.6 dB to 0.9 dB above 30 dB,
+  so the supply rejection row has little margin.
+* Alone, the amplifier takes 3.3 us to 4.2 us from enable to 1.176 V. This is
+  slewing on 3 uA into the Miller capacitor. The 5 us start-up row therefore
+  relies on the nlc, or on a faster bias start.
+* The adaptive tail adds 30 uA at 5 mA rather than the planned 23 uA. With
+  replicas scaled for 23 uA and all other sizes as they are now, the UGF at
+  5 mA is 3.6 MHz to 4.0 MHz over the three corners.
+* Every figure assumes an ideal 1 uA at IB. The spread of bias_bm over the
+  corners scales the light-load UGF directly.
+* The ngspice operating point of the complete bench does not converge at the
+  slow corner without the bench's .nodeset lines. Newton, gmin and source
+  stepping all fail, and the fallback transient operating point is
+  meaningless with the 1 GH loop break. Expect this in benches at the top
+  level too.
+
+Design history
+--------------
+
+* With 23 uA of adaptive tail, a 100u/1u pair and 5.4 pF, the UGF at 5 mA
+  was 3.1 MHz at tt. With the pair bulk at TAIL, the gate capacitance of the pair loads
+  VFB and lowers the divider's feedback above its 0.8 MHz feed-forward zero.
+  The resistive load also limits the gain of the output stage. The pair was
+  made 120u/0.5u, Cc was set to 5.0 pF and the tail replica was widened to
+  9u.
+* With 8u/4u mirror devices, the mirror needed 1.28 V of VSG at slow and
+  5 mA. This pushed the left cascode into triode (VDS 49 mV) and the loop
+  gain fell to 48 dB. The mirror devices were widened to 24u/3u, which
+  raised the gain to 89 dB.
+* The wide-swing bias diode set the mirror VSD to 0.27 V when it was 1u/3u.
+  This left the output cascode with 0.10 V at the fast corner. At 2u/1u it
+  put the mirror into triode. The 1u/1.5u size gives 0.15 V to 0.19 V.
+* With 4u/4u units, the sinks at slow and 5 mA sat at 0.26 V against 0.25 V
+  VDSAT. The units were widened to 8u/4u and the cascodes to 40u/1u.
+
+Nodes worth probing
+-------------------
+
+TAIL, FOLDL, FOLDR, MIRG, SRCL, SRCR, NBIAS (sink reference), VCN (NMOS
+cascode bias), VCP (PMOS cascode bias) and EN (local enable, high when
+running).

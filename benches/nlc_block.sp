@@ -41,6 +41,8 @@ meas tran idle avg inet from=5.5u to=5.95u
 meas tran iq avg inlc from=5.5u to=5.95u
 meas tran bias find ibdrop at=5.9u
 meas tran tarm when v(xdut.arm)=0.5 rise=1
+let holdlevel = v(xdut.hd_n) - v(vin) / 2
+meas tran thold when holdlevel=0 fall=1 from=2u
 meas tran tlo when inet=-1e-6 fall=1 from=6u to=12u
 meas tran dlo find d at=tlo
 meas tran thi when inet=1e-6 rise=1 from=18u to=24u
@@ -70,6 +72,8 @@ if bias > 0.3
   echo "inband_max_na = $&v"
   let v = iq * 1e6
   echo "iq_nlc_ua = $&v"
+  let v = (thold - 2u) * 1e6
+  echo "hold_us = $&v"
   let v = (tarm - 2u) * 1e6
   echo "tarm_us = $&v"
   let v = 2000 * dlo

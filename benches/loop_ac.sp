@@ -20,6 +20,9 @@ ILOAD vout 0 {iload}
 * seed the started operating point
 .nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.vfb)=0.6
 .nodeset v(xdut.xbias.ngate)=0.58 v(xdut.xbias.vcas)=1.09
+* the correction circuit is armed in regulation
+.nodeset v(xdut.xnlc.arm)={vdd} v(xdut.xnlc.armb)=0 v(xdut.xnlc.hold)={vdd}
+.nodeset v(xdut.xnlc.yr)={vdd} v(xdut.xnlc.zs)=0 v(xdut.vg)={1.24 - 0.19 * log10(iload / 50e-6)}
 
 .control
 op

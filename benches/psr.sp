@@ -22,6 +22,9 @@ ILOAD2 vout2 0 5m
 .nodeset v(vout1)=1.2 v(vout2)=1.2 v(xdut1.vfb)=0.6 v(xdut2.vfb)=0.6
 .nodeset v(xdut1.xbias.ngate)=0.58 v(xdut1.xbias.vcas)=1.09
 .nodeset v(xdut2.xbias.ngate)=0.58 v(xdut2.xbias.vcas)=1.09
+* the correction circuits are armed in regulation
+.nodeset v(xdut1.xnlc.arm)={vdd} v(xdut1.xnlc.armb)=0 v(xdut1.xnlc.hold)={vdd}
+.nodeset v(xdut2.xnlc.arm)={vdd} v(xdut2.xnlc.armb)=0 v(xdut2.xnlc.hold)={vdd}
 
 .control
 op

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: sim blocks test check-measure signoff pending clean
+.PHONY: sim blocks test check-measure check-cells signoff pending clean
 
 # every bench at the typical corner, one table
 sim:
@@ -23,10 +23,14 @@ blocks:
 	@for bench in $(BLOCKS); do \
 	  signoff sim signoff/mbarel.toml $$bench --corner $(CORNER) --samples 0 | tee build/sim/$$bench.log; done
 
-test: check-measure signoff pending
+test: check-measure check-cells signoff pending
 
 check-measure:
 	$(PYTHON) -m pytest -q tests
+
+# every MOSFET of the cells carries its junction areas (filled by tools/junctions.py)
+check-cells:
+	$(PYTHON) tools/junctions.py --check cells/*.spice
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

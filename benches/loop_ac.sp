@@ -12,19 +12,21 @@ XDUT vin 0 en vref vout vsns mbarel
 VTIAN vsns vout DC 0 AC 1
 ITIAN 0 vout DC 0 AC 0
 
-* ideal sink, the harsher load for phase margin
-ILOAD vout 0 {iload}
+* ideal sink, the harsher load for phase margin, faded out below 0.2 V so
+* that the power-up of the operating point cannot drive a dead output negative
+BLOAD vout 0 I = {iload} * (1 - exp(-max(v(vout), 0) / 0.05))
 
 .include cells/mbarel.spice
 
-* seed the started operating point
-.nodeset v(vout)=1.2 v(vsns)=1.2 v(xdut.vfb)=0.6
-.nodeset v(xdut.xbias.ngate)=0.58 v(xdut.xbias.vcas)=1.09
-* the correction circuit is armed in regulation
-.nodeset v(xdut.xnlc.arm)={vdd} v(xdut.xnlc.armb)=0 v(xdut.xnlc.hold)={vdd}
-.nodeset v(xdut.xnlc.yr)={vdd} v(xdut.xnlc.zs)=0 v(xdut.vg)={1.24 - 0.19 * log10(iload / 50e-6)}
 
 .control
+* The operating point is found by ngspice's transient operating point: every
+* source, EN included, ramps up over 5 us, and by 20 us the regulator has
+* started as it
+* does in the start-up bench. Newton iteration and gmin or source stepping
+* are skipped; with the correction circuit's latch and high-gain branches
+* they did not converge (doc/failures.rst).
+optran 0 0 0 20n 20u 5u
 op
 let ibias = v(xdut.xbias.nres) / 62.2e3 * 1e6
 let vdc = v(vout)

@@ -103,15 +103,16 @@ set tx1 = "$&tx1"
 set tx2 = "$&tx2"
 set tx3 = "$&tx3"
 set tx4 = "$&tx4"
-* turn-on is timed to 25 uA: the output devices are sized for a peak near
-* 70 uA (doc/nlc.rst), so the 100 uA of the timing budget is never reached
-echo "nlc_block: timing steps 30 mV past each edge, turn-on to 25 uA"
+* turn-on is timed to 10 uA: the output devices are sized for peaks near
+* 70 uA (sink) and 20 uA (source), doc/nlc.rst, so the 100 uA of the timing
+* budget is never reached
+echo "nlc_block: timing steps 30 mV past each edge, turn-on to 10 uA"
 alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 6u 0 6.001u $&a 6.2u $&a 6.201u 0 6.4u 0 6.401u $&b 6.6u $&b 6.601u 0 6.8u 0 ]
 tran 0.05n 6.8u 0 0.2n
 let inet = -i(vgs)
-meas tran ty1 when inet=-25e-6 fall=1 from=$tx1 to=6.19u
+meas tran ty1 when inet=-10e-6 fall=1 from=$tx1 to=6.19u
 meas tran ty2 when inet=-1e-6 rise=1 from=$tx2 to=6.39u
-meas tran ty3 when inet=25e-6 rise=1 from=$tx3 to=6.59u
+meas tran ty3 when inet=10e-6 rise=1 from=$tx3 to=6.59u
 meas tran ty4 when inet=1e-6 fall=1 from=$tx4 to=6.79u
 if $started = 1
   let v = (ty1 - $tx1) * 1e9

@@ -14,19 +14,19 @@ VEN2 en2 0 {vdd}
 XDUT1 vin1 0 en1 vref1 vout1 vout1 mbarel
 RLOAD1 vout1 0 240
 XDUT2 vin2 0 en2 vref2 vout2 vout2 mbarel
-ILOAD2 vout2 0 5m
+BLOAD2 vout2 0 I = 5m * (1 - exp(-max(v(vout2), 0) / 0.05))
 
 .include cells/mbarel.spice
 
-* seed the started operating point
-.nodeset v(vout1)=1.2 v(vout2)=1.2 v(xdut1.vfb)=0.6 v(xdut2.vfb)=0.6
-.nodeset v(xdut1.xbias.ngate)=0.58 v(xdut1.xbias.vcas)=1.09
-.nodeset v(xdut2.xbias.ngate)=0.58 v(xdut2.xbias.vcas)=1.09
-* the correction circuits are armed in regulation
-.nodeset v(xdut1.xnlc.arm)={vdd} v(xdut1.xnlc.armb)=0 v(xdut1.xnlc.hold)={vdd}
-.nodeset v(xdut2.xnlc.arm)={vdd} v(xdut2.xnlc.armb)=0 v(xdut2.xnlc.hold)={vdd}
 
 .control
+* The operating point is found by ngspice's transient operating point: every
+* source, EN included, ramps up over 5 us, and by 20 us the regulator has
+* started as it
+* does in the start-up bench. Newton iteration and gmin or source stepping
+* are skipped; with the correction circuit's latch and high-gain branches
+* they did not converge (doc/failures.rst).
+optran 0 0 0 20n 20u 5u
 op
 let ib1 = v(xdut1.xbias.nres) / 62.2e3 * 1e6
 let ib2 = v(xdut2.xbias.nres) / 62.2e3 * 1e6

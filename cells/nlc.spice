@@ -62,7 +62,7 @@ XMSAN1 sa sak VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 * start current until armed
 XMST1 VG sa st1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMST2 st1 armb st2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMST3 st2 vbn VSS VSS sg13_hv_nmos w=30u l=2u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u $ 15 uA
+XMST3 st2 vbn VSS VSS sg13_hv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 12 uA: a soft-start slope of about 2.4 V/us that the armed source branch can catch
 
 * source branch, threshold and gain
 XMC2R wr a2 VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -75,7 +75,7 @@ XMXOFF xr armb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XMGXR yr xr VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ x5, so yr draws 40 times the diode current
 XMDYR yr yr VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMBYR yr vbp VIN VIN sg13_hv_pmos w=21u l=0.5u ng=2 as=7.14p ad=3.99p ps=43.36u pd=21.76u $ about 35 uA threshold at the output, pulls yr off fast
-XMOR VG yr VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ x1, for the same reason
+XMOR VG yr VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ x0.25: a weaker source output keeps a catch after a sink event from ringing back (doc/failures.rst)
 
 * source clamp near 20 uA of pass current
 XMRS cr VG VIN VIN sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 1/30 of the pass device
@@ -87,9 +87,9 @@ XMCRX xr qc VSS VSS sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u p
 XMKV VG qc kv VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ x4: keeps the pass current near 15 uA against the amplifier's pull-up
 XMKVS kv arm VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ only once armed
 
-* arm hold, about 0.7 us from bias
+* arm hold, about 0.9 us from enable
 XMHC hold IB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 60 nA
-XCH hold VSS cap_cmim w=6.5u l=6.5u
+XCH hold VSS cap_cmim w=4.6u l=4.6u $ hold of about 0.9 us: VFB has settled to half of VOUT 0.4 us after enable, and the source branch is armed before a start ramp ends
 XMHR hold ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMHKP hd_n hold VIN VIN sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up keeps the trip point low
 XMHKN hd_n hold VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -15,13 +15,13 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - R1
      - high
      - A correction branch that idles just below its threshold gains only a decade of current for every 84 to 110 mV. Going from 50 nA to 100 uA then needs 280 to 360 mV of droop, and undershoot and overshoot fail at every corner.
-     - Each branch has gain ahead of a current threshold. The threshold is a bias current subtracted before the output device, so the branch goes from idle to hundreds of microamps within about 30 mV at the output.
+     - Each branch has gain ahead of a current threshold. The threshold is a bias current subtracted at the node before the output device, so the branch goes from 14 nA to 34 uA within 30 mV at the output and peaks near 70 uA; the hundreds of microamps of the budget were given up for stability at light load (``doc/nlc.rst``).
      - ``nlc_block`` (transfer, band edges, current 15 mV past the edge); ``load_step``
    * - R2
      - high
      - After the source branch fires on the 5 mA to 50 uA step, the charge left on VG moves VOUT across the opposite threshold through Cc. The branches then take turns and the output rings for microseconds.
-     - Each branch is clamped by a replica of the pass device (source branch near 20 uA of pass current, sink branch near 6 mA) and turns off within a few nanoseconds of re-entering its band.
-     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``nlc_block`` (``toff_ns``)
+     - Each branch is clamped by a replica of the pass device (source branch near 20 uA of pass current, sink branch near 6 mA), a keeper holds the pass current near 15 uA once armed, and the branches turn off about 12 ns after re-entering the band. The output devices are kept at x1: larger ones let the feed-through of VG onto VOUT by Cc drive the loop round a limit cycle at 50 uA (``doc/failures.rst``).
+     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``nlc_block`` (``toff_sink_ns``, ``toff_source_ns``)
    * - R3
      - high
      - The divider's 100 kOhm with 0.35 to 0.5 pF on VFB puts a pole near 3 MHz, which takes 13 degrees at 0.75 MHz.
@@ -71,9 +71,9 @@ The plan was broken by reading before any circuit existed, and again by a second
      - high
      - EN rises while VOUT is still at 1.1 V between bursts. The divider foot was open, so VFB starts at 1.1 V and decays for about 0.4 us. An NLC that arms at once sets its latch, VFB then drops below the band, and the sink branch gives its full current, so VOUT overshoots past 1.32 V. The start-up rows begin from a discharged output and do not show it.
      - The arm latch cannot be set until the NLC bias is up and a hold time of about 1 us has passed, by which time VFB has settled to half of VOUT.
-     - start-up from 0.6 V and 1.1 V, run outside CI (``doc/crossings.rst``); a row in CI at every corner is still open
+     - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner. At typical the peak from 1.1 V is 1.349 V against 1.32 V, so the peak row is still open (``signoff/pending``)
    * - S2
      - high
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
      - The band's inner edge is kept beyond the combined offset of the amplifier and the NLC, within the 40 mV maximum, and both input pairs are sized for small offset.
-     - ``nlc_block`` band edges under mismatch; gated mismatch runs of phase margin and settling are still open
+     - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -29.4 and +26.0 mV; the mismatch rows run in ``signoff run`` only

@@ -4,125 +4,88 @@ NLC, nonlinear gate-current correction
 Design
 ------
 
-The NLC is a pair of threshold comparators that drive the pass gate VG hard
-once the loop is overloaded and stay off while it is linear. Each comparator
-is a PMOS pair (20u/2u, four fingers a side) comparing VFB with VREF, with a
-2 uA tail and a current-mirror load, so its output node carries the difference
-of the two drain currents. A matched sink of 0.19 uA on that node is the
-intentional imbalance that sets the band edge. The difference current must
-exceed it before the node (``xs`` for the sink side, ``xr`` for the source
-side) leaves ground. Because both inputs see VREF, the edges follow the
-regulation point over corners. A PMOS cascode with its gate at VSS keeps the
-large pair drains off the output node, and a small NMOS diode caps its swing.
+The NLC drives the pass gate VG once a load step overloads the loop and stays
+idle while the loop is linear. It is built of proportional current-mode
+branches, all in ``cells/nlc.spice``:
 
-A skewed inverter, whose pull-up is limited to 1 uA, turns the node into a
-logic level with a threshold near the NMOS threshold at every supply. The
-logic gates a switched current mirror. The sink output is 2000 times a
-0.25 uA diode (``vbn``), about 400 uA, and the source output is 2000 times a
-0.25 uA PMOS diode (``vbp``), about 500 uA. Inside the band both outputs are
-open switches, so they add no pole to the loop. While a comparator fires, its
-tail and threshold current are both raised four times. Their ratio, and so
-the edge, is unchanged, but the node is discharged faster when VFB returns.
+* One PMOS pair (60u/0.6u, six fingers a side, bulk at the tail, 10 uA tail)
+  compares VFB with VREF in weak inversion. Its diode loads carry
+  cross-coupled devices at 0.4 of their size, which raise the differential
+  current 1.7 times without letting either load node fall to ground within
+  40 mV of the edges, so the pair recovers within a few nanoseconds.
+* Each branch copies one side of the pair (``XMC1S`` from ``a1`` for the
+  sink, ``XMC2R`` from ``a2`` for the source) and subtracts 3.45 units of
+  the 1 uA bias. The rest, 0.15 uA at idle, flows in a PMOS diode (``ws`` or
+  ``wr``) that therefore never switches off while the circuit is armed.
+* Small current mirrors multiply that diode current 40 times (sink: x8, x2.5,
+  x2 through ``xs`` and ``ps``; source: x8, x5 through ``xr``). Three small
+  stages are faster than one wide mirror, whose gate capacitance made the
+  first cut slow to turn on.
+* The threshold proper is a current of about 35 uA subtracted at the last
+  node (``zs`` or ``yr``). At idle that node is held off by it; past the edge
+  the surplus flows in a diode that the output device mirrors one to one.
+  When VFB returns, the same 35 uA pulls the node off, so the branch stops
+  within about 12 ns.
+* The output devices are 8u/0.5u. With larger ones (x2 to x7.5) the charge
+  that a branch moves onto VG reaches VOUT through Cc in the same direction
+  as the error. At 50 uA that feed-through regenerates: the sink snaps VG to
+  its clamp, VOUT overshoots past the source edge, the source cuts the pass
+  device off, and the loop goes round a limit cycle of about 0.5 us (see
+  ``doc/failures.rst``).
+* The sink clamp is a 1/300 replica of the pass device on VG against 20 uA;
+  above about 6 mA of pass current it steals the drive at the small node
+  ``xs``. The source clamp is a 1/30 replica against 0.6 uA; below about
+  20 uA of pass current it steals the drive at ``xr`` through a gain of 320,
+  and a x4 keeper ``XMKV`` pulls VG down so that neither the source branch
+  nor the amplifier's own pull-up can cut the pass device off once armed.
+* The arm latch (NOR pair, cleared by ENB) is set once a hold of about
+  1.3 us from the bias has passed and the sink side is not beyond its edge.
+  Until then the sink output is held off (``XMWOFF`` at ``ws``, ``XMZOFF`` at
+  ``zs``), the source is held off at ``xr``, and a start current of 15 uA,
+  gated by the sink-side detector ``sa``, releases the pass gate and sets the
+  soft-start slope. The hold lets VFB settle to half of VOUT after enable
+  with a partly charged output.
+
+Figures
+-------
+
+From ``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0``
+on the schematic, typical corner, 1.8 V, 27 C, VG driven at the 50 uA level:
+
+============================ ============== ================================
+figure                        value          budget (architecture)
+============================ ============== ================================
+band edge, sink               -29.4 mV       15 to 40 mV at VOUT
+band edge, source             +26.0 mV       15 to 40 mV at VOUT
+current into VG in the band   14 nA (max)    at most 50 nA
+sink, 30 mV past the edge     34 uA          300 uA or more (slow corner)
+source, 30 mV past the edge   36 uA          300 uA or more (slow corner)
+peak sink / source            67 / 81 uA
+turn-on to 25 uA              10.5 / 9.0 ns  10 ns to 100 uA
+turn-off to 1 uA              12.5 / 12.4 ns 5 ns
+start current                 14.7 uA        10 to 20 uA
+hold from enable              1.27 us
+supply current, idle          35.9 uA        6 uA
+supply current, disabled      0.18 uA
+============================ ============== ================================
+
+The transfer and timing budgets of the architecture are not met, and on
+purpose for the transfer: the output devices were cut from x7.5 to x1 after
+the closed-loop runs showed the limit cycle above. With them the regulator
+meets the undershoot and overshoot rows at typical (``load_step``: 127.6 mV
+and 67.7 mV, schematic). The idle supply current of 35.9 uA is six times the
+block budget; the whole regulator draws 51.9 uA against the 80 uA row.
+Corners, mismatch and temperature have not been run on this circuit yet.
 
 Ports
 -----
 
-===== ========= ===========================================================
-Port  Direction Connection
-===== ========= ===========================================================
-VIN   supply    input supply, 1.6 V to 3.0 V
-VSS   supply    ground
-VREF  input     reference, 0.6 V (gates only)
-VFB   input     divider tap (gates only)
-VG    output    pass gate, sinks and sources current
-IB    bias      1 uA sunk by bias_bm, diode-connected PMOS from VIN inside
-ENB   input     high disables, VIN level
-===== ========= ===========================================================
-
-Clamps
-------
-
-Each branch is stopped by a replica of the pass device (sg13_hv_pmos,
-L = 0.5u, gate on VG, source at VIN). The sink replica is 1/3000 of the pass
-device and runs only while the sink fires. Its current is compared with 2 uA
-from ``vbn``, so the sink stops (``ck`` high) near 6 mA of pass current. The
-source replica is 1/100 of the pass device and its 0.25 uA reference only
-runs while the source fires, so the source stops (``sc_ok`` low) near 25 uA
-of pass current. Neither clamp draws current when its branch is idle.
-
-Start and arm latch
--------------------
-
-The arm latch (``arm``) is two cross-coupled NOR gates cleared while ENB is
-high. Until it is set, the source branch is disabled and the sink branch
-delivers only the start current of about 11 uA (a 60x copy of ``vbn``),
-which releases the pass gate and sets the soft-start slope. The latch is set
-when the hold is over and the sink comparator is off, that is, when VFB first
-reaches the lower band edge. The hold is a 0.1 uA mirror charging 63 fF of
-cap_cmim (``hold``) into a skewed inverter (``hd_n``). Because the hold
-current comes from IB, the latch cannot set before the bias has started. You
-should note that the hold detector uses a plain skewed inverter. A pull-up
-taken from the bias left ``hd_n`` undriven before the bias was up and let the
-latch set 0.4 us after enable.
-
-Results
--------
-
-The figures below come from the schematic, bench ``benches/nlc_block.sp``,
-one run at each corner. VG is held at the light-load gate voltage of a copy
-of the pass device at 50 uA. Edges are referred to VOUT (twice VFB - VREF).
-Timing is from VFB crossing the edge (1 ns ramp to 30 mV beyond it) to
-100 uA, and from VFB re-entering the band (back to VREF) to below 1 uA.
-
-================ ====== ====== ====== ===================
-Figure           tt     slow   fast   Target
-================ ====== ====== ====== ===================
-edge_lo_mv       -26.6  -22.9  -30.1  -15 to -40
-edge_hi_mv       26.6   22.9   30.1   15 to 40
-idle_na          0.001  0.002  0.17   below 50
-sink_ua          409    367    502    300 or more (slow)
-source_ua        522    446    582    300 or more (slow)
-peak_sink_ua     859    657    1883   up to about 1000
-peak_source_ua   649    528    728    up to about 1000
-ton_sink_ns      25.6   24.9   29.6   10
-toff_sink_ns     20.9   25.7   25.3   5
-ton_source_ns    25.6   24.8   30.1   10
-toff_source_ns   21.0   26.3   25.6   5
-istart_ua        11.0   9.1    14.3   10 to 20
-hold_us          1.29   1.43   1.28   0.7 to 1.5
-iq_nlc_ua        5.69   5.65   5.80   6 (tt)
-ioff_ua          0.0004 0.065  0.0012 0.1 (fast)
-================ ====== ====== ====== ===================
-
-The turn-on and turn-off times miss their targets by a factor of two to five,
-and the sink peak at the fast corner is 1.9 mA. The comparator output node is
-slewed by less than 1 uA across about 0.5 V, which sets both delays. Mismatch
-has not been run, and neither clamp has been exercised with VG moving.
-
-Failures met during design
---------------------------
-
-=============================== ========================================= ============================================
-Symptom                         Cause                                     Fix
-=============================== ========================================= ============================================
-Start current 15 nA at first    600 fF on ``vbn`` charged by 0.25 uA      decoupling cut to 63 fF
-Release took 60 ns              ``xs`` rose to 1.25 V while firing and    NMOS diode caps ``xs``, tail and threshold
-                                was pulled down by the threshold current  boosted 4x while firing
-                                alone
-Band edges at 39 to 43 mV       cap diode took current below the          weaker diode, threshold current cut to 3/4
-                                threshold
-No transfer at 3.0 V            cascode bulk at VIN raised its threshold  cascode bulk tied to its source
-                                above the tail node
-No transfer at 3.0 V            skewed inverter threshold above the       1 uA limit in series with its pull-up
-                                capped ``xs`` swing
-Latch set 0.4 us after enable   hold detector pull-up came from the bias  plain skewed inverter on ``hold``
-Noise on the gate current       holding source also fed the 9 pF load     ammeter on the NLC's own VG pin
-=============================== ========================================= ============================================
-
-Probe points
-------------
-
-Useful nodes inside the subcircuit are ``xs``, ``xr`` (comparator outputs),
-``sa``, ``ra`` (branch active), ``arm``, ``set``, ``hold``, ``hd_n``,
-``vbn``, ``vbp``, ``nth``, ``tails``, ``tailr``, ``ck``, ``sc_ok``,
-``gsink``, ``gstart`` and ``gsrc``.
+===== =====================================================================
+VIN   supply
+VSS   ground
+VREF  0.6 V reference, input of the pair
+VFB   divider output, input of the pair
+VG    pass gate: sink and source outputs, replica gates, start current
+IB    1 uA bias current, sunk by ``bias_bm``
+ENB   low to run; clears the arm latch and removes every bias when high
+===== =====================================================================

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each failure met on the way, with its cause and the fix that the circuit or
+bench now carries. Runs are on the schematic at the typical corner unless
+stated.
+
+Bias start-up bench stalled at time zero
+----------------------------------------
+
+``bias_start`` starts every node from zero (``uic``) to show that the beta
+multiplier leaves its zero-current state. With the supply applied as a step
+at time zero the first run stopped with "timestep too small". Cause: every
+node had to jump at once from a state that is not a solution. Fix: the bench
+ramps the supply from 0 to VIN in 100 ns and raises EN at 300 ns
+(``benches/bias_start.sp``); it now prints 1.014 uA at typical.
+
+Loop gain read at the wrong break
+---------------------------------
+
+The first ``loop_ac`` broke the loop at the amplifier input and read about
+5 degrees more phase margin than the regulator has, because the correction
+circuit's path from VOUT to VG stayed outside the break. Fix: VSNS is a pin
+of its own and the loop is broken between VOUT and VSNS by Tian's method
+(``benches/loop_ac.sp``, ``benches/post_loop_ac.py``).
+
+Comparator correction circuit in a relaxation oscillation
+----------------------------------------------------------
+
+The first NLC was a pair of threshold comparators switching 400 to 500 uA
+into VG. At 50 uA the sink fired on the small droop that the amplifier
+leaves after an overshoot, VOUT then overshot past the source edge, and the
+two branches took turns with a period near 1 us. Cause: a switched current
+has no proportional region, so every firing moved VG by hundreds of
+millivolts. Fix: proportional branches with the threshold subtracted ahead
+of the output mirror (``doc/nlc.rst``).
+
+Proportional branches slow to turn on and off
+---------------------------------------------
+
+The first proportional cut took 25 to 50 ns to reach 100 uA and to turn off.
+Causes: the threshold was subtracted at a node that sat at VIN when idle, so
+it had to slew 0.6 V on a fraction of a microamp; one x40 mirror loaded that
+node with its gate; and cross-coupled loads at 0.7 of the diode size pulled
+the far side of the pair to ground, from where it took 20 ns to recover.
+Fixes: a 0.15 uA standing current in every gain stage, three small mirror
+stages in place of one wide one, the threshold taken at the last node where
+it also pulls the output off, and cross-coupling at 0.4. Turn-on is now 9 to
+11 ns to 25 uA and turn-off 12.5 ns (``nlc_block``).
+
+Feed-through of VG onto VOUT latches the loop at light load
+-----------------------------------------------------------
+
+With output devices of x2 to x7.5 (peaks of 130 to 680 uA), ``load_step``
+at 50 uA never settled: VOUT went round 1.13 to 1.37 V every 0.5 us, and the
+bench printed nothing because the output was outside its window before the
+step. Sink-only and source-only copies of the circuit were each stable.
+Cause: the charge that a branch moves onto VG reaches VOUT through Cc, about
+5 percent of the VG swing, in the direction of the error, so the branch
+drives itself further on; the sink snaps VG to its 6 mA clamp while the load
+is 50 uA, VOUT overshoots past the source edge, and the source branch and the
+amplifier cut the pass device off. The source clamp could not stop the
+amplifier's own pull-up. Fixes: output devices of x1 (peaks near 70 uA),
+which keep the loop stable while still taking the undershoot from 415 mV to
+128 mV; and a keeper, gated by the arm latch, that pulls VG down when the
+pass current falls below about 20 uA. Runs: the dev copies of
+``load_step`` with each output ratio, and with each output removed.
+
+Some of the runs above were made by helpers and in sessions whose work trees
+were lost to restarts of the machine; their figures are quoted from the notes
+kept at the time and were not run again.
+
+AC operating point with the correction circuit in place
+-------------------------------------------------------
+
+With the rebuilt NLC, ``loop_ac`` at 0.5 mA and 5 mA and ``psr`` no longer
+find an operating point: gmin stepping, source stepping and the transient
+operating point all fail, with and without the keeper and with ``rshunt``.
+Seeding the arm latch, the output nodes and VG by ``.nodeset`` did not help.
+Not fixed yet; the rows stay on the pending list with this reason.

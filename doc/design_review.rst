@@ -55,7 +55,7 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - R9
      - medium
      - With a failed operating point the bias stays at zero, and a dead regulator passes the supply-rejection and start-up rows.
-     - Every bench prints its figure only when the bias core carries 0.5 uA or more and the output lies within 1.176 to 1.224 V. The AC benches seed the operating point with ``.nodeset`` and print the bias current.
+     - Every bench prints its figure only when the bias core carries 0.5 uA or more and the output lies within 1.176 to 1.224 V. The AC benches find their operating point by a power-up transient (ngspice ``optran``), so the state they linearise is one the regulator reaches by starting, and print the bias current.
      - every bench; ``tests/test_measure.py`` (a dead record prints nothing)
    * - R10
      - high
@@ -70,8 +70,8 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - S1
      - high
      - EN rises while VOUT is still at 1.1 V between bursts. The divider foot was open, so VFB starts at 1.1 V and decays for about 0.4 us. An NLC that arms at once sets its latch, VFB then drops below the band, and the sink branch gives its full current, so VOUT overshoots past 1.32 V. The start-up rows begin from a discharged output and do not show it.
-     - The arm latch cannot be set until the NLC bias is up and a hold time of about 1 us has passed, by which time VFB has settled to half of VOUT.
-     - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner. At typical the peak from 1.1 V is 1.349 V against 1.32 V, so the peak row is still open (``signoff/pending``)
+     - The arm latch cannot be set until the NLC bias is up and a hold of about 0.9 us has passed, by which time VFB has settled to half of VOUT; the hold ends before a start ramp does, so the source branch is armed to catch it.
+     - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner. At typical the peak from 1.1 V is 1.274 V and the time 1.05 us; the first cut peaked at 1.349 V because its hold outlasted the start ramp (``doc/failures.rst``)
    * - S2
      - high
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.

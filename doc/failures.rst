@@ -70,11 +70,42 @@ Some of the runs above were made by helpers and in sessions whose work trees
 were lost to restarts of the machine; their figures are quoted from the notes
 kept at the time and were not run again.
 
+Limit cycles at 0.2 and 0.5 mA
+------------------------------
+
+With the output devices at x1 for both branches, ``load_step`` passed at
+50 uA and 5 mA, but a 30 us power-up at a constant 0.5 mA (a copy of the
+``startup`` deck with a faded current sink) went round 1.07 to 1.30 V, and
+the sink and source fired in turn every 3 us. Cause: the source branch,
+once the sink had overshot, pulled VG back past the point the amplifier
+could hold, and the sink fired again. Fix: the source output at x0.25 of its
+diode, so that it only catches. Power-up runs at 0.05, 0.1, 0.2, 0.3, 0.5,
+0.7, 1.5, 3 and 5 mA then settled to 1.1993 V with no ripple after 15 us.
+Halving both outputs or widening the band to about 36 mV also settled, but
+gave 151 mV and 167 mV of undershoot against the 150 mV row.
+
+Overshoot after enable with a charged output
+--------------------------------------------
+
+``startup_charged`` from 1.1 V peaked at 1.349 V against 1.32 V. Cause: the
+hold of 1.3 us outlasted the start ramp, so the latch was still clear when
+VFB crossed the band and no source branch caught the ramp. Fix: the hold cut
+to about 0.9 us (still more than the 0.4 us that VFB needs to settle after
+enable) and the start current cut from 15 to 12 uA. The peak is now 1.274 V
+from 1.1 V and 1.217 V from a discharged output at 50 uA.
+
 AC operating point with the correction circuit in place
 -------------------------------------------------------
 
 With the rebuilt NLC, ``loop_ac`` at 0.5 mA and 5 mA and ``psr`` no longer
-find an operating point: gmin stepping, source stepping and the transient
-operating point all fail, with and without the keeper and with ``rshunt``.
-Seeding the arm latch, the output nodes and VG by ``.nodeset`` did not help.
-Not fixed yet; the rows stay on the pending list with this reason.
+found an operating point: Newton iteration, gmin stepping, source stepping
+and the transient operating point all failed, with and without the keeper,
+with ``rshunt``, and with ``.nodeset`` on the arm latch, the output nodes and
+VG. Removing any one of the sink output, the source output or the keeper let
+it converge, so the Jacobian with all three fighting across the band was the
+trouble, not a missing state. Fix: both AC benches find their operating
+point by ngspice's ``optran`` (every source ramped over 5 us, 20 us of
+transient), which starts the regulator as the start-up bench does, and the
+ideal sink is faded out below 0.2 V as in ``load_step`` so that the ramp
+cannot drive a dead output negative. ``loop_ac`` then prints 69.6, 82.6 and
+71.4 degrees at 50 uA, 0.5 mA and 5 mA, and ``psr`` 32.4 dB.

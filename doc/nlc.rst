@@ -26,12 +26,14 @@ branches, all in ``cells/nlc.spice``:
   the surplus flows in a diode that the output device mirrors one to one.
   When VFB returns, the same 35 uA pulls the node off, so the branch stops
   within about 12 ns.
-* The output devices are 8u/0.5u. With larger ones (x2 to x7.5) the charge
+* The output devices are 8u/0.5u for the sink (x1) and 2u/0.5u for the
+  source (x0.25). With larger ones (x2 to x7.5) the charge
   that a branch moves onto VG reaches VOUT through Cc in the same direction
   as the error. At 50 uA that feed-through regenerates: the sink snaps VG to
   its clamp, VOUT overshoots past the source edge, the source cuts the pass
   device off, and the loop goes round a limit cycle of about 0.5 us (see
-  ``doc/failures.rst``).
+  ``doc/failures.rst``). A weaker source than sink keeps a catch after a
+  sink event from ringing back at 0.2 and 0.5 mA.
 * The sink clamp is a 1/300 replica of the pass device on VG against 20 uA;
   above about 6 mA of pass current it steals the drive at the small node
   ``xs``. The source clamp is a 1/30 replica against 0.6 uA; below about
@@ -39,12 +41,14 @@ branches, all in ``cells/nlc.spice``:
   and a x4 keeper ``XMKV`` pulls VG down so that neither the source branch
   nor the amplifier's own pull-up can cut the pass device off once armed.
 * The arm latch (NOR pair, cleared by ENB) is set once a hold of about
-  1.3 us from the bias has passed and the sink side is not beyond its edge.
+  0.9 us from enable has passed and the sink side is not beyond its edge.
   Until then the sink output is held off (``XMWOFF`` at ``ws``, ``XMZOFF`` at
-  ``zs``), the source is held off at ``xr``, and a start current of 15 uA,
+  ``zs``), the source is held off at ``xr``, and a start current of 12 uA,
   gated by the sink-side detector ``sa``, releases the pass gate and sets the
-  soft-start slope. The hold lets VFB settle to half of VOUT after enable
-  with a partly charged output.
+  soft-start slope near 2.4 V/us. The hold lets VFB settle to half of VOUT
+  after enable with a partly charged output (0.4 us), and ends before a
+  start ramp does, so the latch is set as VFB reaches the band and the
+  source branch catches the end of the ramp.
 
 Figures
 -------
@@ -52,30 +56,32 @@ Figures
 From ``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0``
 on the schematic, typical corner, 1.8 V, 27 C, VG driven at the 50 uA level:
 
-============================ ============== ================================
-figure                        value          budget (architecture)
-============================ ============== ================================
-band edge, sink               -29.4 mV       15 to 40 mV at VOUT
-band edge, source             +26.0 mV       15 to 40 mV at VOUT
-current into VG in the band   14 nA (max)    at most 50 nA
-sink, 30 mV past the edge     34 uA          300 uA or more (slow corner)
-source, 30 mV past the edge   36 uA          300 uA or more (slow corner)
-peak sink / source            67 / 81 uA
-turn-on to 25 uA              10.5 / 9.0 ns  10 ns to 100 uA
-turn-off to 1 uA              12.5 / 12.4 ns 5 ns
-start current                 14.7 uA        10 to 20 uA
-hold from enable              1.27 us
-supply current, idle          35.9 uA        6 uA
+============================ =============== ===============================
+figure                        value           budget (architecture)
+============================ =============== ===============================
+band edge, sink               -29.4 mV        15 to 40 mV at VOUT
+band edge, source             +28.6 mV        15 to 40 mV at VOUT
+current into VG in the band   14 nA (max)     at most 50 nA
+sink, 30 mV past the edge     34 uA           300 uA or more (slow corner)
+source, 30 mV past the edge   10 uA           300 uA or more (slow corner)
+peak sink / source            67 / 22 uA
+turn-on to 10 uA              9.4 / 9.7 ns    10 ns to 100 uA
+turn-off to 1 uA              12.5 / 11.9 ns  5 ns
+start current                 11.8 uA         10 to 20 uA
+hold from enable              0.96 us
+supply current, idle          35.9 uA         6 uA
 supply current, disabled      0.18 uA
-============================ ============== ================================
+============================ =============== ===============================
 
 The transfer and timing budgets of the architecture are not met, and on
-purpose for the transfer: the output devices were cut from x7.5 to x1 after
-the closed-loop runs showed the limit cycle above. With them the regulator
-meets the undershoot and overshoot rows at typical (``load_step``: 127.6 mV
-and 67.7 mV, schematic). The idle supply current of 35.9 uA is six times the
-block budget; the whole regulator draws 51.9 uA against the 80 uA row.
-Corners, mismatch and temperature have not been run on this circuit yet.
+purpose for the transfer: the output devices were cut from x7.5 to x1 (sink)
+and x0.25 (source) after the closed-loop runs showed limit cycles at 50 uA,
+0.2 mA and 0.5 mA (``doc/failures.rst``). With them the regulator is stable
+in power-up runs at 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.5, 3 and 5 mA, and meets
+the undershoot and overshoot rows at typical (``load_step``: 127.5 mV and
+112 mV, schematic, ``make sim``). The idle supply current of 35.9 uA is six
+times the block budget; the whole regulator draws 51.9 uA against the 80 uA
+row. Corners and mismatch of this circuit are run by ``signoff run`` only.
 
 Ports
 -----

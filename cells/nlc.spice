@@ -18,6 +18,10 @@ XMBZOFF vbz ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XMBP vbp vbn VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA
 XMDBP vbp vbp VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short-channel reference for the source threshold
 XMBPOFF vbp en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMVC vcas IB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 uA into a replica of the load diode and the cascode
+XMVC1 vcas vcas vc1 VSS sg13_hv_nmos w=1.2u l=0.5u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ like the cascode, at the same current density
+XMVC2 vc1 vc1 VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ like the load diodes, at the same current density
+XMVCOFF vcas ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * shared input pair
 XMP1 a1 VFB tail tail sg13_hv_pmos w=60u l=0.6u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ weak inversion
@@ -33,8 +37,9 @@ XMX1 a1 a2 VSS VSS sg13_hv_nmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88
 XMX2 a2 a1 VSS VSS sg13_hv_nmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * sink branch, threshold and gain
-XMC1S ws a1 VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMTHS ws IB VIN VIN sg13_hv_pmos w=13.8u l=2u ng=4 as=3.657p ad=2.622p ps=22.82u pd=15.32u $ 3.45 units against 3.6 uA idle in the copy: 0.15 uA idle in the diode
+XMC1S ws1 a1 VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the sink side
+XMCC1 ws vcas ws1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode keeps the copy drain at the level of its diode at every supply
+XMTHS ws IB VIN VIN sg13_hv_pmos w=12.7u l=2u ng=4 as=3.365p ad=2.413p ps=21.17u pd=14.22u $ 3.18 units against 3.33 uA idle in the copy: 0.15 uA idle in the diode
 XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ never off while armed, so ws starts from its working level
 XMWOFF ws arm VIN VIN sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the sink gain stage off until armed
 XMGS1 xs ws VIN VIN sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ x8, three small stages are faster than one large mirror
@@ -65,8 +70,9 @@ XMST2 st1 armb st2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 XMST3 st2 vbn VSS VSS sg13_hv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 12 uA: a soft-start slope of about 2.4 V/us that the armed source branch can catch
 
 * source branch, threshold and gain
-XMC2R wr a2 VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMTHR wr IB VIN VIN sg13_hv_pmos w=13.8u l=2u ng=4 as=3.657p ad=2.622p ps=22.82u pd=15.32u $ 3.45 units
+XMC2R wr1 a2 VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of the source side
+XMCC2 wr vcas wr1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cascode
+XMTHR wr IB VIN VIN sg13_hv_pmos w=12.7u l=2u ng=4 as=3.365p ad=2.413p ps=21.17u pd=14.22u $ 3.18 units
 XMDWR wr wr VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ never off while armed
 XMGR xr wr VIN VIN sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ x8, xr on while armed
 XMDXR xr xr VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

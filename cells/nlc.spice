@@ -61,6 +61,7 @@ XMCKX xs ck VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u p
 * sink activity for the arm latch and the start current
 XMSAC sak a1 VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ quarter copy of the sink side
 XMSAR sak IB VIN VIN sg13_hv_pmos w=5.6u l=2u as=1.904p ad=1.904p ps=11.88u pd=11.88u $ 1.4 units: sak falls once the copy passes 5.6 uA, just inside the edge
+XMSAOFF sak en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds sak high while disabled: a floating sak drew 6.6 uA through the inverter at 3.0 V
 XMSAP1 sa sak VIN VIN sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sa is high while the sink side is beyond its edge
 XMSAN1 sa sak VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

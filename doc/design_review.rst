@@ -20,7 +20,7 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - R2
      - high
      - After the source branch fires on the 5 mA to 50 uA step, the charge left on VG moves VOUT across the opposite threshold through Cc. The branches then take turns and the output rings for microseconds.
-     - Each branch is clamped by a replica of the pass device (source branch near 20 uA of pass current, sink branch near 6 mA), a keeper holds the pass current near 15 uA once armed, and the branches turn off about 12 ns after re-entering the band. The output devices are kept at x1: larger ones let the feed-through of VG onto VOUT by Cc drive the loop round a limit cycle at 50 uA (``doc/failures.rst``).
+     - Each branch is clamped by a replica of the pass device (source branch near 20 uA of pass current, sink branch near 6 mA), a keeper holds the pass current near 15 uA once armed, and the branches turn off about 12 ns after re-entering the band. The output devices are kept at x1 for the sink and x0.25 for the source: larger ones let the feed-through of VG onto VOUT by Cc drive the loop round a limit cycle at 50 uA, 0.2 mA or 0.5 mA (``doc/failures.rst``).
      - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``nlc_block`` (``toff_sink_ns``, ``toff_source_ns``)
    * - R3
      - high
@@ -76,4 +76,4 @@ The plan was broken by reading before any circuit existed, and again by a second
      - high
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
      - The band's inner edge is kept beyond the combined offset of the amplifier and the NLC, within the 40 mV maximum, and both input pairs are sized for small offset.
-     - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -29.4 and +26.0 mV; the mismatch rows run in ``signoff run`` only
+     - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -28.3 and +27.4 mV; the mismatch rows run in ``signoff run`` only

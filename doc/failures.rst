@@ -61,8 +61,9 @@ drives itself further on; the sink snaps VG to its 6 mA clamp while the load
 is 50 uA, VOUT overshoots past the source edge, and the source branch and the
 amplifier cut the pass device off. The source clamp could not stop the
 amplifier's own pull-up. Fixes: output devices of x1 (peaks near 70 uA),
-which keep the loop stable while still taking the undershoot from 415 mV to
-128 mV; and a keeper, gated by the arm latch, that pulls VG down when the
+which keep the loop stable while still taking the undershoot from 425.5 mV
+(both outputs removed) to about 128 mV; and a keeper, gated by the arm
+latch, that pulls VG down when the
 pass current falls below about 20 uA. Runs: the dev copies of
 ``load_step`` with each output ratio, and with each output removed.
 
@@ -109,3 +110,20 @@ transient), which starts the regulator as the start-up bench does, and the
 ideal sink is faded out below 0.2 V as in ``load_step`` so that the ramp
 cannot drive a dead output negative. ``loop_ac`` then prints 69.6, 82.6 and
 71.4 degrees at 50 uA, 0.5 mA and 5 mA, and ``psr`` 32.4 dB.
+
+Band collapse at 3.0 V
+----------------------
+
+In the first ``signoff run`` of the proportional circuit the band edges at
+the fast corner (ff, 3.0 V, 85 C) were -9.7 and +8.7 mV, the 0.5 mA and 5 mA
+phase-margin runs never started, and overshoot was 171.8 mV. Cause: the
+copies of the pair's load diodes had their drains one PMOS diode below VIN,
+2.4 V at 3.0 V against 0.7 V on the diodes, and ran 18 percent high, so the
+standing current in each gain stage rose fourfold and the threshold was
+nearly used up. Fix: a cascode on each copy. With its gate on the pair's
+tail the load step stopped at 1.33 us with "timestep too small", because the
+tail couples the cascode's steps back into the pair; with its gate on a
+replica of a load diode and a cascode at the same current density (1 uA) the
+edges are -28.3/+27.4 mV at typical and about 19 mV at fast in a DC sweep,
+and dev runs of ``load_step`` gave 123.9/94.8 mV at fast and 136.6/126.8 mV
+at slow.

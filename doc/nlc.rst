@@ -14,8 +14,12 @@ branches, all in ``cells/nlc.spice``:
   current 1.7 times without letting either load node fall to ground within
   40 mV of the edges, so the pair recovers within a few nanoseconds.
 * Each branch copies one side of the pair (``XMC1S`` from ``a1`` for the
-  sink, ``XMC2R`` from ``a2`` for the source) and subtracts 3.45 units of
-  the 1 uA bias. The rest, 0.15 uA at idle, flows in a PMOS diode (``ws`` or
+  sink, ``XMC2R`` from ``a2`` for the source) through a cascode (``XMCC1``,
+  ``XMCC2``) whose gate ``vcas`` comes from a 1 uA replica of a load diode
+  and a cascode stacked at the same current density, so the copy's drain
+  sits at its diode's voltage at every supply. Without it the copies ran 18
+  percent high at 3.0 V and the band shrank to 9 mV at the fast corner.
+  Each branch subtracts 3.18 units of the 1 uA bias from its copy. The rest, 0.15 uA at idle, flows in a PMOS diode (``ws`` or
   ``wr``) that therefore never switches off while the circuit is armed.
 * Small current mirrors multiply that diode current 40 times (sink: x8, x2.5,
   x2 through ``xs`` and ``ps``; source: x8, x5 through ``xr``). Three small
@@ -59,17 +63,17 @@ on the schematic, typical corner, 1.8 V, 27 C, VG driven at the 50 uA level:
 ============================ =============== ===============================
 figure                        value           budget (architecture)
 ============================ =============== ===============================
-band edge, sink               -29.4 mV        15 to 40 mV at VOUT
-band edge, source             +28.6 mV        15 to 40 mV at VOUT
-current into VG in the band   14 nA (max)     at most 50 nA
+band edge, sink               -28.3 mV        15 to 40 mV at VOUT
+band edge, source             +27.4 mV        15 to 40 mV at VOUT
+current into VG in the band   15 nA (max)     at most 50 nA
 sink, 30 mV past the edge     34 uA           300 uA or more (slow corner)
 source, 30 mV past the edge   10 uA           300 uA or more (slow corner)
 peak sink / source            67 / 22 uA
-turn-on to 10 uA              9.4 / 9.7 ns    10 ns to 100 uA
-turn-off to 1 uA              12.5 / 11.9 ns  5 ns
+turn-on to 10 uA              9.2 / 9.5 ns    10 ns to 100 uA
+turn-off to 1 uA              12.7 / 12.0 ns  5 ns
 start current                 11.8 uA         10 to 20 uA
 hold from enable              0.96 us
-supply current, idle          35.9 uA         6 uA
+supply current, idle          40.8 uA         6 uA
 supply current, disabled      0.18 uA
 ============================ =============== ===============================
 
@@ -78,10 +82,10 @@ purpose for the transfer: the output devices were cut from x7.5 to x1 (sink)
 and x0.25 (source) after the closed-loop runs showed limit cycles at 50 uA,
 0.2 mA and 0.5 mA (``doc/failures.rst``). With them the regulator is stable
 in power-up runs at 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.5, 3 and 5 mA, and meets
-the undershoot and overshoot rows at typical (``load_step``: 127.5 mV and
-112 mV, schematic, ``make sim``). The idle supply current of 35.9 uA is six
-times the block budget; the whole regulator draws 51.9 uA against the 80 uA
-row. Corners and mismatch of this circuit are run by ``signoff run`` only.
+the undershoot and overshoot rows at typical (``load_step``: 125.8 mV and
+111.4 mV, schematic, ``signoff sim ... load_step --corner tt``). The idle
+supply current of 40.8 uA is seven times the block budget; the whole
+regulator draws 56.8 uA against the 80 uA row (``iq``). Corners and mismatch of this circuit are run by ``signoff run`` only.
 
 Ports
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again by a second reading of the plan and the specification. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that shows it. Rows R1 to R11 come from the first reading and rows S1 and S2 from the second. Unless a row says otherwise, its bench has so far been run on the schematic at the typical corner only, in ``make sim``. ``signoff run`` in CI runs every row of the limits file at the three corners, but most rows are still open there (see ``signoff/pending``).
+The plan was broken by reading before any circuit existed, and again by a second reading of the plan and the specification. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that shows it. Rows R1 to R11 come from the first reading and rows S1 and S2 from the second. Every covering bench runs on the schematic in ``signoff run`` at the typical, slow and fast corners, and under mismatch where its row asks for it. Where a row below gives figures, they are from that run. The rows that it still misses are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -75,5 +75,5 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - S2
      - high
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
-     - The band's inner edge is kept beyond the combined offset of the amplifier and the NLC, within the 40 mV maximum, and both input pairs are sized for small offset.
+     - The band's inner edge is placed near 28 mV, beyond the amplifier's offset, within the 40 mV maximum. The case holds for the circuit as built: under mismatch the NLC's own edges spread from -50 to +16 mV, 7 of 20 phase-margin samples read a loop dominated by a branch, one sample gives 32.9 degrees, and the fast corner gives -2.2 degrees at 0.5 mA, where the edges narrow to about 19 mV. Sizing the NLC's mirrors and references for matching is still open (``signoff/pending``).
      - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -28.3 and +27.4 mV; the mismatch rows run in ``signoff run`` only

@@ -127,3 +127,41 @@ replica of a load diode and a cascode at the same current density (1 uA) the
 edges are -28.3/+27.4 mV at typical and about 19 mV at fast in a DC sweep,
 and dev runs of ``load_step`` gave 123.9/94.8 mV at fast and 136.6/126.8 mV
 at slow.
+
+Supply current while disabled at 3.0 V
+--------------------------------------
+
+The first whole ``signoff run`` of the cascoded circuit gave 6.64 uA with EN
+low at the fast corner, against 2 uA. Probes on each block's supply put all
+of it in the NLC. Cause: with the bias removed, the sink-activity node
+``sak`` was driven by nothing and sat at 0.75 V, and the inverter after it
+conducted from 3.0 V to ground. The same floating node upset the power-up
+that the AC benches use for their operating point, which failed at the fast
+corner. Fix: a small PMOS holds ``sak`` at VIN while disabled. The disabled
+current is now 0.024 uA at fast, and ``loop_ac`` and ``psr`` find their
+operating point at every corner.
+
+Start-up overshoot at the fast corner
+-------------------------------------
+
+Not fixed. At the fast corner (3.0 V) the start ramp reaches 5 V/us, about
+twice the 12 uA start current over Cc, because the amplifier's own output
+pulls VG down as well. The source branch (x0.25) cannot stop that ramp, and
+the output peaks at 1.379 V at 50 uA and 1.449 V from a 0.6 V start. A hold
+cut from 0.9 us to 0.6 us (``startup`` and ``startup_charged`` at fast, tt
+and slow) left the fast figures unchanged to the millivolt, so the arm time
+is not the cause, and the hold was put back. Both rows stay on the pending
+list.
+
+Band spread under mismatch
+--------------------------
+
+Not fixed. With 10 mismatch samples at typical the sink edge lies between
+-50 and -23 mV (one sample at +16 mV, where the sink conducts at zero offset)
+and the source edge between 14 and 41 mV. Doubling the length and width of
+the pair's load diodes and their copies (``signoff sim ... nlc_block
+--samples 10``) left the spread about the same (-56 to -25 mV and 19 to
+45 mV) and raised the undershoot to 143 mV, so that change was not kept. The
+remaining suspects are the three short-channel mirror stages and the 1 um
+references of the two output thresholds, whose errors scale the edge
+directly.

@@ -53,6 +53,8 @@ branches, all in ``cells/nlc.spice``:
   after enable with a partly charged output (0.4 us), and ends before a
   start ramp does, so the latch is set as VFB reaches the band and the
   source branch catches the end of the ramp.
+* While disabled every reference is pulled to its off rail, and ``XMSAOFF``
+  holds the detector node ``sak`` high, so no logic input floats.
 
 Figures
 -------

@@ -50,7 +50,7 @@ XMGS3 zs ps VIN VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDZS zs zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ stays on while the branch acts, so the output follows within a nanosecond
 XMBZS zs vbz VSS VSS sg13_hv_nmos w=28u l=0.5u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u $ about 35 uA threshold at the output (edge near 4.6 uA in the copy); pulls zs off fast
 XMZOFF zs armb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the sink off until armed
-XMOS VG zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ x1: with more, the feed-through of VG onto VOUT by Cc drives the loop into a limit cycle at 50 uA
+XMOS VG zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ x1: a larger output gives the branch more gain than the loop can carry at light load
 
 * sink clamp near 6 mA of pass current, at the small node xs
 XMRKS ck VG VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/300 of the pass device

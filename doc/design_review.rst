@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again by a second reading of the plan and the specification. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that shows it. Rows R1 to R11 come from the first reading and rows S1 and S2 from the second. Every covering bench runs on the schematic in ``signoff run`` at the typical, slow and fast corners, and under mismatch where its row asks for it. Where a row below gives figures, they are from that run. The rows that it still misses are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again by a second reading of the plan and the specification. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that shows it. Rows R1 to R11 come from the first reading, rows S1 and S2 from the second, and rows K1 to K6 from a reading of the changed correction circuit (proportional branches, keeper, shorter hold and power-up operating points), given only the specification and the changed plan. Every covering bench runs on the schematic in ``signoff run`` at the typical, slow and fast corners, and under mismatch where its row asks for it. Where a row below gives figures, they are from that run. The rows that it still misses are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,34 @@ The plan was broken by reading before any circuit existed, and again by a second
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
      - The band's inner edge is placed near 28 mV, beyond the amplifier's offset, within the 40 mV maximum. The case holds for the circuit as built: under mismatch the NLC's own edges spread from -50 to +16 mV, 7 of 20 phase-margin samples read a loop dominated by a branch, one sample gives 32.9 degrees, and the fast corner gives -2.2 degrees at 0.5 mA, where the edges narrow to about 19 mV. Sizing the NLC's mirrors and references for matching is still open (``signoff/pending``).
      - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -28.3 and +27.4 mV; the mismatch rows run in ``signoff run`` only
+   * - K1
+     - high
+     - Past its edge a branch adds about 1 mS (sink) or 0.27 mS (source) from VOUT to VG against about 19 uS for the amplifier, so a branch that conducts at the operating point moves the crossover to 9 to 33 MHz, past the output pole.
+     - Holds for the circuit as built: phase margin -2.2 degrees at fast and 0.5 mA, and 7 of 20 mismatch samples with the loop read through a branch. Not fixed yet. The review proposes that every AC bench fail when an NLC output carries more than 0.1 uA at its operating point, and a wider source band.
+     - ``loop_ac`` at fast; ``phase_margin_mismatch`` (own row); both in ``signoff/pending``
+   * - K2
+     - high
+     - At the fast corner the start ramp ends before the 0.9 us hold, so the source branch is armed too late to catch it.
+     - Checked and not the cause here: a hold of 0.6 us left the fast peaks unchanged to the millivolt (``doc/failures.rst``). The ramp rate, with the amplifier pulling VG as well, is. Still open. Setting the latch when the sink detector releases, as the review proposes, is not built.
+     - ``startup`` and ``startup_charged`` at fast; both in ``signoff/pending``
+   * - K3
+     - high
+     - The branch fires 0.725 uA above a 3.33 uA copy, with the mirrors in weak inversion, so each millivolt of threshold mismatch moves the edge about 3.6 mV and the spread eats the undershoot margin.
+     - Holds: sink edges from -50 to -23 mV under mismatch and undershoot up to 156 mV in 3 of 10 samples. Longer copies alone did not help (``doc/failures.rst``); strong-inversion mirrors sized for a 2 percent 3-sigma error are the proposed fix, not built yet.
+     - ``nlc_band_*_mismatch`` (own rows) and ``undershoot_mismatch``; in ``signoff/pending``
+   * - K4
+     - high
+     - With a loop gain of 6 at 100 kHz, supply rejection at 5 mA is about 16 dB.
+     - Wrong for this circuit: the amplifier's tail already grows with load through a replica of the pass device (unity-gain frequency 5.2 MHz at 5 mA), and ``psr`` gives 31.9 to 32.6 dB at the three corners.
+     - ``psr``; ``loop_ac`` prints ``ugf_mhz``
+   * - K5
+     - medium
+     - The AC benches linearise the state at the end of a 12 us power-up. If a branch is cycling there, the margin depends on where the run ends.
+     - Holds as a gap: no bench checks that this state is stationary. Not built yet.
+     - ``signoff/pending`` (``review_ac_stationary``)
+   * - K6
+     - low
+     - The keeper forms a loop of its own (VG, replica, clamp node, keeper) with little margin, and no bench shows it.
+     - Holds as a gap: ``load_step`` settles after the 5 mA to 50 uA step in 0.86 us at typical with the keeper acting, but the keeper loop has no loop-gain bench. Not built yet.
+     - ``signoff/pending`` (``review_keeper_loop``)
+

@@ -46,20 +46,24 @@ the far side of the pair to ground, from where it took 20 ns to recover.
 Fixes: a 0.15 uA standing current in every gain stage, three small mirror
 stages in place of one wide one, the threshold taken at the last node where
 it also pulls the output off, and cross-coupling at 0.4. Turn-on is now 9 to
-11 ns to 25 uA and turn-off 12.5 ns (``nlc_block``).
+10 ns to 10 uA and turn-off 12 to 13 ns (``nlc_block``).
 
-Feed-through of VG onto VOUT latches the loop at light load
------------------------------------------------------------
+Strong branches drive the loop round a limit cycle at light load
+----------------------------------------------------------------
 
 With output devices of x2 to x7.5 (peaks of 130 to 680 uA), ``load_step``
 at 50 uA never settled: VOUT went round 1.13 to 1.37 V every 0.5 us, and the
 bench printed nothing because the output was outside its window before the
 step. Sink-only and source-only copies of the circuit were each stable.
-Cause: the charge that a branch moves onto VG reaches VOUT through Cc, about
-5 percent of the VG swing, in the direction of the error, so the branch
-drives itself further on; the sink snaps VG to its 6 mA clamp while the load
-is 50 uA, VOUT overshoots past the source edge, and the source branch and the
-amplifier cut the pass device off. The source clamp could not stop the
+Cause: past its edge a branch adds a transconductance from VOUT to VG that
+is tens of times the amplifier's (by hand estimate about 1 mS at x1 against 19 uS;
+several mS at x7.5), so while it conducts the loop crosses over far beyond the
+output pole, and the branch's delay of about 10 ns turns each firing into a
+swing past the opposite edge. The charge moved onto VG also reaches VOUT
+through Cc, about 5 percent of the VG swing, in the direction of the error,
+which adds to each firing. The sink snapped VG to its 6 mA clamp while the
+load was 50 uA, VOUT overshot past the source edge, and the source branch
+and the amplifier cut the pass device off. The source clamp could not stop the
 amplifier's own pull-up. Fixes: output devices of x1 (peaks near 70 uA),
 which keep the loop stable while still taking the undershoot from 425.5 mV
 (both outputs removed) to about 128 mV; and a keeper, gated by the arm

@@ -31,13 +31,12 @@ branches, all in ``cells/nlc.spice``:
   When VFB returns, the same 35 uA pulls the node off, so the branch stops
   within about 12 ns.
 * The output devices are 8u/0.5u for the sink (x1) and 2u/0.5u for the
-  source (x0.25). With larger ones (x2 to x7.5) the charge
-  that a branch moves onto VG reaches VOUT through Cc in the same direction
-  as the error. At 50 uA that feed-through regenerates: the sink snaps VG to
-  its clamp, VOUT overshoots past the source edge, the source cuts the pass
-  device off, and the loop goes round a limit cycle of about 0.5 us (see
-  ``doc/failures.rst``). A weaker source than sink keeps a catch after a
-  sink event from ringing back at 0.2 and 0.5 mA.
+  source (x0.25). Past its edge a branch then adds about 1 mS (sink) or
+  0.27 mS (source) from VOUT to VG, against about 19 uS for the amplifier.
+  With larger outputs (x2 to x7.5) each firing swung VOUT past the opposite
+  edge and the loop went round a limit cycle at 50 uA, 0.2 mA or 0.5 mA
+  (``doc/failures.rst``). A weaker source than sink keeps a catch after a
+  sink event from ringing back.
 * The sink clamp is a 1/300 replica of the pass device on VG against 20 uA;
   above about 6 mA of pass current it steals the drive at the small node
   ``xs``. The source clamp is a 1/30 replica against 0.6 uA; below about

@@ -48,9 +48,9 @@ XMGS2 ps xs VSS VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMDPS ps ps VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMGS3 zs ps VIN VIN sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ x2, so zs receives 40 times the diode current
 XMDZS zs zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ stays on while the branch acts, so the output follows within a nanosecond
-XMBZS zs vbz VSS VSS sg13_hv_nmos w=28u l=0.5u ng=2 as=9.52p ad=5.32p ps=57.36u pd=28.76u $ about 35 uA threshold at the output (edge near 4.6 uA in the copy); pulls zs off fast
+XMBZS zs vbz VSS VSS sg13_hv_nmos w=31u l=0.5u ng=2 as=10.54p ad=5.89p ps=63.36u pd=31.76u $ about 38 uA threshold at the output, pulls zs off fast
 XMZOFF zs armb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the sink off until armed
-XMOS VG zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ x1: a larger output gives the branch more gain than the loop can carry at light load
+XMOS VG zs VSS VSS sg13_hv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ x0.75: a larger output gives the branch more gain than the loop can carry at light load, at the fast corner first
 
 * sink clamp near 6 mA of pass current, at the small node xs
 XMRKS ck VG VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/300 of the pass device
@@ -81,7 +81,7 @@ XMDXR xr xr VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMXOFF xr armb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the source off until armed
 XMGXR yr xr VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ x5, so yr draws 40 times the diode current
 XMDYR yr yr VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMBYR yr vbp VIN VIN sg13_hv_pmos w=21u l=0.5u ng=2 as=7.14p ad=3.99p ps=43.36u pd=21.76u $ about 35 uA threshold at the output, pulls yr off fast
+XMBYR yr vbp VIN VIN sg13_hv_pmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.36u pd=26.76u $ about 40 uA threshold at the output, pulls yr off fast
 XMOR VG yr VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ x0.25: a weaker source output keeps a catch after a sink event from ringing back (doc/failures.rst)
 
 * source clamp near 20 uA of pass current

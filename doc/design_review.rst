@@ -75,12 +75,12 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - S2
      - high
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
-     - The band's inner edge is placed near 28 mV, beyond the amplifier's offset, within the 40 mV maximum. The case holds for the circuit as built: under mismatch the NLC's own edges spread from -50 to +16 mV, 7 of 20 phase-margin samples read a loop dominated by a branch, one sample gives 32.9 degrees, and the fast corner gives -2.2 degrees at 0.5 mA, where the edges narrow to about 19 mV. Sizing the NLC's mirrors and references for matching is still open (``signoff/pending``).
-     - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -28.3 and +27.4 mV; the mismatch rows run in ``signoff run`` only
+     - The band's inner edge is placed near 32 mV, beyond the amplifier's offset, within the 40 mV maximum. The case holds for the circuit as built: under mismatch the NLC's own edges spread from -50 to +16 mV, 7 of 20 phase-margin samples read a loop dominated by a branch, one sample gives 32.9 degrees, and the first cut gave -2.2 degrees at fast and 0.5 mA (80.7 degrees after the change of row K1). Sizing the NLC's mirrors and references for matching is still open (``signoff/pending``).
+     - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -31.7 and +33.9 mV; the mismatch rows run in ``signoff run`` only
    * - K1
      - high
      - Past its edge a branch adds about 1 mS (sink) or 0.27 mS (source) from VOUT to VG against about 19 uS for the amplifier, so a branch that conducts at the operating point moves the crossover to 9 to 33 MHz, past the output pole.
-     - Holds for the circuit as built: phase margin -2.2 degrees at fast and 0.5 mA, and 7 of 20 mismatch samples with the loop read through a branch. Not fixed yet. The review proposes that every AC bench fail when an NLC output carries more than 0.1 uA at its operating point, and a wider source band.
+     - Held for the circuit as first built: phase margin -2.2 degrees at fast and 0.5 mA, where a power-up outside CI cycled between 1.11 and 1.40 V. Wider thresholds and a x0.75 sink output now give 80.7 degrees there and settle from 0.1 to 2 mA at fast. Under mismatch 7 of 20 samples still read the loop through a branch. The review proposes that every AC bench fail when an NLC output carries more than 0.1 uA at its operating point, and a wider source band.
      - ``loop_ac`` at fast; ``phase_margin_mismatch`` (own row); both in ``signoff/pending``
    * - K2
      - high

@@ -169,3 +169,22 @@ the pair's load diodes and their copies (``signoff sim ... nlc_block
 remaining suspects are the three short-channel mirror stages and the 1 um
 references of the two output thresholds, whose errors scale the edge
 directly.
+
+Limit cycle at the fast corner between 0.2 and 0.5 mA
+-----------------------------------------------------
+
+A 30 us power-up at the fast corner with a faded 0.5 mA sink, run outside CI,
+went round 1.11 to 1.40 V, while the AC benches at the same load read a
+phase margin of -2.2 degrees or a loop of the wrong sign, depending on where
+their power-up ended. Cause: at 3.0 V the short-channel mirrors gain more, so
+the sink peak doubles (148 uA against 67 uA at tt) and the band narrows to
+about 19 mV. Fixes tried, each on a copy of the cells: a source threshold of
+26u alone still cycled; thresholds of 31u and 26u settled at 0.5 mA but still
+cycled at 0.2 mA (1.14 to 1.33 V); a source output of x0.125 settled but gave
+157.5 mV of overshoot at tt. The kept fix is both wider thresholds and the
+sink output at x0.75. It settles at 0.1, 0.2, 0.3, 0.5, 1 and 2 mA at fast and
+at 0.2 and 0.5 mA at tt and slow, and costs the undershoot row at slow
+(156.6 mV against 150 mV, on the pending list). The same change made the
+first operating point of ``load_step`` fail at tt, because many nodes of the
+disabled correction circuit are held by nothing; ``rshunt=1e12`` in the
+sign-off options removes that.

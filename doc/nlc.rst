@@ -19,7 +19,7 @@ branches, all in ``cells/nlc.spice``:
   and a cascode stacked at the same current density, so the copy's drain
   sits at its diode's voltage at every supply. Without it the copies ran 18
   percent high at 3.0 V and the band shrank to 9 mV at the fast corner.
-  Each branch subtracts 3.18 units of the 1 uA bias from its copy. The rest, 0.15 uA at idle, flows in a PMOS diode (``ws`` or
+  Each branch subtracts 3.18 units of the 1 uA bias from its copy, and the output thresholds are about 38 uA (sink) and 40 uA (source). The rest, 0.15 uA at idle, flows in a PMOS diode (``ws`` or
   ``wr``) that therefore never switches off while the circuit is armed.
 * Small current mirrors multiply that diode current 40 times (sink: x8, x2.5,
   x2 through ``xs`` and ``ps``; source: x8, x5 through ``xr``). Three small
@@ -30,8 +30,8 @@ branches, all in ``cells/nlc.spice``:
   the surplus flows in a diode that the output device mirrors one to one.
   When VFB returns, the same 35 uA pulls the node off, so the branch stops
   within about 12 ns.
-* The output devices are 8u/0.5u for the sink (x1) and 2u/0.5u for the
-  source (x0.25). Past its edge a branch then adds about 1 mS (sink) or
+* The output devices are 6u/0.5u for the sink (x0.75) and 2u/0.5u for the
+  source (x0.25). Past its edge a branch then adds under 1 mS (sink) or
   0.27 mS (source) from VOUT to VG, against about 19 uS for the amplifier.
   With larger outputs (x2 to x7.5) each firing swung VOUT past the opposite
   edge and the loop went round a limit cycle at 50 uA, 0.2 mA or 0.5 mA
@@ -64,29 +64,30 @@ on the schematic, typical corner, 1.8 V, 27 C, VG driven at the 50 uA level:
 ============================ =============== ===============================
 figure                        value           budget (architecture)
 ============================ =============== ===============================
-band edge, sink               -28.3 mV        15 to 40 mV at VOUT
-band edge, source             +27.4 mV        15 to 40 mV at VOUT
+band edge, sink               -31.7 mV        15 to 40 mV at VOUT
+band edge, source             +33.9 mV        15 to 40 mV at VOUT
 current into VG in the band   15 nA (max)     at most 50 nA
-sink, 30 mV past the edge     34 uA           300 uA or more (slow corner)
+sink, 30 mV past the edge     26 uA           300 uA or more (slow corner)
 source, 30 mV past the edge   10 uA           300 uA or more (slow corner)
-peak sink / source            67 / 22 uA
-turn-on to 10 uA              9.2 / 9.5 ns    10 ns to 100 uA
-turn-off to 1 uA              12.7 / 12.0 ns  5 ns
+peak sink / source            49 / 20 uA
+turn-on to 10 uA              9.9 / 10 ns     10 ns to 100 uA
+turn-off to 1 uA              12.6 / 12 ns    5 ns
 start current                 11.8 uA         10 to 20 uA
-hold from enable              0.96 us
-supply current, idle          40.8 uA         6 uA
+hold from enable              0.97 us
+supply current, idle          40.9 uA         6 uA
 supply current, disabled      0.18 uA
 ============================ =============== ===============================
 
+These are from ``signoff run signoff/mbarel.toml`` (``nlc_block`` at tt).
 The transfer and timing budgets of the architecture are not met, and on
-purpose for the transfer: the output devices were cut from x7.5 to x1 (sink)
+purpose for the transfer: the output devices were cut from x7.5 to x0.75 (sink)
 and x0.25 (source) after the closed-loop runs showed limit cycles at 50 uA,
 0.2 mA and 0.5 mA (``doc/failures.rst``). With them the regulator is stable
 in power-up runs at 0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 1.5, 3 and 5 mA, and meets
-the undershoot and overshoot rows at typical (``load_step``: 125.8 mV and
-111.4 mV, schematic, ``signoff sim ... load_step --corner tt``). The idle
-supply current of 40.8 uA is seven times the block budget; the whole
-regulator draws 56.8 uA against the 80 uA row (``iq``). Corners and mismatch of this circuit are run by ``signoff run`` only.
+the undershoot and overshoot rows at typical (``load_step``: 141.1 mV and
+118.5 mV, schematic, ``signoff run``), but not the undershoot at slow
+(156.6 mV). The idle supply current of 40.9 uA is seven times the block
+budget; the whole regulator draws 56.9 uA against the 80 uA row (``iq``). Corners and mismatch of this circuit are run by ``signoff run`` only.
 
 Ports
 -----

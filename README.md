@@ -31,28 +31,28 @@ All figures below are from `signoff run signoff/mbarel.toml` (the run that CI ma
 | Row | Limit | Figure at tt | Bench |
 |---|---|---|---|
 | output voltage, 50 uA and 5 mA | 1.188 to 1.212 V | 1.1993 / 1.1994 V | `regulate` |
-| undershoot, 50 uA to 5 mA in 200 ns | at most 150 mV (stretch 90) | 126.1 mV | `load_step` |
-| overshoot, 5 mA to 50 uA in 200 ns | at most 150 mV | 111.4 mV | `load_step` |
-| settling after the rise / the fall | at most 2 us | 0.24 / 0.86 us | `load_step` |
-| fall then rise 200 ns apart | (own figures) | 163.6 mV under, 111.4 mV over | `load_step` |
+| undershoot, 50 uA to 5 mA in 200 ns | at most 150 mV (stretch 90) | 141.1 mV | `load_step` |
+| overshoot, 5 mA to 50 uA in 200 ns | at most 150 mV | 118.5 mV | `load_step` |
+| settling after the rise / the fall | at most 2 us | 0.24 / 0.53 us | `load_step` |
+| fall then rise 200 ns apart | (own figures) | 180.8 mV under, 118.3 mV over | `load_step` |
 | phase margin at 50 uA / 0.5 mA / 5 mA | at least 45 deg | 69.6 / 82.6 / 71.4 deg | `loop_ac` |
 | unity-gain frequency at 50 uA / 0.5 mA / 5 mA | (printed) | 0.60 / 1.22 / 5.24 MHz | `loop_ac` |
-| start-up time at 50 uA / 5 mA | at most 5 us | 1.57 / 1.54 us | `startup` |
-| start-up peak at 50 uA / 5 mA | at most 1.32 V | 1.217 / 1.199 V | `startup` |
-| start from 0.6 V / 1.1 V, time | at most 5 us (own row) | 1.56 / 1.06 us | `startup_charged` |
-| start from 0.6 V / 1.1 V, peak | at most 1.32 V (own row) | 1.217 / 1.273 V | `startup_charged` |
+| start-up time at 50 uA / 5 mA | at most 5 us | 1.60 / 1.54 us | `startup` |
+| start-up peak at 50 uA / 5 mA | at most 1.32 V | 1.215 / 1.199 V | `startup` |
+| start from 0.6 V / 1.1 V, time | at most 5 us (own row) | 1.44 / 1.01 us | `startup_charged` |
+| start from 0.6 V / 1.1 V, peak | at most 1.32 V (own row) | 1.224 / 1.254 V | `startup_charged` |
 | bias current 1 us after enable | at least 0.5 uA | 1.014 uA | `bias_start` |
 | quiescent current at 50 uA | at most 80 uA | 56.8 uA | `iq` |
 | supply rejection at 100 kHz, 240 Ohm / ideal 5 mA sink | at least 30 dB | 32.4 / 32.4 dB | `psr` |
-| disabled current (row at fast: 3.0 V, 85 C) | at most 2 uA | 0.024 uA at fast | `disabled` |
-| NLC band edges at VOUT | -40 to -15 mV, 15 to 40 mV (own rows) | -28.3 / +27.4 mV | `nlc_block` |
+| disabled current (row at fast: 3.0 V, 85 C) | at most 2 uA | 0.025 uA at fast | `disabled` |
+| NLC band edges at VOUT | -40 to -15 mV, 15 to 40 mV (own rows) | -31.7 / +33.9 mV | `nlc_block` |
 | model against transistors | at most 20 percent | not built yet | - |
 
 With the correction circuit's two output devices removed from a copy of the cells (a side run of `load_step` at tt, outside CI), the same step gives 425.5 mV of undershoot and 279.8 mV of overshoot, and settles in 0.57 and 1.27 us.
 
 ## Status
 
-This is the first circuit: every block at transistor level on the schematic, with junction areas and estimated wire loads, and a bench for every row. It meets every row at the typical corner but the stretch undershoot of 90 mV. At the fast corner the start-up peaks and the phase margin at 0.5 mA miss, and under mismatch the correction circuit's band edges spread too far; these and the parts not built yet (the Verilog-A model and its bench, the layouts of `ea_fc` and `nlc`, the planted faults, the crossings run, the datasheet) are in `signoff/pending`. The correction circuit gives up most of its planned strength (a peak near 70 uA where hundreds were planned) to stay out of limit cycles at light load; `doc/nlc.rst` and `doc/failures.rst` give the figures and the reasons.
+This is the first circuit: every block at transistor level on the schematic, with junction areas and estimated wire loads, and a bench for every row. It meets every row at the typical corner but the stretch undershoot of 90 mV. At the slow corner the undershoot misses by 6.6 mV, at the fast corner the start-up peaks miss, and under mismatch the correction circuit's band edges spread too far; these and the parts not built yet (the Verilog-A model and its bench, the layouts of `ea_fc` and `nlc`, the planted faults, the crossings run, the datasheet) are in `signoff/pending`. The correction circuit gives up most of its planned strength (a sink peak near 50 uA where hundreds were planned) to stay out of limit cycles at light load; `doc/nlc.rst` and `doc/failures.rst` give the figures and the reasons.
 
 ## Use
 

@@ -104,7 +104,7 @@ set tx2 = "$&tx2"
 set tx3 = "$&tx3"
 set tx4 = "$&tx4"
 * turn-on is timed to 10 uA: the output devices are sized for peaks near
-* 70 uA (sink) and 20 uA (source), doc/nlc.rst, so the 100 uA of the timing
+* 50 uA (sink) and 20 uA (source), doc/nlc.rst, so the 100 uA of the timing
 * budget is never reached
 echo "nlc_block: timing steps 30 mV past each edge, turn-on to 10 uA"
 alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 6u 0 6.001u $&a 6.2u $&a 6.201u 0 6.4u 0 6.401u $&b 6.6u $&b 6.601u 0 6.8u 0 ]

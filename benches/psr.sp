@@ -20,12 +20,10 @@ BLOAD2 vout2 0 I = 5m * (1 - exp(-max(v(vout2), 0) / 0.05))
 
 
 .control
-* The operating point is found by ngspice's transient operating point: every
-* source, EN included, ramps up over 4 us, and by 12 us the regulator has
-* started as it
-* does in the start-up bench. Newton iteration and gmin or source stepping
-* are skipped; with the correction circuit's latch and high-gain branches
-* they did not converge (doc/failures.rst).
+* Find the operating point by a power-up transient (optran): every source,
+* EN included, ramps up over 4 us and the regulator starts by 12 us. Newton
+* iteration and stepping are skipped because they did not converge with the
+* correction circuit's latch and high-gain branches (doc/failures.rst).
 optran 0 0 0 20n 12u 4u
 op
 let ib1 = v(xdut1.xbias.nres) / 62.2e3 * 1e6

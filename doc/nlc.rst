@@ -58,8 +58,8 @@ branches, all in ``cells/nlc.spice``:
 Figures
 -------
 
-From ``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0``
-on the schematic, typical corner, 1.8 V, 27 C, VG driven at the 50 uA level:
+From ``signoff run signoff/mbarel.toml`` (bench ``nlc_block``) on the
+schematic, typical corner, 1.8 V, 27 C, VG driven at the 50 uA level:
 
 ============================ =============== ===============================
 figure                        value           budget (architecture)
@@ -78,7 +78,6 @@ supply current, idle          40.9 uA         6 uA
 supply current, disabled      0.18 uA
 ============================ =============== ===============================
 
-These are from ``signoff run signoff/mbarel.toml`` (``nlc_block`` at tt).
 The transfer and timing budgets of the architecture are not met, and on
 purpose for the transfer: the output devices were cut from x7.5 to x0.75 (sink)
 and x0.25 (source) after the closed-loop runs showed limit cycles at 50 uA,

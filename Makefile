@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?= 4
 
-.PHONY: sim blocks test check-measure check-cells signoff pending clean
+.PHONY: sim blocks test check-measure check-cells signoff pending crossings clean
 
 # every bench at the typical corner, one table
 sim:
@@ -37,6 +37,10 @@ signoff:
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; done
+
+# block and regulator benches at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES)) $(if $(REPORT),--report)
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -134,6 +134,19 @@ def settle_time(t, v, start, stop, tolerance, final_window=100e-9):
     return float(crossing - start), final
 
 
+def peak_to_peak(t, v, start, stop):
+    """Highest minus lowest value of v over start..stop, in the unit of v."""
+    if stop <= start:
+        raise MeasureError("empty ripple window")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} outside the record {t[0]:g}..{t[-1]:g}")
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"only {np.count_nonzero(inside)} samples in the window {start:g}..{stop:g}")
+    values = np.concatenate([v[inside], np.interp([start, stop], t, v)])
+    return float(values.max() - values.min())
+
+
 def tian_loop_gain(va1, vb1, i1, va2, vb2, i2):
     """Loop gain from Tian's two injections at a break between nodes a and b.
 

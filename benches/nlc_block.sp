@@ -4,7 +4,26 @@ nlc block testbench
 VIN vin 0 {vdd}
 VNLC vin vin_nlc 0
 VREF vref 0 0.6
-VOFS vfb vref pwl(0 -0.04 4u -0.04 4.5u 0 6u 0 12u -0.06 24u 0.06 30u 0)
+
+* VFB: offset program for the transfer sweep, or the divider in the rate runs
+VOFS ofs 0 pwl(0 -0.04 4u -0.04 4.5u 0 6u 0 6.1u -0.01 7u -0.01 7.1u 0.01 8u 0.01 8.1u 0
++ 9u 0 15u -0.06 27u 0.06 33u 0)
+VLAW law 0 0
+BFB vfbs 0 V = (1 - v(law)) * (v(vref) + v(ofs)) + v(law) * v(vdiv)
+RFB vfbs vfb 1k
+
+* VSNS from 100 Ohm: rest, then from 10 us either an exponential ramp of
+* its rate (0.05 V/us times e every 100 ns, for the rate that fires a branch
+* at rest) or the t-squared law of the load step, 1.25e14 V/s2
+VRATE rate 0 0
+VSIGN sign 0 1
+BSNS vsnsi 0 V = 1.2 - v(sign) * (v(rate) * 5e-3 * (exp(min(max(time - 10u, 0), 500n) / 100n) - 1)
++ + v(law) * 1.25e14 * min(max(time - 10u, 0), 60n) ** 2)
+RSNS vsnsi vsns 100
+
+* divider as in the regulator, for the rate runs
+VENP enp 0 pwl(0 0 2u 0 2.01u {vdd})
+XDIV vsns vdiv 0 enp fb_div
 
 * enable at 2 us and the 1 uA bias sink that follows it
 VENB enb 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
@@ -15,48 +34,45 @@ XPB vgb vgb vinp vinp sg13_hv_pmos w=1500u l=0.5u ng=150
 IPB vgb 0 50u
 VINP vinp 0 {vdd}
 EVG vgh 0 vgb 0 1
-VGM vgh vg 0
 
-* gate load: pass device, miller cap and wiring
+* VG is held stiff by the copy for the transfer sweep, and through 100 kOhm
+* for the rate runs, where the pass device and the Miller capacitor load the
+* correction current
+RGH vgh vg 1
 XPASS vout vg vinp vinp sg13_hv_pmos w=1500u l=0.5u ng=150
 VOUT vout 0 1.2
-XCC vg vout cap_cmim w=60.55u l=60.55u
+XCC vg vout cap_cmim w=57.7u l=57.7u
 XCP vg 0 cparasitic c=100f
 
 * nlc current into the gate measured on its own pin
 VGS vg vg_nlc 0
-XDUT vin_nlc 0 vref vfb vg_nlc ib enb nlc
+XDUT vin_nlc 0 vref vfb vsns vg_nlc ib enb nlc
+
+.save v(vfb) v(vref) v(vsns) v(vin) v(ib) v(xdut.arm) v(xdut.hd_n) i(vgs) i(vnlc)
 
 .option method=gear reltol=1e-4
 .control
-echo "nlc_block: enable, start current, arm and transfer sweep"
-tran 1n 30u 0 5n
+echo "nlc_block: enable, arm, rest current within the amplifier offset, transfer sweep"
+tran 2n 33u 0 10n
 let inet = -i(vgs)
 let d = v(vfb) - v(vref)
 let inlc = i(vnlc)
 let ibdrop = v(vin) - v(ib)
 meas tran ioff avg inlc from=1.5u to=1.95u
-meas tran istart avg inet from=3.5u to=3.95u
 meas tran idle avg inet from=5.5u to=5.95u
+meas tran idle_lo avg inet from=6.6u to=6.95u
+meas tran idle_hi avg inet from=7.6u to=7.95u
 meas tran iq avg inlc from=5.5u to=5.95u
 meas tran bias find ibdrop at=5.9u
 meas tran tarm when v(xdut.arm)=0.5 rise=1
 let holdlevel = v(xdut.hd_n) - v(vin) / 2
 meas tran thold when holdlevel=0 fall=1 from=2u
-meas tran tlo when inet=-1e-6 fall=1 from=6u to=12u
+meas tran tlo when inet=-1e-6 fall=1 from=9u to=15u
 meas tran dlo find d at=tlo
-meas tran thi when inet=1e-6 rise=1 from=18u to=24u
+meas tran thi when inet=1e-6 rise=1 from=21u to=27u
 meas tran dhi find d at=thi
-let dsink = dlo - 0.015
-let dsrc = dhi + 0.015
-meas tran tsink when d=dsink fall=1 from=6u to=12u
-meas tran isink find inet at=tsink
-meas tran tsrc when d=dsrc rise=1 from=18u to=24u
-meas tran isrc find inet at=tsrc
-meas tran pksink min inet from=6u to=30u
-meas tran pksrc max inet from=6u to=30u
-let absnet = abs(inet)
-meas tran inband max absnet from=17.6u to=18.4u
+meas tran pksink min inet from=9u to=33u
+meas tran pksrc max inet from=9u to=33u
 
 * report the static figures once the bias has started
 set started = 0
@@ -64,14 +80,10 @@ if bias > 0.3
   set started = 1
   let v = ioff * 1e6
   echo "ioff_ua = $&v"
-  let v = -istart * 1e6
-  echo "istart_ua = $&v"
-  let v = idle * 1e9
-  echo "idle_na = $&v"
-  let v = inband * 1e9
-  echo "inband_max_na = $&v"
   let v = iq * 1e6
   echo "iq_nlc_ua = $&v"
+  let v = max(abs(idle), max(abs(idle_lo), abs(idle_hi))) * 1e9
+  echo "rest_na = $&v"
   let v = (thold - 2u) * 1e6
   echo "hold_us = $&v"
   let v = (tarm - 2u) * 1e6
@@ -80,10 +92,6 @@ if bias > 0.3
   echo "edge_lo_mv = $&v"
   let v = 2000 * dhi
   echo "edge_hi_mv = $&v"
-  let v = -isink * 1e6
-  echo "sink_ua = $&v"
-  let v = isrc * 1e6
-  echo "source_ua = $&v"
   let v = -pksink * 1e6
   echo "peak_sink_ua = $&v"
   let v = pksrc * 1e6
@@ -92,37 +100,46 @@ else
   echo "nlc_block: bias did not start"
 end
 
-* place the steps 30 mV past each measured edge, 1 ns ramps
-let a = dlo - 0.03
-let b = dhi + 0.03
-let tx1 = 6u + 1n * dlo / a
-let tx2 = 6.2u + 1n * (1 - dlo / a)
-let tx3 = 6.4u + 1n * dhi / b
-let tx4 = 6.6u + 1n * (1 - dhi / b)
-set tx1 = "$&tx1"
-set tx2 = "$&tx2"
-set tx3 = "$&tx3"
-set tx4 = "$&tx4"
-* turn-on is timed to 10 uA: the output devices are sized for peaks near
-* 50 uA (sink) and 20 uA (source), doc/nlc.rst, so the 100 uA of the timing
-* budget is never reached
-echo "nlc_block: timing steps 30 mV past each edge, turn-on to 10 uA"
-alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 6u 0 6.001u $&a 6.2u $&a 6.201u 0 6.4u 0 6.401u $&b 6.6u $&b 6.601u 0 6.8u 0 ]
-tran 0.05n 6.8u 0 0.2n
+* rate that fires each branch at rest, VFB held at VREF
+echo "nlc_block: rate ramps at rest"
+alter rgh = 100k
+alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 12u 0 ]
+alter vrate dc = 1
+tran 1n 10.5u 9u 1n
 let inet = -i(vgs)
-meas tran ty1 when inet=-10e-6 fall=1 from=$tx1 to=6.19u
-meas tran ty2 when inet=-1e-6 rise=1 from=$tx2 to=6.39u
-meas tran ty3 when inet=10e-6 rise=1 from=$tx3 to=6.59u
-meas tran ty4 when inet=1e-6 fall=1 from=$tx4 to=6.79u
+meas tran tfs when inet=-1e-6 fall=1 from=10u
 if $started = 1
-  let v = (ty1 - $tx1) * 1e9
-  echo "ton_sink_ns = $&v"
-  let v = (ty2 - $tx2) * 1e9
-  echo "toff_sink_ns = $&v"
-  let v = (ty3 - $tx3) * 1e9
-  echo "ton_source_ns = $&v"
-  let v = (ty4 - $tx4) * 1e9
-  echo "toff_source_ns = $&v"
+  let v = 0.05 * exp((tfs - 10u) / 100n)
+  echo "rate_sink_vus = $&v"
+end
+alter vsign dc = -1
+tran 1n 10.5u 9u 1n
+let inet = -i(vgs)
+meas tran tfr when inet=1e-6 rise=1 from=10u
+if $started = 1
+  let v = 0.05 * exp((tfr - 10u) / 100n)
+  echo "rate_source_vus = $&v"
+end
+
+* time to 100 uA from rest on the step's t-squared law, VFB from the divider
+echo "nlc_block: t-squared law from rest"
+alter vrate dc = 0
+alter vlaw dc = 1
+alter vsign dc = 1
+tran 0.1n 10.1u 9.9u 1n
+let inet = -i(vgs)
+meas tran tls when inet=-100e-6 fall=1 from=10u
+if $started = 1
+  let v = (tls - 10u) * 1e9
+  echo "t100_sink_ns = $&v"
+end
+alter vsign dc = -1
+tran 0.1n 10.1u 9.9u 1n
+let inet = -i(vgs)
+meas tran tlr when inet=100e-6 rise=1 from=10u
+if $started = 1
+  let v = (tlr - 10u) * 1e9
+  echo "t100_source_ns = $&v"
 end
 .endc
 .end

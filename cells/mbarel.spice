@@ -9,7 +9,7 @@ XBIAS VIN VSS EN ENB IB_EA IB_NLC bias_bm
 XEA VIN VSS VREF VFB VG VOUT IB_EA ENB ea_fc
 
 * gate-current correction
-XNLC VIN VSS VREF VFB VG IB_NLC ENB nlc
+XNLC VIN VSS VREF VFB VSNS VG IB_NLC ENB nlc
 
 * pass device and divider
 XPASS VIN VG VOUT pass_pmos

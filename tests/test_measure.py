@@ -120,6 +120,29 @@ def test_started_window():
     assert not measure.started(1.0, 1.225)
 
 
+# ripple
+
+def test_peak_to_peak_of_a_sine():
+    v = flat(T) + 0.001 * np.sin(2 * np.pi * 3e6 * T)
+    assert measure.peak_to_peak(T, v, 4e-6, 9e-6) == pytest.approx(0.002, rel=0.01)
+
+
+def test_peak_to_peak_of_a_flat_output():
+    assert measure.peak_to_peak(T, flat(T), 4e-6, 9e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_peak_to_peak_ignores_what_lies_outside_the_window():
+    v = flat(T) - bump(T, 2e-6, 0.100) + 0.0005 * np.sin(2 * np.pi * 3e6 * T) * (T > 4e-6)
+    assert measure.peak_to_peak(T, v, 4e-6, 9e-6) == pytest.approx(0.001, rel=0.01)
+    assert measure.peak_to_peak(T, v, 1e-6, 6e-6) == pytest.approx(0.100, rel=0.02)
+
+
+@pytest.mark.parametrize("start, stop", [(6e-6, 11e-6), (-1e-6, 4e-6), (5e-6, 5e-6), (5e-6, 5.005e-6)])
+def test_peak_to_peak_refuses_a_misplaced_window(start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(T, flat(T), start, stop)
+
+
 # loop gain
 
 def two_port(frequency, gain, pole1, pole2):
@@ -255,5 +278,79 @@ def test_post_loop_ac_with_one_record_fails(tmp_path):
             values = [frequency] + [part for value in runs[:3] for part in (value[index].real, value[index].imag)]
             handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
     result, figures = run_post("post_loop_ac.py", str(tmp_path))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def hold_record(path, amplitude, level=1.2, ibias=1.0):
+    """A hold record: 2 mA load, 1 mA kick from 8 us, known ripple from 14.02 us."""
+    t = np.linspace(0, 20e-6, 20001)
+    program = np.interp(t, [0, 8e-6, 8.02e-6, 9e-6, 9.02e-6, 20e-6], [2e-3, 2e-3, 3e-3, 3e-3, 2e-3, 2e-3])
+    v = np.full_like(t, level) - bump(t, 8.1e-6, 0.080) + bump(t, 9.1e-6, 0.060)
+    v += np.where(t > 14.02e-6, amplitude / 2 * np.sin(2 * np.pi * 1.3e6 * t), 0.002 * np.sin(2 * np.pi * 1.3e6 * t))
+    with open(path, "w") as handle:
+        handle.write("time v(vout) v(prog) ibias\n")
+        for row in zip(t, v, program, np.full_like(t, ibias)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_post_hold_figures(tmp_path):
+    hold_record(tmp_path / "hold.txt", 0.0015)
+    result, figures = run_post("post_hold.py", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["ripple_mv"] == pytest.approx(1.5, rel=0.01)
+    assert figures["vout_v"] == pytest.approx(1.2, abs=1e-4)
+
+
+def test_post_hold_limit_cycle_reads_its_full_swing(tmp_path):
+    hold_record(tmp_path / "hold.txt", 0.180)
+    result, figures = run_post("post_hold.py", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures["ripple_mv"] == pytest.approx(180, rel=0.01)
+
+
+def test_post_hold_output_lost_after_the_kick_gives_no_ripple(tmp_path):
+    hold_record(tmp_path / "hold.txt", 0.0)
+    lines = (tmp_path / "hold.txt").read_text().splitlines()
+    for index in range(10001, len(lines)):
+        fields = lines[index].split()
+        fields[1] = "1.1"
+        lines[index] = " ".join(fields)
+    (tmp_path / "hold.txt").write_text("\n".join(lines) + "\n")
+    result, figures = run_post("post_hold.py", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "ripple_mv" not in figures
+    assert figures["vout_v"] == pytest.approx(1.1, abs=1e-6)
+
+
+def test_post_hold_dead_regulator_prints_nothing(tmp_path):
+    hold_record(tmp_path / "hold.txt", 0.0015, ibias=0.0)
+    result, figures = run_post("post_hold.py", str(tmp_path))
+    assert result.returncode == 0
+    assert figures == {}
+    assert "not started" in result.stdout
+
+
+def test_post_hold_missing_record_fails(tmp_path):
+    result, figures = run_post("post_hold.py", str(tmp_path))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_post_hold_short_record_fails(tmp_path):
+    hold_record(tmp_path / "full.txt", 0.0015)
+    lines = (tmp_path / "full.txt").read_text().splitlines()
+    (tmp_path / "hold.txt").write_text("\n".join(lines[:17001]) + "\n")
+    result, figures = run_post("post_hold.py", str(tmp_path))
+    assert result.returncode != 0
+    assert figures == {}
+
+
+def test_post_hold_garbled_record_fails(tmp_path):
+    hold_record(tmp_path / "hold.txt", 0.0015)
+    lines = (tmp_path / "hold.txt").read_text().splitlines()
+    lines[16000] = lines[16000].replace("e", "x", 1)
+    (tmp_path / "hold.txt").write_text("\n".join(lines) + "\n")
+    result, figures = run_post("post_hold.py", str(tmp_path))
     assert result.returncode != 0
     assert figures == {}

@@ -4,9 +4,10 @@ BENCHES := regulate load_step loop_ac startup bias_start iq psr disabled
 BLOCKS := ea_fc_block nlc_block bias_bm_block
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 4
 
-.PHONY: sim blocks test check-measure check-cells signoff pending crossings clean
+.PHONY: sim blocks test check-measure check-cells signoff pending crossings layout layout-image clean
 
 # every bench at the typical corner, one table
 sim:
@@ -32,7 +33,7 @@ check-measure:
 check-cells:
 	$(PYTHON) tools/junctions.py --check cells/*.spice
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -41,6 +42,22 @@ signoff:
 # block and regulator benches at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) tools/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES)) $(if $(REPORT),--report)
+
+# drawn blocks, and their schematics without the estimated wire loads
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/ea_fc.gds build/schematic/ea_fc.spice
+
+build/gds/ea_fc.gds: layout/ea_fc.py
+	klayout -zz -r layout/ea_fc.py
+
+build/schematic/%.spice: cells/%.spice
+	@mkdir -p build/schematic
+	grep -v '^XCW' $< > $@
+
+layout-image: build/gds/ea_fc.gds
+	$(PYTHON_EXE) layout/image.py build/gds/ea_fc.gds ea_fc doc/ea_fc_layout.png
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -39,26 +39,25 @@ XMCC1 ws vcas s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 XCSS VSNS s1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMS1OFF s1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sink threshold at the diode node, 0.55 of the tail
-XMTHS ws IB VIN VIN sg13_hv_pmos w=35.3u l=2u ng=4 as=9.354p ad=6.707p ps=55.07u pd=36.82u $ 4.41 units
-XMDWS ws ws VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion, carries 0.2 uA to tens of uA
+* sink threshold at the diode node, 0.535 of the tail
+XMTHS ws IB VIN VIN sg13_hv_pmos w=34.0u l=2u ng=4 as=9.01p ad=6.46p ps=53.12u pd=35.52u $ 4.25 units
+XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, carries 0.2 uA to tens of uA
 XMKS ws vks VSS ws sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ takes the deficit, so ws never leaves its working level; own well
-XMWOFF ws arm VIN VIN sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the sink off until armed
 
 * sink clamp gate: at the threshold XMDWS and XMKS each carry 0.2 uA
-XMRS1 nks nks VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRS1 nks nks VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRS2 vks vks nks nks sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ own well, like XMKS
 XMRS3 vks vbn VSS VSS sg13_hv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA
 XMKSOFF vks en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sink gain, x10 then x5
-XMGS1 gs1 ws VIN VIN sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMGS1 gs1 ws VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMGS1C zs vcasp gs1 VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ cascode keeps the x10 ratio at every supply
 XMDZS zs zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDZS2 zs zs z2 VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ takes three quarters of zs once the pass current is high
 XMZSW z2 kd VSS VSS sg13_hv_nmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ passes 9 times the replica current
 XMBZS zs vbz VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA, twice the edge current into zs
-XMZOFF zs armb VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZOFF zs armb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the sink off until armed; ws stays live, since XMKS would draw tens of uA from a ws held at VIN
 XMOS VG zs VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * bleed reference
@@ -74,23 +73,23 @@ XMKD kd kd VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKN kp kd VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKPD kp kp VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* sink clamp near 6 mA of pass current
+* sink clamp near 8 mA of pass current (5 mA and more at slow)
 XMRKS ck VG VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/300 of the pass device
-XMCKR ck vbz VSS VSS sg13_hv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ 20 uA
+XMCKR ck vbz VSS VSS sg13_hv_nmos w=26u l=1u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u $ 26 uA: above 5 mA at the slow corner, where IB is 15 percent low
 XMCKD ck ck VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * source branch input: threshold and rate at the cascode source, level copy at the diode
-XMTHR r1 IB VIN VIN sg13_hv_pmos w=30.2u l=2u ng=4 as=8.003p ad=5.738p ps=47.42u pd=31.72u $ 3.77 units, 0.47 of the tail
+XMTHR r1 IB VIN VIN sg13_hv_pmos w=30.4u l=2u ng=4 as=8.056p ad=5.776p ps=47.72u pd=31.92u $ 3.80 units, 0.475 of the tail
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion
 XMC2 wr a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side: less current as VOUT rises
-XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ longer than the sink's pmos, against the larger nmos mismatch
 XMKR VIN vkr wr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ supplies the deficit; wide against its body effect
 
 * source clamp gate
-XMRR0 vkr IB VIN VIN sg13_hv_pmos w=1.6u l=2u as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 0.2 uA
+XMRR0 vkr IB VIN VIN sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.15 uA
 XMRR1 vkr vkr nkr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMRR2 nkr nkr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMKROFF vkr ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -99,7 +98,7 @@ XMKROFF vkr ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 XMGR gr1 wr VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMGRC yr vcas gr1 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ cascode
 XMDYR yr yr VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMDYR2 yr yr y2 VIN sg13_hv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMDYR2 yr yr y2 VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half, so the source branch still acts at 5 mA
 XMYSW y2 kp VIN VIN sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 XMBYR yr vbp VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA
 XMOR VG yr VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -113,7 +112,7 @@ XMBPOFF vbp en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=
 XMRS cr VG VIN VIN sg13_hv_pmos w=50u l=0.5u ng=5 as=11p ad=11p ps=62.2u pd=62.2u $ 1/30 of the pass device
 XMCRR cr vbn VSS VSS sg13_hv_nmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.6 uA
 XMCRD cr cr VIN VIN sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCRY yr cr VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ x40 into yr
+XMCRY yr cr VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ x20 into yr
 XMCRM qc cr VIN VIN sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ x10
 XMCQD qc qc VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKV VG qc kv VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ keeper

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again by a second reading of the plan and the specification. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that shows it. Rows R1 to R11 come from the first reading, rows S1 and S2 from the second, and rows K1 to K6 from a reading of the changed correction circuit (proportional branches, keeper, shorter hold and power-up operating points), given only the specification and the changed plan. Every covering bench runs on the schematic in ``signoff run`` at the typical, slow and fast corners, and under mismatch where its row asks for it. Where a row below gives figures, they are from that run. The rows that it still misses are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, and N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built. Every covering bench runs on the schematic in ``signoff run`` at the typical, slow and fast corners, and under mismatch where its row asks for it; no block is drawn and extracted yet, so nothing below is covered on an extracted layout. The rows that are still missed, and the gaps, are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - R1
      - high
      - A correction branch that idles just below its threshold gains only a decade of current for every 84 to 110 mV. Going from 50 nA to 100 uA then needs 280 to 360 mV of droop, and undershoot and overshoot fail at every corner.
-     - Each branch has gain ahead of a current threshold. The threshold is a bias current subtracted at the node before the output device, so the branch goes from 14 nA to 34 uA within 30 mV at the output and peaks near 70 uA; the hundreds of microamps of the budget were given up for stability at light load (``doc/nlc.rst``).
-     - ``nlc_block`` (transfer, band edges, current 15 mV past the edge); ``load_step``
+     - Each branch has a current threshold at a class-AB node and a gain of 50 after it, so the output goes from the rest level to 1 uA within about 10 mV and reaches 100 uA on the step's law in 25 to 30 ns (``doc/nlc.rst``).
+     - ``nlc_block`` (band edges, ``t100_*_ns``); ``load_step``
    * - R2
      - high
      - After the source branch fires on the 5 mA to 50 uA step, the charge left on VG moves VOUT across the opposite threshold through Cc. The branches then take turns and the output rings for microseconds.
-     - Each branch is clamped by a replica of the pass device (source branch near 20 uA of pass current, sink branch near 6 mA), a keeper holds the pass current near 15 uA once armed, and the branches turn off about 12 ns after re-entering the band. The output devices are kept at x1 for the sink and x0.25 for the source: larger ones let the feed-through of VG onto VOUT by Cc drive the loop round a limit cycle at 50 uA, 0.2 mA or 0.5 mA (``doc/failures.rst``).
-     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``nlc_block`` (``toff_sink_ns``, ``toff_source_ns``)
+     - Each branch is clamped by a replica of the pass device (source near 20 uA of pass current, sink near 8 mA), a keeper holds the pass current near 20 uA once armed, and the rate input of the opposite branch sees VOUT turn and opposes it. The class-AB threshold nodes never collapse, so a branch stops within a few nanoseconds of leaving its band.
+     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``hold``
    * - R3
      - high
      - The divider's 100 kOhm with 0.35 to 0.5 pF on VFB puts a pole near 3 MHz, which takes 13 degrees at 0.75 MHz.
@@ -40,7 +40,7 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - R6
      - high
      - At enable the output is far below regulation, so a sink branch that senses DC conducts fully and drives VOUT through Cc to about 1.6 V.
-     - An arm latch in ``nlc``, cleared while disabled, keeps the source branch off and limits the sink branch to a start current of 10 to 20 uA until VFB first reaches the band.
+     - An arm latch in ``nlc``, cleared while disabled, holds the sink output at ground and allows only an 8 uA start current, gated by a sink-side detector, until VFB reaches the band. The source branch is live from enable and brakes the ramp near the top.
      - ``startup`` at 50 uA and 5 mA (``vout_peak_v``)
    * - R7
      - high
@@ -70,41 +70,125 @@ The plan was broken by reading before any circuit existed, and again by a second
    * - S1
      - high
      - EN rises while VOUT is still at 1.1 V between bursts. The divider foot was open, so VFB starts at 1.1 V and decays for about 0.4 us. An NLC that arms at once sets its latch, VFB then drops below the band, and the sink branch gives its full current, so VOUT overshoots past 1.32 V. The start-up rows begin from a discharged output and do not show it.
-     - The arm latch cannot be set until the NLC bias is up and a hold of about 0.9 us has passed, by which time VFB has settled to half of VOUT; the hold ends before a start ramp does, so the source branch is armed to catch it.
-     - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner. At typical the peak from 1.1 V is 1.274 V and the time 1.05 us; the first cut peaked at 1.349 V because its hold outlasted the start ramp (``doc/failures.rst``)
+     - The latch cannot be set until the NLC bias is up and a hold of about 1 us has passed, by which time VFB has settled to half of VOUT, and it sets only while the sink side is idle.
+     - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner (see R20)
    * - S2
      - high
      - A sample whose amplifier regulates 20 mV low, which the output window allows, leaves the sink branch conducting when its edge is only 15 mV away. Its conductance swamps the amplifier's and the loop rings, while the output still lies in its window.
-     - The band's inner edge is placed near 32 mV, beyond the amplifier's offset, within the 40 mV maximum. The case holds for the circuit as built: under mismatch the NLC's own edges spread from -50 to +16 mV, 7 of 20 phase-margin samples read a loop dominated by a branch, one sample gives 32.9 degrees, and the first cut gave -2.2 degrees at fast and 0.5 mA (80.7 degrees after the change of row K1). Sizing the NLC's mirrors and references for matching is still open (``signoff/pending``).
-     - ``nlc_block`` band edges (own rows ``nlc_band_low`` and ``nlc_band_high``, and their ``_mismatch`` rows with 10 samples); own rows ``phase_margin_mismatch``, ``settle_after_rise_mismatch`` and ``settle_after_fall_mismatch`` with 10 samples. At typical the edges are -31.7 and +33.9 mV; the mismatch rows run in ``signoff run`` only
+     - The edges are placed near 33 mV at typical, and the rest current into VG is a row of its own with VFB held 10 mV either side of VREF (20 mV at VOUT). The first circuit's edges spread from -56 to +16 mV under mismatch; the rebuilt circuit's spread from -41.9 to -25.3 mV and from 29.6 to 44.1 mV in 10 samples at tt, and two samples carry 5.2 and 214 nA into VG at -20 mV, so the case still holds in the tail of the spread (``signoff/pending``).
+     - ``nlc_block`` (own rows ``nlc_band_*``, their ``_mismatch`` rows, ``nlc_rest_current`` and its ``_mismatch`` row); own rows ``phase_margin_mismatch``, ``settle_after_*_mismatch``
    * - K1
      - high
-     - Past its edge a branch adds about 1 mS (sink) or 0.27 mS (source) from VOUT to VG against about 19 uS for the amplifier, so a branch that conducts at the operating point moves the crossover to 9 to 33 MHz, past the output pole.
-     - Held for the circuit as first built: phase margin -2.2 degrees at fast and 0.5 mA, where a power-up outside CI cycled between 1.11 and 1.40 V. Wider thresholds and a x0.75 sink output now give 80.7 degrees there and settle from 0.1 to 2 mA at fast. Under mismatch 7 of 20 samples still read the loop through a branch. The review proposes that every AC bench fail when an NLC output carries more than 0.1 uA at its operating point, and a wider source band.
-     - ``loop_ac`` at fast; ``phase_margin_mismatch`` (own row); both in ``signoff/pending``
+     - Past its edge a branch of the first circuit added about 1 mS from VOUT to VG against about 19 uS for the amplifier, so a branch that conducts at the operating point moves the crossover past the output pole.
+     - Held for the first circuit (-2.2 degrees at fast and 0.5 mA). The rebuilt circuit keeps at most a few nA into VG at rest (R15), and its phase margin is read with every branch idle.
+     - ``loop_ac`` at every corner; ``phase_margin_mismatch``; ``nlc_rest_current``
    * - K2
      - high
-     - At the fast corner the start ramp ends before the 0.9 us hold, so the source branch is armed too late to catch it.
-     - Checked and not the cause here: a hold of 0.6 us left the fast peaks unchanged to the millivolt (``doc/failures.rst``). The ramp rate, with the amplifier pulling VG as well, is. Still open. Setting the latch when the sink detector releases, as the review proposes, is not built.
-     - ``startup`` and ``startup_charged`` at fast; both in ``signoff/pending``
+     - At the fast corner the start ramp ends before the hold, so the source branch is armed too late to catch it.
+     - The rebuilt source branch is live from enable, the start current is 8 uA and ends 60 mV below regulation; the fast peak is 1.289 V (``doc/failures.rst``).
+     - ``startup`` and ``startup_charged`` at fast
    * - K3
      - high
-     - The branch fires 0.725 uA above a 3.33 uA copy, with the mirrors in weak inversion, so each millivolt of threshold mismatch moves the edge about 3.6 mV and the spread eats the undershoot margin.
-     - Holds: sink edges from -50 to -23 mV under mismatch and undershoot up to 156 mV in 3 of 10 samples. Longer copies alone did not help (``doc/failures.rst``); strong-inversion mirrors sized for a 2 percent 3-sigma error are the proposed fix, not built yet.
-     - ``nlc_band_*_mismatch`` (own rows) and ``undershoot_mismatch``; in ``signoff/pending``
+     - The first circuit fired 0.725 uA above a 3.33 uA copy with its mirrors in weak inversion, so its edges spread with every millivolt of mismatch.
+     - The rebuilt threshold is a copy of the tail's reference against a strong-inversion copy of the pair's load (R19). The spread is narrower (sink -41.9 to -25.3 mV in 10 samples at tt) but one sample on each side still leaves its row (``signoff/pending``).
+     - ``nlc_band_*_mismatch``; ``undershoot_mismatch`` at tt and slow
    * - K4
      - high
      - With a loop gain of 6 at 100 kHz, supply rejection at 5 mA is about 16 dB.
-     - Wrong for this circuit: the amplifier's tail already grows with load through a replica of the pass device (unity-gain frequency 5.2 MHz at 5 mA), and ``psr`` gives 31.9 to 32.6 dB at the three corners.
+     - Wrong for this circuit: the amplifier's tail grows with load through a replica of the pass device (unity-gain frequency about 5 MHz at 5 mA), and ``psr`` gives about 32 dB at every corner.
      - ``psr``; ``loop_ac`` prints ``ugf_mhz``
    * - K5
      - medium
      - The AC benches linearise the state at the end of a 12 us power-up. If a branch is cycling there, the margin depends on where the run ends.
-     - Holds as a gap: no bench checks that this state is stationary. Not built yet.
-     - ``signoff/pending`` (``review_ac_stationary``)
+     - ``hold`` powers up at 50 uA, 0.5 mA and 5 mA, the loads of ``loop_ac`` and ``psr``, kicks a branch, and requires 2 mV or less of ripple 5 us later, at every corner and with mismatch at 0.2 and 5 mA. The AC benches still do not check their own state.
+     - ``hold`` (own rows ``hold_ripple``, ``hold_ripple_mismatch``)
    * - K6
      - low
      - The keeper forms a loop of its own (VG, replica, clamp node, keeper) with little margin, and no bench shows it.
-     - Holds as a gap: ``load_step`` settles after the 5 mA to 50 uA step in 0.86 us at typical with the keeper acting, but the keeper loop has no loop-gain bench. Not built yet.
-     - ``signoff/pending`` (``review_keeper_loop``)
-
+     - The 1 mA kick of ``hold`` at 50 uA falls back to 50 uA with the keeper and source clamp acting, and the ripple 5 us later must stay under 2 mV at every corner. No loop-gain bench of the keeper alone is built.
+     - ``hold`` at 50 uA; ``load_step`` settling after the fall
+   * - R12
+     - high
+     - A branch that senses only the rate of VOUT acts only while VOUT falls faster than its threshold rate, but the pass current must grow for the whole 200 ns ramp, so the undershoot is at least the threshold rate times the ramp time (200 mV at 1 V/us).
+     - Each branch sums the level current of the shared pair and the rate current of its 1 pF Cs against one threshold (``doc/nlc.rst``).
+     - ``undershoot`` and ``undershoot_mismatch`` at tt and slow; ``nlc_block`` (``rate_*_vus``, band edges)
+   * - R13
+     - high
+     - While a branch conducts at high pass current, the rate path, the pass device and the output capacitor close a fast loop whose gain is K Cs over Cc. With mirror poles at 20 to 50 MHz it oscillates once K Cs passes about 0.45 of Cout, and a dead band does not stop it.
+     - K falls with the pass current: a replica of the pass device lets a second diode into each output mirror, so K Cs falls from 50 pF at light load to about 12 pF (sink) or 25 pF (source) by 1 mA. A constant 50 pF rang at 25 MHz (``doc/failures.rst``).
+     - ``hold`` at 50 uA, 0.2, 0.5, 1, 2 and 5 mA at every corner, and with mismatch at 0.2 and 5 mA; ``load_step`` settling
+   * - R14
+     - high
+     - At the slow corner VOUT falls 150 mV within 36.5 ns of the start of the ramp. A branch whose input must first move by several thermal voltages and whose gain devices then swing 0.3 V reaches 100 uA too late.
+     - The rate current arrives through a low-impedance cascode source, the threshold node is class-AB and never collapses, and the output gate is the only node with a large swing.
+     - ``nlc_block`` (``t100_sink_ns``, ``t100_source_ns``, own rows of 20 ns, not met); ``undershoot`` at slow
+   * - R15
+     - medium
+     - A branch that leaks 50 nA into VG at rest is a path of about 14 uS from VOUT against 19 uS for the amplifier at 50 uA, and the phase margin falls to 44 to 48 degrees.
+     - A bleed of twice the edge current holds each output gate off at rest. The rest current is measured with VFB at VREF and 10 mV either side.
+     - ``nlc_block`` (own rows ``nlc_rest_current`` at every corner and ``nlc_rest_current_mismatch``); ``phase_margin`` and ``phase_margin_mismatch`` at 50 uA
+   * - R16
+     - high
+     - With a 10 ns branch and K Cs of 20 pF only 22 to 61 uA reaches VG 20 ns into the ramp at slow, and a constant K Cs of 30 pF leaves the rate loop 8 to 15 degrees at 5 mA.
+     - K Cs is 50 pF at light load and falls with the pass current (R13). The branch is still slower than 10 ns (R14).
+     - ``nlc_block`` time to 100 uA at every corner; ``hold`` at 5 mA; ``undershoot_mismatch`` at slow
+   * - R17
+     - high
+     - The output device must rise from a few nA to 100 uA, a gate swing of about 0.34 V, and a Cs that lands on the threshold node sees that node's own 1 to 2 pF, so a 50 mV move of VSNS cannot lift it.
+     - Cs lands on the source of the cascode that carries the level copy, and the threshold node carries 0.2 uA in each of its two devices at the threshold.
+     - ``nlc_block`` (``t100_*_ns`` from rest, ``rate_*_vus``)
+   * - R18
+     - high
+     - If the level path alone had to reach 300 uA at 1 mS, the pair's tail would be about 66 uA and iq would reach about 102 uA.
+     - The level path saturates near 3.7 uA times K (about 190 uA) and the rate path carries the peak. The tail is 8 uA and the NLC idles near 31 uA.
+     - ``iq`` and ``iq_mismatch``
+   * - R19
+     - high
+     - A pair that needs 9 to 18 per volt of gm/I in the cold needs 0.12 to 0.24 V more gate-source voltage than the amplifier's weak-inversion pair, and no longer fits at ss, 1.6 V and -20 C. With the threshold mirrored from the bias, a 10 percent loss of tail moves both edges far out.
+     - The pair stays in weak inversion at an 8 uA tail, and the tail and both thresholds are copies of the same ``IB`` units, so a change of ``IB`` moves neither edge.
+     - ``nlc_block`` band edges at slow; ``nlc_band_*_mismatch`` at tt; crossings at slow and hot, 1.6 V (``doc/crossings.rst``)
+   * - R20
+     - medium
+     - At ff and 3.0 V with VOUT at 1.1 V at enable, VFB starts at 1.1 V and falls through the band 0.35 to 0.44 us later. A latch that sets on any entry would release the sink onto an output that is 100 mV low.
+     - The latch sets only after the hold of about 1 us, and only while the sink side is idle, so VFB has to be inside the band, reached from below.
+     - ``startup_charged`` from 1.1 V and 0.6 V at every corner (own rows)
+   * - N1
+     - high
+     - Once a branch conducts at 5 mA, the rate path acts like a Miller capacitor of K Cs behind the 9 ns pole of the sense node. With 25 mS in the pass device the crossover lands between 87 and 274 MHz, where that pole alone leaves 14 to 25 degrees, and a 4 mV ripple at 40 MHz already exceeds the rate threshold.
+     - Holds as a gap: no bench measures the loop while a branch conducts. ``hold`` and ``load_step`` show no ringing after the branches stop, at every corner.
+     - ``hold``; ``load_step`` settling; an AC bench at a forced branch current is not built (``signoff/pending``, ``review_firing_margin``)
+   * - N2
+     - medium
+     - The switch that lets in the second diode passes at most nine times the replica current, so the gain falls to a quarter only while the branch's own current stays below about 5 percent of the pass current. A 10 V/us event at 1 mA goes past that and K returns to 50.
+     - Holds as stated. ``hold`` with its 1 mA kick in 20 ns at 1, 2 and 5 mA shows no cycling, so it is not built differently.
+     - ``hold`` at every load and corner
+   * - N3
+     - medium
+     - The sink clamp's 20 uA reference follows ``IB``, which is 15 percent low at the slow corner, so the clamp tripped near 5 mA and could steal the sink's drive before the pass device carried the load.
+     - Fixed: the reference is 26 uA (about 8 mA at typical, 5.6 mA at slow).
+     - ``load_step`` and ``undershoot_mismatch`` at slow
+   * - N4
+     - medium
+     - The estimated edge spread (about 8 mV one sigma with the amplifier's offset) puts 30 mV edges only about 3 sigma from zero, and 10 samples cannot show the tail.
+     - Holds: 10 samples at typical already put one edge on each side outside its row and two samples over 5 nA at rest, and the 200-sample run that the reading asks for is not made. Longer reference units (16u/4u) and a wider pair moved the slow corner's rest current to 69 nA in a run outside CI and were not kept (``doc/failures.rst``).
+     - ``nlc_band_*_mismatch``, ``nlc_rest_current_mismatch``
+   * - N5
+     - medium
+     - Holding ``ws`` at VIN until armed leaves the follower on that node conducting tens of microamps from VIN through the switch.
+     - Fixed: ``ws`` stays live and only the output gate ``zs`` is held at ground until armed.
+     - ``startup``; ``iq``; ``disabled``
+   * - N6
+     - low
+     - A 60 nA source into 32 fF reaches a threshold-level trip in 0.23 to 0.64 us, not 1 us.
+     - Wrong for the circuit as built: the trip is a weak-pull-up inverter, and ``nlc_block`` measures a hold of about 1.7 us at typical.
+     - ``nlc_block`` (``hold_us``, ``tarm_us``); ``startup_charged``
+   * - N7
+     - low
+     - The replica stacks that bias the followers have little headroom at ss, 1.6 V and -20 C.
+     - Holds marginally: 0.19 V remains across the sink side's 0.2 uA sink and 0.21 V across the source side's 0.15 uA source (operating point at slow, schematic). The edges at slow stay within their rows.
+     - ``nlc_block`` at slow; crossings at slow and hot, 1.6 V
+   * - N8
+     - low
+     - The undershoot misses the 90 mV stretch row.
+     - Holds: the stretch row is printed unmet and gates nothing.
+     - ``undershoot_stretch``

@@ -98,6 +98,79 @@ and 3.0 mV rms at 5 mA (worst case 4.7 mV). Divider mismatch is included.
 This is 1.0 mV and 1.5 mV rms at the input, which is well inside the
 1.176 V to 1.224 V window.
 
+Layout
+------
+
+.. image:: ea_fc_layout.png
+   :width: 100%
+
+The amplifier is drawn by layout/ea_fc.py, a klayout.db script that places
+the PDK's PCells (pmosHV, nmosHV, cmim, ntap1, ptap1 and one via_stack) one at
+a time and wires them at coordinates of its own. Run ``make layout`` to write
+build/gds/ea_fc.gds, and ``make layout-image`` to redraw the figure above. The
+same target writes build/schematic/ea_fc.spice, which is cells/ea_fc.spice
+without the estimated wire loads (XCW1 to XCW6). LVS compares the layout with
+that file.
+
+Every transistor is drawn as its ng fingers, each a single-gate PCell of width
+w/ng and length l. The fingers stand in seven rows. Each row has its gate
+tracks on Metal2 above it and its source and drain tracks on Metal2 below it,
+and every track runs to a Metal3 spine for its net at the left edge. The
+Miller capacitor is placed on the right. Its TopMetal1 plate is taken to VG
+through a via stack and a Metal4 strap, and its Metal5 plate is VOUT.
+
+=========  ==========================================  ==============================
+Row        Devices                                     Arrangement
+=========  ==========================================  ==============================
+pair (2)   XMP1 (A), XMP2 (B)                          ABBAABBAABBA over BAABBAABBAAB,
+                                                       dummies at both ends, own
+                                                       NWell on TAIL
+load       XMP3 (A), XMP4 (B), then XMP5, XMP6, XMPCB  ABBAAB, dummies at both ends
+bias       XMPT (T), XMPN, XMPB, XMPC                  T N B T C T, dummies at both
+                                                       ends
+enable     XMPI, XMPD1 to XMPD3, XMPR1, XMPR2          in order
+cascodes   XMN3 (A), XMN4 (B), then XMNC, XMNI,        ABBAABBA, dummies at both ends
+           XMND1, XMND2
+sinks      XMN1 (A), XMN2 (B) between XMNB and XMNP    ABBAAB, dummies at both ends
+=========  ==========================================  ==============================
+
+A dummy has its gate, source and drain on one net (TAIL, VIN or VSS), so LVS
+drops it. Every PMOS row sits in one NWell with an ntap1 at each end, and the
+load row has a third in the middle. Every NMOS row has a ptap1 at each end and
+one in the middle. The ports are labelled on their Metal3 spines, and VOUT on
+the Metal5 plate.
+
+The script also measures two rules on its own drawing and prints them.
+
+=====================================================  ========  ========
+Measured by layout/ea_fc.py                            Drawn     Rule
+=====================================================  ========  ========
+farthest N+ active from a substrate tie (LU.b)         14.25 um  20 um
+space beside a Metal3 line wider than 0.39 um          0.50 um   0.24 um
+Metal1, Metal4, Metal5: neighbour over a run of 1 um   none      0.22 um,
+                                                                 0.24 um,
+                                                                 0.6 um
+Metal2, TopMetal2: lines over the rule's width         none
+=====================================================  ========  ========
+
+``signoff run signoff/ea_fc.toml`` runs the PDK's DRC deck (no violation;
+density and antenna rules are not run), LVS (28 devices and 8 ports match) and
+extraction (513 fF of wiring capacitance, no wire resistance). Its one row holds
+the phase margin at 5 mA of the block bench, with the extracted amplifier in
+place of the schematic, to at least 60 deg at every corner.
+
+==========================  =======  =======  =======
+Extracted                   tt       slow     fast
+==========================  =======  =======  =======
+phase margin, 5 mA (deg)    73.2     73.6     74.1
+UGF, 5 mA (MHz)             4.71     4.73     4.41
+dc loop gain, 5 mA (dB)     91.8     88.9     95.2
+==========================  =======  =======  =======
+
+Note that the slow corner of the extracted netlist needs ``rshunt=1e12`` in
+that configuration. Without it, gmin and source stepping fail and the
+transient fallback leaves VG near 0 V, so the bench prints no loop figures.
+
 Open points
 -----------
 
@@ -111,6 +184,11 @@ Open points
   5 mA is 3.6 MHz to 4.0 MHz over the three corners.
 * Every figure assumes an ideal 1 uA at IB. The spread of bias_bm over the
   corners scales the light-load UGF directly.
+* The regulator configuration (signoff/mbarel.toml) still simulates the
+  schematic with its estimated wire loads. The layout key and the removal of
+  XCW1 to XCW6 from cells/ea_fc.spice are still to come.
+* The FOLDL and FOLDR tracks of the pair rows run side by side (23 fF
+  between them), as do INP and INN (10 fF).
 * The ngspice operating point of the complete bench does not converge at the
   slow corner without the bench's .nodeset lines. Newton, gmin and source
   stepping all fail, and the fallback transient operating point is

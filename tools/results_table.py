@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Results table for the README from a signoff report."""
+import json
+import sys
+
+
+def spec_items(report):
+    checks = report.get("checks", {})
+    spec = checks.get("spec")
+    if not spec or "items" not in spec:
+        raise SystemExit("results_table: the report has no spec check")
+    return spec["items"]
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: results_table.py build/signoff/NAME/report.json")
+    with open(sys.argv[1]) as handle:
+        report = json.load(handle)
+    print(f"results_table: {report.get('name')} verdict {report.get('verdict')}", file=sys.stderr)
+
+    # one line a row, worst figure as signoff words it
+    print("| Row | Worst figure over the corners and mismatch, with its limit | Result |")
+    print("|---|---|---|")
+    for item in spec_items(report):
+        text = item.get("text", "").replace("|", "/")
+        print(f"| {item['name']} | {text} | {item['status']} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -153,6 +153,14 @@ Metal1, Metal4, Metal5: neighbour over a run of 1 um   none      0.22 um,
 Metal2, TopMetal2: lines over the rule's width         none
 =====================================================  ========  ========
 
+The script writes no GDS when either measured rule is missed, so ``make
+layout`` fails on such a drawing. This is the check that catches the planted
+layout fault of ``signoff/ea_fc.toml`` (the sink row placed without its three
+substrate ties, ``tests/faults/ea_fc_sink_row_without_ties.patch``): the
+farthest N+ active is then 20.82 um from a tie. The PDK's DRC deck that
+signoff runs passed that drawing, so in this flow LU.b rests on the script's
+own measurement.
+
 ``signoff run signoff/ea_fc.toml`` runs the PDK's DRC deck (no violation;
 density and antenna rules are not run), LVS (28 devices and 8 ports match) and
 extraction (513 fF of wiring capacitance, no wire resistance). Its one row holds

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 
 import klayout.db as db
 
@@ -297,6 +298,7 @@ print("ea_fc: measuring the drawing")
 worst, where = latch_up_margin()
 print(f"ea_fc: LU.b farthest N+ active from a substrate tie {worst:.2f} um at {where} "
       f"(rule 20 um, margin {20 - worst:.2f} um)")
+shortfalls = [f"LU.b by {worst - 20:.2f} um"] if worst > 20 else []
 
 RULES = [("Metal1", 0.3, 0.22), ("Metal2", 0.39, 0.24), ("Metal3", 0.39, 0.24), ("Metal4", 0.39, 0.24),
          ("Metal5", 0.39, 0.24), ("TopMetal2", 5.0, 5.0)]
@@ -321,6 +323,13 @@ for name, width, rule in RULES:
     else:
         print(f"ea_fc: {name} nearest space beside a wide line {space:.3f} um at {where} "
               f"(rule {need:g} um, margin {margin:.3f} um, {len(found)} wide lines)")
+        if margin < 0:
+            shortfalls.append(f"{name} wide-line space by {-margin:.3f} um")
+
+# Refuse a drawing that misses its own measured rules
+if shortfalls:
+    print(f"ea_fc: measured rules missed: {', '.join(shortfalls)}; no GDS written")
+    sys.exit(1)
 
 # Write the GDS
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)

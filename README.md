@@ -70,7 +70,7 @@ The drawn error amplifier (`layout/ea_fc.py`, `signoff run signoff/ea_fc.toml`, 
 
 ## Status
 
-Every block is at transistor level on the schematic, with junction areas and estimated wire loads, and every row of the specification has a bench. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs: undershoot and overshoot stay at or below about 116 mV over the corners and with mismatch at tt and slow. Its own rows on band edges under mismatch, rest current under mismatch and the time to 100 uA are not all met, and the phase-margin mismatch row cannot be read in 7 of 20 samples, where the open loop has a slow right-half-plane pole from the amplifier's load-adaptive tail; `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures. The Verilog-A model, the drawn correction circuit, the extracted netlists in the regulator's benches, the planted faults and the datasheet are not built yet. The crossings of the specification's ranges were run once outside CI (`make crossings`, `doc/crossings.rst`).
+Every block is at transistor level on the schematic, with junction areas and estimated wire loads, and every row of the specification has a bench. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs: undershoot and overshoot stay at or below about 116 mV over the corners and with mismatch at tt and slow. Its own rows on band edges under mismatch, rest current under mismatch and the time to 100 uA are not all met, and the phase-margin mismatch row cannot be read in 7 of 20 samples, where the open loop has a slow right-half-plane pole that two runs trace to the amplifier's load-adaptive tail; `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures. The Verilog-A model, the drawn correction circuit, the extracted netlists in the regulator's benches, the second planted circuit fault (one that moves a figure of the model) and the datasheet are not built yet. Two planted faults run in CI: a sink threshold drawn 2 um too wide in `cells/nlc.spice`, caught by `nlc_band_low`, and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement (`tests/faults/`). The crossings of the specification's ranges were run once outside CI (`make crossings`, `doc/crossings.rst`).
 
 ## Use
 
@@ -94,6 +94,6 @@ make layout  # the drawn error amplifier, build/gds/ea_fc.gds, and its schematic
 | `benches/` | ngspice testbenches, and the waveform measurements in `measure.py` |
 | `layout/` | `ea_fc.py` (the klayout.db script that draws the error amplifier) and `image.py` (its datasheet picture) |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/` | tests of the measurements, with their cases in `tests/cases/` |
+| `tests/` | tests of the measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tools/` | `junctions.py` (fills and checks junction areas), `sim_table.py` (the table of `make sim`) |
 | `doc/` | block notes (`bias_bm`, `ea_fc`, `nlc`, `pass_pmos`), the design review (`design_review.rst`) and the design failures met so far (`failures.rst`) |

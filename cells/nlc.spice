@@ -18,7 +18,7 @@ XMVC vcas IB VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XMDVC vcas vcas VSS VSS sg13_hv_nmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vt + 0.5 V: the copies keep 0.4 V across them
 XMVCOFF vcas ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMVCP vcasp vbn VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDVCP vcasp vcasp VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vt + 0.4 V below VIN
+XMDVCP vcasp vcasp VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.4 V below VIN at typical
 XMVCPOFF vcasp en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCVC vcas VSS cap_cmim w=18u l=18u $ 0.5 pF: the output cascodes would couple the gain nodes back into the inputs
 XCVCP VIN vcasp cap_cmim w=18u l=18u
@@ -39,12 +39,12 @@ XMCC1 ws vcas s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 XCSS VSNS s1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMS1OFF s1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sink threshold at the diode node, 0.535 of the tail
+* sink threshold at the diode node, 0.53 of the tail
 XMTHS ws IB VIN VIN sg13_hv_pmos w=34.0u l=2u ng=4 as=9.01p ad=6.46p ps=53.12u pd=35.52u $ 4.25 units
 XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, carries 0.2 uA to tens of uA
 XMKS ws vks VSS ws sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ takes the deficit, so ws never leaves its working level; own well
 
-* sink clamp gate: at the threshold XMDWS and XMKS each carry 0.2 uA
+* gate of the sink's deficit follower: at the threshold XMDWS and XMKS each carry 0.2 uA
 XMRS1 nks nks VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRS2 vks vks nks nks sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ own well, like XMKS
 XMRS3 vks vbn VSS VSS sg13_hv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA
@@ -67,7 +67,8 @@ XMBZOFF vbz ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u p
 
 * Gain that falls with the pass current: a replica of the pass device sets
 * how much of zs and yr the extra diodes may take, so K.Cs falls from about
-* 30 pF at light load to under 10 pF by 1 mA and the rate loop stays damped.
+* 50 pF at light load to about 12 pF (sink) and 25 pF (source) by 1 mA and
+* the rate loop stays damped.
 XMRG kd VG VIN VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1/300 of the pass device
 XMKD kd kd VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMKN kp kd VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -85,10 +86,10 @@ XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion
 XMC2 wr a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side: less current as VOUT rises
-XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ longer than the sink's pmos, against the larger nmos mismatch
+XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the width of the sink's pmos, against the larger nmos mismatch
 XMKR VIN vkr wr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ supplies the deficit; wide against its body effect
 
-* source clamp gate
+* gate of the source's deficit follower: 0.15 uA in the replica
 XMRR0 vkr IB VIN VIN sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.15 uA
 XMRR1 vkr vkr nkr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMRR2 nkr nkr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -130,7 +131,7 @@ XMST1 VG sa st1 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMST2 st1 armb st2 VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMST3 st2 vbn VSS VSS sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 8 uA: a start ramp that the source branch can still brake at 3.0 V
 
-* arm hold, about 0.9 us from enable
+* arm hold, about 1.7 us from enable at typical
 XMHC hold IB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCH hold VSS cap_cmim w=4.6u l=4.6u
 XMHR hold ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

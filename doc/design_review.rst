@@ -70,7 +70,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - S1
      - high
      - EN rises while VOUT is still at 1.1 V between bursts. The divider foot was open, so VFB starts at 1.1 V and decays for about 0.4 us. An NLC that arms at once sets its latch, VFB then drops below the band, and the sink branch gives its full current, so VOUT overshoots past 1.32 V. The start-up rows begin from a discharged output and do not show it.
-     - The latch cannot be set until the NLC bias is up and a hold of about 1 us has passed, by which time VFB has settled to half of VOUT, and it sets only while the sink side is idle.
+     - The latch cannot be set until the NLC bias is up and a hold of about 1.7 us (``nlc_block`` at typical) has passed, by which time VFB has settled to half of VOUT, and it sets only while the sink side is idle.
      - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner (see R20)
    * - S2
      - high
@@ -85,7 +85,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - K2
      - high
      - At the fast corner the start ramp ends before the hold, so the source branch is armed too late to catch it.
-     - The rebuilt source branch is live from enable, the start current is 8 uA and ends 60 mV below regulation; the fast peak is 1.289 V (``doc/failures.rst``).
+     - The rebuilt source branch is live from enable, the start current is 8 uA and ends 60 mV below regulation; the fast peak is 1.279 V in ``signoff run`` (``doc/failures.rst``).
      - ``startup`` and ``startup_charged`` at fast
    * - K3
      - high
@@ -115,7 +115,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R13
      - high
      - While a branch conducts at high pass current, the rate path, the pass device and the output capacitor close a fast loop whose gain is K Cs over Cc. With mirror poles at 20 to 50 MHz it oscillates once K Cs passes about 0.45 of Cout, and a dead band does not stop it.
-     - K falls with the pass current: a replica of the pass device lets a second diode into each output mirror, so K Cs falls from 50 pF at light load to about 12 pF (sink) or 25 pF (source) by 1 mA. A constant 50 pF rang at 25 MHz (``doc/failures.rst``).
+     - K falls with the pass current: a replica of the pass device lets a second diode into each output mirror, so K Cs falls from 50 pF at light load to about 12 pF (sink) or 25 pF (source) by 1 mA, as estimated from the diode ratios. A constant 50 pF rang at 25 MHz (``doc/failures.rst``).
      - ``hold`` at 50 uA, 0.2, 0.5, 1, 2 and 5 mA at every corner, and with mismatch at 0.2 and 5 mA; ``load_step`` settling
    * - R14
      - high
@@ -150,7 +150,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R20
      - medium
      - At ff and 3.0 V with VOUT at 1.1 V at enable, VFB starts at 1.1 V and falls through the band 0.35 to 0.44 us later. A latch that sets on any entry would release the sink onto an output that is 100 mV low.
-     - The latch sets only after the hold of about 1 us, and only while the sink side is idle, so VFB has to be inside the band, reached from below.
+     - The latch sets only after the hold of about 1.7 us, and only while the sink side is idle, so VFB has to be inside the band, reached from below.
      - ``startup_charged`` from 1.1 V and 0.6 V at every corner (own rows)
    * - N1
      - high
@@ -185,7 +185,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - N7
      - low
      - The replica stacks that bias the followers have little headroom at ss, 1.6 V and -20 C.
-     - Holds marginally: 0.19 V remains across the sink side's 0.2 uA sink and 0.21 V across the source side's 0.15 uA source (operating point at slow, schematic). The edges at slow stay within their rows.
+     - Holds marginally: 0.19 V remains across the sink side's 0.2 uA sink and 0.21 V across the source side's 0.15 uA source (operating point of a test deck of the NLC alone at slow, schematic). The edges at slow stay within their rows.
      - ``nlc_block`` at slow; crossings at slow and hot, 1.6 V
    * - N8
      - low

@@ -198,21 +198,23 @@ A rate input through a flipped voltage follower rang
 
 The first rate input tried for the rebuilt circuit was a flipped voltage
 follower at the node where the sense capacitor lands, tried on its own in a
-deck outside CI with a 1 pF capacitor and VSNS on the step's t-squared law.
+transistor-level test deck outside CI (ngspice, tt, slow and fast) with a
+1 pF capacitor and VSNS on the step's t-squared law.
 Its output current overshot the ideal Cs dV/dt by up to 70 percent and rang
 near 25 MHz, and at 3.0 V it answered 8 ns late. Cause: the follower's two
 poles sit at the 1 pF node and at the gate node of its feedback device, with
 no damping between them, and its impedance above the loop's crossover is only
 1/gm of the common-gate device. Fix: the capacitor lands on the source of the
-cascode that already carries the level copy (4 uA), which gives the same
-time constant (about 9 ns) without ringing.
+cascode that already carries the level copy (4 uA). Its time constant is
+about 9 ns, estimated from the cascode's gm, and it does not ring.
 
 Replica stacks of the class-AB nodes did not fit at 1.6 V
 ---------------------------------------------------------
 
 The gate of each follower that takes the deficit at a threshold node comes
-from a stack of two diodes at the replica current. At the slow corner the
-PMOS stack of the sink side needed 1.53 V, because the upper device sat in
+from a stack of two diodes at the replica current. In a test deck of the NLC alone
+(schematic, slow corner, VSNS on the step's law) the PMOS stack of the sink
+side needed 1.53 V, because the upper device sat in
 the common n-well with 0.65 V of back bias, so its current sink was pushed
 into triode, the follower's gate fell to ground, and the diode of the node
 carried about 12 nA instead of 0.3 uA. The sink branch then fired only after
@@ -226,12 +228,12 @@ Output cascodes coupled back into the inputs
 
 Cascodes added under the x10 mirrors (against channel-length modulation,
 which moved the source edge from 40 mV at typical to 26 mV at 3.0 V) shared
-their gates ``vcas`` and ``vcasp`` with the input cascodes. In the block
-bench the source branch then oscillated near 5 MHz at rest, with ``vcas``
+their gates ``vcas`` and ``vcasp`` with the input cascodes. In a test deck of the
+NLC alone (schematic, tt) the source branch then oscillated near 5 MHz at rest, with ``vcas``
 swinging 130 mV: the output node's swing reached the bias node through the
 large cascode's gate capacitance and moved the input cascode. Fix: 0.5 pF of
-cmim on each bias node to its rail. The edges then agree within 3 mV over the
-three corners.
+cmim on each bias node to its rail. In the same deck the source
+edges then agree within 3 mV over the three corners.
 
 Rate loop ringing at 25 MHz with a constant gain
 ------------------------------------------------
@@ -250,26 +252,40 @@ for the source). With 1 pF and that gain, the same runs gave 105 to 112 mV.
 Start-up peak at the limit at the fast corner
 ---------------------------------------------
 
-After the rebuild, ``startup`` at the fast corner peaked at 1.320 V at
-50 uA, on the 1.32 V limit. Cause: the detector that ends the start current
+After the rebuild, ``startup`` at the fast corner (``signoff sim``,
+schematic) peaked at 1.320 V at 50 uA, on the 1.32 V limit. Cause: the detector that ends the start current
 swings its node over the full 3.0 V on a difference of a fraction of a
 microampere, so the 12 uA start current kept pulling VG for about 30 ns after
 VOUT had entered the band. Fix: the detector compares half of the sink-side
 current against 2.6 units, so it trips 60 mV below regulation, and the start
-current is 8 uA. The fast peak is now 1.289 V, and the slow start-up takes
-3.1 us against 5 us.
+current is 8 uA. In ``signoff run`` (schematic) the fast peak is now
+1.279 V, and the slow start-up takes 3.27 us against 5 us.
 
 Source edge moved with the size of its diode
 --------------------------------------------
 
 Each resizing of the source branch's diode and its x10 copy moved the source
-edge, from 33 to 52 mV and then to 17 mV at typical, and with it the rest
+edge in ``nlc_block`` (``signoff sim``, schematic), from 33 to 52 mV and then to 17 mV at typical, and with it the rest
 current at +20 mV and the overshoot. Cause: the edge is where ten times the
 diode current meets the bleed at ``yr``, so any change of the diode's density
 against its replica in the class-AB stack shifts the balance point. Fix: the
 threshold was set again after each change (3.80 units for 33 mV at typical).
 With a 2u/0.5u diode the source edge spread from 13 to 44 mV under mismatch,
 so the source side keeps a 4u/1u diode, and the sink side a 2u/1u one.
+
+Rest current at the fast corner
+-------------------------------
+
+With 0.3 uA in each device of the class-AB nodes and a bleed of 1.1 to 1.4
+times the current that reaches ``zs`` and ``yr`` at the threshold,
+``nlc_block`` at the fast corner (``signoff sim``, schematic) carried 2.3 uA
+into VG at rest, and 8 to 12 nA once the rest current was read with VFB
+10 mV either side of VREF. Cause: at 3.0 V and 85 C the output devices leak
+as soon as their gate node is no longer held well below conduction, and
+with the bleed so close to the input at rest it was not. Fix: 0.2 uA
+(sink) and 0.15 uA (source) in the class-AB devices and a bleed of twice the
+threshold current, with the thresholds set again; the fast rest current is
+4.2 nA in ``signoff run``.
 
 Power-up stalled at the slow corner and 0.5 mA
 ----------------------------------------------

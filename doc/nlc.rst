@@ -16,15 +16,15 @@ Level input
   loads ``a1`` and ``a2`` are NMOS diodes of four 2u/8u units, at about
   0.3 V of overdrive, and two 1:1 copies of ``a1`` feed the branches. The
   VFB-side current moves about 19 nA per mV of VOUT at typical (21 at slow,
-  16 at fast), which is moderate inversion rather than the weak-inversion
+  16 at fast, from a DC sweep of the pair and its loads alone, schematic), which is moderate inversion rather than the weak-inversion
   limit.
 
 Rate input
   A 1 pF cmim ``Cs`` runs from VSNS to the source of a cascode that carries
   the level copy (``s1`` for the sink, ``r1`` for the source). The cascode
   holds that node within a few tens of millivolts, so Cs dV/dt passes on to
-  the branch with a time constant of about 9 ns, (Cs + 0.1 pF) over the
-  cascode's gm at 4 uA. A capacitor on the threshold node itself would see
+  the branch with a time constant of about 9 ns, estimated as (Cs + 0.1 pF)
+  over the cascode's gm at 4 uA. A capacitor on the threshold node itself would see
   that node's own capacitance and move it instead.
 
 Threshold
@@ -48,9 +48,9 @@ Gain
 Gain that falls with load
   A second diode at ``zs`` (three times the first) and at ``yr`` (equal to
   the first) is let in by a switch that passes nine times the current of a
-  1/300 replica of the pass device. At light load it passes about 1.5 uA and
-  K stays near 50. By 1 mA of pass current it passes about 30 uA, so K falls
-  to a quarter (sink) or a half (source). Without it the rate path closed a
+  1/300 replica of the pass device. By estimate it passes about 1.5 uA at light
+  load, where K stays near 50, and about 30 uA by 1 mA of pass current, where
+  K falls to a quarter (sink) or a half (source). Without it the rate path closed a
   25 MHz loop through the pass device at high load (``doc/failures.rst``).
 
 Clamps and keeper
@@ -62,7 +62,7 @@ Clamps and keeper
   amplifier's pull-up once armed.
 
 Arm latch and start current
-  The latch, cleared by ENB, is set once a hold of about 1 us from enable has
+  The latch, cleared by ENB, is set once a hold of about 1.7 us from enable has
   passed and the sink side of the pair is not beyond its edge. Until then
   ``zs`` is held at ground, and an 8 uA start current sinks from VG while the
   sink-side detector (half of the sink-side current against 2.6 units) shows
@@ -130,8 +130,8 @@ Budgets not met
   has a 9 ns time constant and the output gate swings from its collapsed
   rest level (``doc/failures.rst``).
 * K Cs is 50 pF at light load against about 30 pF, so that the undershoot
-  keeps its margin with the slower branch. It falls to about 12 pF (sink)
-  and 25 pF (source) by 1 mA of pass current.
+  keeps its margin with the slower branch. By estimate it falls to about
+  12 pF (sink) and 25 pF (source) by 1 mA of pass current.
 * The idle current is 31 to 33 uA against 30 uA; the whole regulator draws
   47.3 uA (``iq``) against 80 uA.
 * The edges spread too far under mismatch and move with the supply at the

@@ -277,10 +277,10 @@ Rest current at the fast corner
 -------------------------------
 
 With 0.3 uA in each device of the class-AB nodes and a bleed of 1.1 to 1.4
-times the current that reaches ``zs`` and ``yr`` at the threshold,
-``nlc_block`` at the fast corner (``signoff sim``, schematic) carried 2.3 uA
-into VG at rest, and 8 to 12 nA once the rest current was read with VFB
-10 mV either side of VREF. Cause: at 3.0 V and 85 C the output devices leak
+times the current that reaches ``zs`` and ``yr`` at the threshold, a test
+deck of the NLC alone (schematic, fast corner) carried 2.3 uA into VG at
+rest, and with a bleed of twice that current ``nlc_block`` (``signoff sim``)
+still read 8 to 12 nA with VFB 10 mV either side of VREF. Cause: at 3.0 V and 85 C the output devices leak
 as soon as their gate node is no longer held well below conduction, and
 with the bleed so close to the input at rest it was not. Fix: 0.2 uA
 (sink) and 0.15 uA (source) in the class-AB devices and a bleed of twice the

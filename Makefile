@@ -43,21 +43,21 @@ signoff: layout
 crossings:
 	$(PYTHON) tools/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES)) $(if $(REPORT),--report)
 
-# drawn blocks, and their schematics without the estimated wire loads
+# drawn blocks
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/gds/ea_fc.gds build/schematic/ea_fc.spice
+layout: build/gds/ea_fc.gds build/gds/nlc.gds
 
 build/gds/ea_fc.gds: layout/ea_fc.py
 	klayout -zz -r layout/ea_fc.py
 
-build/schematic/%.spice: cells/%.spice
-	@mkdir -p build/schematic
-	grep -v '^XCW' $< > $@
+build/gds/nlc.gds: layout/nlc.py
+	klayout -zz -r layout/nlc.py
 
-layout-image: build/gds/ea_fc.gds
+layout-image: build/gds/ea_fc.gds build/gds/nlc.gds
 	$(PYTHON_EXE) layout/image.py build/gds/ea_fc.gds ea_fc doc/ea_fc_layout.png
+	$(PYTHON_EXE) layout/image.py build/gds/nlc.gds nlc doc/nlc_layout.png
 
 pending:
 	@echo "open items (signoff/pending):"

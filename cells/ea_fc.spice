@@ -19,6 +19,10 @@ XMPCB VCP VCP VIN VIN sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMPR1 TAIL VG VIN VIN sg13_hv_pmos w=9u l=0.5u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 1/167 of pass, 30 uA at 5 mA
 XMPR2 NBIAS VG VIN VIN sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1/750 of pass, times 3 in sinks
 
+* The tail replica also feeds VG back to itself through the pair's split, with
+* a sign that mismatch sets. XMPR3 adds a fixed negative part that outweighs it.
+XMPR3 FOLDR VG VIN VIN sg13_hv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ long, local loop gain near -36 at 50 uA
+
 * input pair, bulk at the common source
 XMP1 FOLDL INN TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ weak inversion, small input cap
 XMP2 FOLDR INP TAIL TAIL sg13_hv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u $ weak inversion, small input cap
@@ -47,12 +51,13 @@ XMPD3 MIRG EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMND1 NBIAS ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the sinks off
 XMND2 VCN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ turns the cascodes off
 
-* wire loads
-XCW1 VG VSS cparasitic c=100f
-XCW2 IB VSS cparasitic c=30f
-XCW3 NBIAS VSS cparasitic c=30f
-XCW4 VCN VSS cparasitic c=30f
-XCW5 VCP VSS cparasitic c=30f
-XCW6 TAIL VSS cparasitic c=20f
+* Hold the inner nodes at VIN while disabled. Every node goes to the same
+* rail, so no switch fights another through the pair or the cascodes.
+XMPD4 TAIL EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, tail and pair well at VIN
+XMPD5 FOLDL EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, outruns the sink's leakage
+XMPD6 FOLDR EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, outruns the sink's leakage
+XMPD7 SRCL EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, nothing else drives it
+XMPD8 SRCR EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, nothing else drives it
+XMPD9 VCP EN VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, keeps its diode at zero VSG
 
 .ends ea_fc

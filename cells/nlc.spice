@@ -45,7 +45,7 @@ XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $
 XMKS ws vks VSS ws sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ takes the deficit, so ws never leaves its working level; own well
 
 * gate of the sink's deficit follower: at the threshold XMDWS and XMKS each carry 0.2 uA
-XMRS1 nks nks VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRS1 nks nks VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRS2 vks vks nks nks sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ own well, like XMKS
 XMRS3 vks vbn VSS VSS sg13_hv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA
 XMKSOFF vks en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -56,13 +56,13 @@ XMGS1C zs vcasp gs1 VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12
 XMDZS zs zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDZS2 zs zs z2 VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ takes three quarters of zs once the pass current is high
 XMZSW z2 kd VSS VSS sg13_hv_nmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ passes 9 times the replica current
-XMBZS zs vbz VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA, twice the edge current into zs
+XMBZS zs vbz VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 uA, twice the edge current into zs
 XMZOFF zs armb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the sink off until armed; ws stays live, since XMKS would draw tens of uA from a ws held at VIN
 XMOS VG zs VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * bleed reference
 XMBZ vbz IB VIN VIN sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 2 uA
-XMDBZ vbz vbz VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDBZ vbz vbz VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ long: its match to XMBZS sets the margin at rest
 XMBZOFF vbz ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Gain that falls with the pass current: a replica of the pass device sets
@@ -162,14 +162,5 @@ XMY2OFF y2 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1
 XMR1OFF gr1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKVOFF kv ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSTOFF st2 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-XCW1 IB VSS cparasitic c=30f
-XCW2 vbn VSS cparasitic c=30f
-XCW3 VG VSS cparasitic c=30f
-XCW4 ws VSS cparasitic c=10f
-XCW5 zs VSS cparasitic c=20f
-XCW6 wr VSS cparasitic c=10f
-XCW7 yr VSS cparasitic c=20f
 
 .ends nlc

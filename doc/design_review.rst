@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, and N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built. Every covering bench runs on the schematic in ``signoff run`` at the typical, slow and fast corners, and under mismatch where its row asks for it; no block is drawn and extracted yet, so nothing below is covered on an extracted layout. The rows that are still missed, and the gaps, are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, and N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built. Every covering bench runs in ``signoff run signoff/mbarel.toml`` at the typical, slow and fast corners, and under mismatch where its row asks for it. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ The plan was broken by reading before any circuit existed, and again after each 
      - high
      - A pair that needs 9 to 18 per volt of gm/I in the cold needs 0.12 to 0.24 V more gate-source voltage than the amplifier's weak-inversion pair, and no longer fits at ss, 1.6 V and -20 C. With the threshold mirrored from the bias, a 10 percent loss of tail moves both edges far out.
      - The pair stays in weak inversion at an 8 uA tail, and the tail and both thresholds are copies of the same ``IB`` units, so a change of ``IB`` moves neither edge.
-     - ``nlc_block`` band edges at slow; ``nlc_band_*_mismatch`` at tt; crossings at slow and hot, 1.6 V (``doc/crossings.rst``)
+     - ``nlc_block`` band edges at slow; ``nlc_band_*_mismatch`` at tt and slow; crossings at slow and hot, 1.6 V (``doc/crossings.rst``)
    * - R20
      - medium
      - At ff and 3.0 V with VOUT at 1.1 V at enable, VFB starts at 1.1 V and falls through the band 0.35 to 0.44 us later. A latch that sets on any entry would release the sink onto an output that is 100 mV low.
@@ -155,8 +155,8 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - N1
      - high
      - Once a branch conducts at 5 mA, the rate path acts like a Miller capacitor of K Cs behind the 9 ns pole of the sense node. With 25 mS in the pass device the crossover lands between 87 and 274 MHz, where that pole alone leaves 14 to 25 degrees, and a 4 mV ripple at 40 MHz already exceeds the rate threshold.
-     - Holds as a gap: no bench measures the loop while a branch conducts. ``hold`` and ``load_step`` show no ringing after the branches stop, at every corner.
-     - ``hold``; ``load_step`` settling; an AC bench at a forced branch current is not built (``signoff/pending``, ``review_firing_margin``)
+     - Holds. ``firing`` shifts the correction circuit's reference by 25 mV so that a branch conducts at the operating point, and the loop then has 5.7 to 47 degrees with the sink conducting and a wrong-sign DC gain with the source conducting (``doc/failures.rst``). ``hold`` and ``load_step`` show no ringing after the branches stop, at every corner.
+     - ``firing`` (own row ``phase_margin_firing``, on the pending list); ``hold``; ``load_step`` settling
    * - N2
      - medium
      - The switch that lets in the second diode passes at most nine times the replica current, so the gain falls to a quarter only while the branch's own current stays below about 5 percent of the pass current. A 10 V/us event at 1 mA goes past that and K returns to 50.

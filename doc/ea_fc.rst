@@ -19,9 +19,24 @@ device. Fixed sinks large enough for the heavy-load tail would cost about
 more than half of the tail increase. If it gave less, the folds would be
 starved at low VG and the output would be left floating.
 
+The tail replica also closes a loop from VG back to VG. A change of tail
+current splits through the pair in the ratio that mismatch leaves, and the
+part that the mirror does not cancel reaches VG with either sign. Without
+further care, about a third of the mismatch samples have positive feedback at
+DC there, and the open loop of the regulator then has a right-half-plane pole
+near 2 Hz. A third replica (XMPR3, 1.2u/2u, gate on VG) feeds FOLDR, so a
+falling VG always pushes current into VG. This fixed negative loop has a gain
+of about 36 at 50 uA, against a mismatch part of at most about 11 in ten
+samples, and it costs DC loop gain (see Local loop of the tail replica).
+
 When ENB is high, a local inverter turns on PMOS switches that hold VG, IB and
 the mirror gate at VIN, and NMOS switches that ground the sink reference and
-the cascode bias. Every branch is then off.
+the cascode bias. Every branch is then off. Six more PMOS switches (XMPD4 to
+XMPD9) hold TAIL, FOLDL, FOLDR, SRCL, SRCR and VCP at VIN, so no node of the
+disabled amplifier floats. All six go to VIN because a fold held at ground
+with the tail at VIN would draw current through the pair, and VCP held at
+ground would turn on its own diode (XMPCB). The switches are 1u/0.4u, since
+they only have to outrun junction leakage.
 
 Ports
 -----
@@ -63,7 +78,8 @@ branch current      1.5 uA    each cascode branch
 Measured figures
 ----------------
 
-All figures come from the schematic, from benches/ea_fc_block.sp. That
+All figures come from the schematic, from benches/ea_fc_block.sp run by
+``signoff sim signoff/mbarel.toml ea_fc_block --corner tt,slow,fast``. That
 bench closes the loop with a bench copy of the pass device, a 104 pF output
 capacitor, the 200 kOhm rppd divider with a 1 pF feed-forward capacitor,
 resistive loads and an ideal 1 uA bias current. The loop is broken for ac at
@@ -72,31 +88,63 @@ the divider input (1 GH, 1 F), and the loop gain includes the divider.
 ==========================  =======  =======  =======
 Figure                      tt       slow     fast
 ==========================  =======  =======  =======
-VOUT at 50 uA, 5 mA (V)     1.200    1.200    1.200
+VOUT at 50 uA (V)           1.200    1.200    1.200
+VOUT at 5 mA (V)            1.195    1.195    1.195
 supply current, 50 uA (uA)  10.6     10.5     10.8
-supply current, 5 mA (uA)   66.5     64.6     67.5
+supply current, 5 mA (uA)   66.3     64.3     67.3
 disabled current (uA)       <0.001   <0.001   0.0002
-dc loop gain, 50 uA (dB)    107      108      96
-dc loop gain, 5 mA (dB)     92       89       95
+dc loop gain, 50 uA (dB)    74       76       73
+dc loop gain, 0.5 mA (dB)   60       60       60
+dc loop gain, 5 mA (dB)     54       51       55
 UGF, 50 uA (MHz)            0.59     0.66     0.53
-UGF, 0.5 mA (MHz)           1.18     1.32     1.03
-UGF, 5 mA (MHz)             4.64     4.67     4.35
-phase margin, 50 uA (deg)   72       72       71
+UGF, 0.5 mA (MHz)           1.17     1.31     1.03
+UGF, 5 mA (MHz)             4.63     4.67     4.33
+phase margin, 50 uA (deg)   73       73       72
 phase margin, 0.5 mA (deg)  86       84       86
 phase margin, 5 mA (deg)    75       75       76
-loop gain, 100 kHz, 5 mA    30.9     30.6     30.7
+loop gain, 100 kHz, 5 mA    30.8     30.6     30.6
 start-up to 1.176 V (us)    3.6      4.2      3.3
 ==========================  =======  =======  =======
 
 The start-up row is measured on a closed-loop copy with 5 mA load, from the
 ENB edge with IB switched on at the same time. The same copy has its gate
 pulled to ground for 200 ns. It is back inside 1.176 V to 1.224 V within
-0.5 us to 0.9 us at every corner, so the amplifier does not latch at low VG.
+0.4 us to 0.9 us at every corner, so the amplifier does not latch at low VG.
 
-With ten mismatch samples at tt, the output deviates by 1.9 mV rms at 50 uA
-and 3.0 mV rms at 5 mA (worst case 4.7 mV). Divider mismatch is included.
-This is 1.0 mV and 1.5 mV rms at the input, which is well inside the
-1.176 V to 1.224 V window.
+The output at 5 mA sits 5 mV below the output at 50 uA. The current of XMPR3
+into FOLDR grows with the load, and the pair needs about 2.5 mV of input
+offset at 5 mA to balance it. In the regulator (benches/regulate.sp, schematic, tt, 20 mismatch
+samples) VOUT then lies between 1.1893 V and 1.2057 V over both loads, against
+1.1934 V to 1.2045 V without XMPR3.
+
+Local loop of the tail replica
+------------------------------
+
+These figures come from benches/loop_ac.sp (Tian's method at the sense pin,
+ideal current sink) on the schematic of the whole regulator, run by ``signoff
+sim signoff/mbarel.toml loop_ac``. The mismatch rows use the ten fixed samples
+at tt that signoff draws (``--samples 10``).
+
+==============================  ============  ============  ============
+Figure                          50 uA         0.5 mA        5 mA
+==============================  ============  ============  ============
+dc loop gain, tt (dB)           90.4          81.6          75.9
+dc loop gain, slow (dB)         88.8          79.3          66.1
+dc loop gain, fast (dB)         89.8          84.4          85.5
+phase margin, tt (deg)          68.5          81.6          70.5
+phase margin, slow (deg)        73.7          82.7          72.2
+phase margin, fast (deg)        61.5          79.4          70.4
+samples with a value, tt        10 of 10      10 of 10      10 of 10
+phase margin, samples (deg)     67.9 to 69.8  81.2 to 81.9  69.8 to 71.2
+dc loop gain, samples (dB)      87.0 to 93.4  80.0 to 83.8  74.3 to 77.8
+==============================  ============  ============  ============
+
+Without XMPR3 the dc loop gain at tt is 121.6 dB, 126.4 dB and 113.2 dB at the
+three loads, and the phase margins at every corner lie within 0.3 degrees of
+those above. The spread of the dc loop gain over the samples measures the
+mismatch part of the local loop. The highest sample at 50 uA (93.4 dB) leaves
+a local loop gain of about 25 of the nominal 36, so only a sample more than
+three times further out than the worst of these ten would turn the sign.
 
 Layout
 ------
@@ -107,10 +155,9 @@ Layout
 The amplifier is drawn by layout/ea_fc.py, a klayout.db script that places
 the PDK's PCells (pmosHV, nmosHV, cmim, ntap1, ptap1 and one via_stack) one at
 a time and wires them at coordinates of its own. Run ``make layout`` to write
-build/gds/ea_fc.gds, and ``make layout-image`` to redraw the figure above. The
-same target writes build/schematic/ea_fc.spice, which is cells/ea_fc.spice
-without the estimated wire loads (XCW1 to XCW6). LVS compares the layout with
-that file.
+build/gds/ea_fc.gds, and ``make layout-image`` to redraw the figure above. LVS
+compares the layout with cells/ea_fc.spice, which carries no estimated wire
+loads, since the drawn block's parasitics come from extraction.
 
 Every transistor is drawn as its ng fingers, each a single-gate PCell of width
 w/ng and length l. The fingers stand in seven rows. Each row has its gate
@@ -128,7 +175,7 @@ pair (2)   XMP1 (A), XMP2 (B)                          ABBAABBAABBA over BAABBAA
 load       XMP3 (A), XMP4 (B), then XMP5, XMP6, XMPCB  ABBAAB, dummies at both ends
 bias       XMPT (T), XMPN, XMPB, XMPC                  T N B T C T, dummies at both
                                                        ends
-enable     XMPI, XMPD1 to XMPD3, XMPR1, XMPR2          in order
+enable     XMPI, XMPD1 to XMPD9, XMPR1 to XMPR3        in order
 cascodes   XMN3 (A), XMN4 (B), then XMNC, XMNI,        ABBAABBA, dummies at both ends
            XMND1, XMND2
 sinks      XMN1 (A), XMN2 (B) between XMNB and XMNP    ABBAAB, dummies at both ends
@@ -162,27 +209,26 @@ signoff runs passed that drawing, so in this flow LU.b rests on the script's
 own measurement.
 
 ``signoff run signoff/ea_fc.toml`` runs the PDK's DRC deck (no violation;
-density and antenna rules are not run), LVS (28 devices and 8 ports match) and
-extraction (513 fF of wiring capacitance, no wire resistance). Its one row holds
+density and antenna rules are not run), LVS (35 devices and 8 ports match) and
+extraction (551 fF of wiring capacitance, no wire resistance). Its one row holds
 the phase margin at 5 mA of the block bench, with the extracted amplifier in
 place of the schematic, to at least 60 deg at every corner.
 
 ==========================  =======  =======  =======
 Extracted                   tt       slow     fast
 ==========================  =======  =======  =======
-phase margin, 5 mA (deg)    73.2     73.6     74.1
-UGF, 5 mA (MHz)             4.71     4.73     4.41
-dc loop gain, 5 mA (dB)     91.8     88.9     95.2
+phase margin, 5 mA (deg)    73.0     73.4     73.9
+UGF, 5 mA (MHz)             4.68     4.71     4.38
+dc loop gain, 5 mA (dB)     54.1     51.4     55.2
 ==========================  =======  =======  =======
 
-Note that the slow corner of the extracted netlist needs ``rshunt=1e12`` in
-that configuration. Without it, gmin and source stepping fail and the
-transient fallback leaves VG near 0 V, so the bench prints no loop figures.
+The extracted netlist finds its operating point at every corner by itself, and
+the configuration adds no shunt resistance.
 
 Open points
 -----------
 
-* The loop gain at 100 kHz and 5 mA is only 0.6 dB to 0.9 dB above 30 dB,
+* The loop gain at 100 kHz and 5 mA is only 0.6 dB to 0.8 dB above 30 dB,
   so the supply rejection row has little margin.
 * Alone, the amplifier takes 3.3 us to 4.2 us from enable to 1.176 V. This is
   slewing on 3 uA into the Miller capacitor. The 5 us start-up row therefore
@@ -193,8 +239,12 @@ Open points
 * Every figure assumes an ideal 1 uA at IB. The spread of bias_bm over the
   corners scales the light-load UGF directly.
 * The regulator configuration (signoff/mbarel.toml) still simulates the
-  schematic with its estimated wire loads. The layout key and the removal of
-  XCW1 to XCW6 from cells/ea_fc.spice are still to come.
+  amplifier's schematic, which no longer carries estimated wire loads, until
+  it takes the layout key.
+* XMPR3 brings the dc loop gain of the block bench (resistive load) below the
+  60 dB of the design budget at 5 mA (51 dB to 55 dB) and to 60 dB at
+  0.5 mA, and lowers the output at 5 mA by 5 mV. A smaller XMPR3 gains this
+  back at the cost of margin against the sign of the local loop.
 * The FOLDL and FOLDR tracks of the pair rows run side by side (23 fF
   between them), as do INP and INN (10 fF).
 * The ngspice operating point of the complete bench does not converge at the
@@ -221,6 +271,16 @@ Design history
   put the mirror into triode. The 1u/1.5u size gives 0.15 V to 0.19 V.
 * With 4u/4u units, the sinks at slow and 5 mA sat at 0.26 V against 0.25 V
   VDSAT. The units were widened to 8u/4u and the cascodes to 40u/1u.
+* TAIL, FOLDL, FOLDR, SRCL, SRCR and VCP floated while the amplifier was
+  disabled. The first operating point of several regulator benches then fell
+  back on ngspice's transient operating point, and the extracted block bench
+  at the slow corner needed ``rshunt=1e12`` because its disabled copy floated.
+  The switches XMPD4 to XMPD9 were added, and the shunt removed.
+* Without XMPR3, 7 of 20 mismatch samples of the phase_margin_mismatch row
+  read -180 degrees at 10 mHz. XMPR3 at 0.45u/0.5u gave a local loop gain of
+  about -200 and left 75 dB of dc loop gain at 50 uA. At 0.45u/2u (about -19)
+  every sample gave a value, but the worst sample used 60 percent of the
+  margin. The 1.2u/2u size was kept.
 
 Nodes worth probing
 -------------------

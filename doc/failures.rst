@@ -316,24 +316,54 @@ with margin without it (``load_step``), so the row stays on the pending list.
 Loop gain of the wrong sign in some mismatch samples
 ----------------------------------------------------
 
-Not fixed. ``phase_margin_mismatch`` gets no value in 7 of 20 samples
-(``signoff run``, schematic, tt): the post script finds the loop gain at
--180 degrees at 10 mHz and refuses it. The same count was blamed on the
-first correction circuit, but the rebuilt one carries a few picoamps into VG
-at rest in those samples. In sample 4 at 50 uA the loop gain is flat at
-111 dB below 0.4 Hz with a phase of -180 degrees, and falls at 20 dB a decade
-with -90 degrees above 10 Hz, which is the shape of a right-half-plane pole
-near 2 Hz in the open loop. A copy of that run with the amplifier's tail
-replica (``XMPR1``) cut to a tenth read -0.2 degrees at 10 mHz; cutting the
-sink replica (``XMPR2``) did not. Cause, as far as these two runs show: the
-replica feeds the tail from VG, and with mismatch the extra tail current
-reaches the high-impedance output as a net current of either sign, so in some
-samples the amplifier alone has positive feedback at DC that the regulation
-loop overrides. The closed loop settles in those samples (``hold`` and
-``load_step`` under mismatch), but the phase margin of an open loop with a
-right-half-plane pole needs a Nyquist count that the measurement does not
-make, and the replica needs a path that keeps the sign fixed. The row stays
-on the pending list.
+Fixed. ``phase_margin_mismatch`` got no value in 7 of 20 samples
+(``signoff run``, schematic, tt): the post script found the loop gain at
+-180 degrees at 10 mHz and refused it. In sample 4 at 50 uA the loop gain was
+flat at 111 dB below 0.4 Hz with a phase of -180 degrees, and fell at 20 dB a
+decade with -90 degrees above 10 Hz, the shape of a right-half-plane pole
+near 2 Hz in the open loop. Cause: the amplifier's tail replica (``XMPR1``,
+gate on VG) adds tail current, and with mismatch the extra tail current
+reaches the high-impedance output as a net current of either sign, so in
+some samples the amplifier alone had positive feedback at DC that the
+regulation loop overrode. A copy with ``XMPR1`` cut to a tenth read
+-0.2 degrees at 10 mHz; cutting the sink replica (``XMPR2``) did not.
+
+The fix is a third replica, ``XMPR3`` (1.2u/2u, gate on VG), into ``FOLDR``,
+so a falling VG always drives current into VG. The local loop is then
+negative with a gain of about 36 at 50 uA, against a mismatch part of at most
+about 11 in ten samples. With it ``loop_ac`` at tt with 10 samples gives a
+value in every sample (67.9 to 69.8 degrees at 50 uA, 81.2 to 81.9 at
+0.5 mA, 69.8 to 71.2 at 5 mA, schematic). The cost is DC loop gain: 90.4,
+81.6 and 75.9 dB at 50 uA, 0.5 mA and 5 mA at tt against 121.6, 126.4 and
+113.2 dB before, and the output at 5 mA sits 5 mV lower. Replicas tried
+first, each on a copy of the cells: 0.45u/0.5u gave a local gain near 200
+and left 75 dB of loop gain at 50 uA; 0.45u/2u gave a gain near 19, and its
+worst sample used about 60 percent of the margin; a wider sink replica
+(``XMPR2`` at 3u) shrank the spread at 50 uA but doubled it at 5 mA.
+
+Loop held by a conducting branch
+--------------------------------
+
+Not fixed. ``firing`` gives the correction circuit a reference 25 mV above or
+below the amplifier's, so that its sink or source branch conducts while the
+amplifier holds the output, and measures the loop gain there (Tian's method,
+as in ``loop_ac``). In a run of that bench at tt and fast with the extracted
+amplifier (``signoff sim signoff/mbarel.toml firing``), the output moves 10
+to 20 mV, until the branch sits near its edge with 0.4 to 2.3 uA, and with the
+sink conducting the phase margin is 5.7 degrees at 50 uA and 43.8 degrees at
+5 mA at tt, and 19.7 degrees at 5 mA at fast. With the source conducting the
+loop gain reads -180 degrees at 10 mHz at every load at both corners. Cause, from the
+figures: the branch's level gain (near 1 mS referred to VOUT) is about twenty
+times the amplifier's transconductance at light load, so once a branch
+conducts it sets the loop, and its current into VG sees the same 5 pF
+Miller capacitor as the amplifier's. The crossover then moves up to
+3 to 18 MHz, among the poles of the branch's own gain stages. With the
+source conducting, the amplifier is pushed 10 mV off balance, and its
+load-adaptive tail then feeds VG back to itself with positive sign, which
+``XMPR3`` outweighs only near balance. In normal operation neither branch
+conducts at the regulation point, which is why the band edges must keep
+their distance from it under mismatch and over the crossings. A level gain
+that is small at the edge and grows past it is the route not yet tried.
 
 Band edges move with the supply and under mismatch
 --------------------------------------------------
@@ -354,6 +384,60 @@ at the slow corner and -17.4 mV at the 3.0 V cold crossing, so it was not
 kept. A cascoded tail does not fit at 1.6 V; larger units for the whole
 threshold path, or a tail current that tracks its own threshold at every
 supply, are the remaining routes.
+
+A second attempt scaled each group of the threshold path to four times its
+gate area at the same W/L, one group at a time, on copies of the cells
+(``signoff sim signoff/mbarel.toml nlc_block --samples 10``, schematic, tt,
+the same draws in every copy). Sink and source edge ranges, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Sink edge
+     - Source edge
+     - Worst rest current
+   * - as built before
+     - -41.9 to -25.3
+     - 29.6 to 44.1
+     - 214 nA
+   * - pair 160u/2u
+     - -42.1 to -26.5
+     - 29.9 to 42.8
+     - 71.5 nA
+   * - nmos load and copy units 4u/16u
+     - -41.9 to -25.8
+     - 31.6 to 45.7
+     - 366 nA
+   * - pmos reference units 16u/4u
+     - -38.7 to -25.7
+     - 30.8 to 44.1
+     - 162 nA
+   * - class-AB diodes with their x10 copies, replicas and bleeds
+     - -44.4 to -30.5
+     - 30.1 to 39.7
+     - 0.03 nA
+   * - every group
+     - -41.2 to -32.6
+     - 33.9 to 40.2
+     - 0.5 nA
+
+No group alone narrows the spread by more than a quarter, and the groups
+that do cost speed. With every group but the reference units, ``load_step``
+at the slow corner gave 156.2 mV of undershoot against 104.3 mV (the x10
+copies load the fast nodes ws and wr), and with only the pair, the nmos
+units, the replicas and the bleeds it gave 121.4 mV, with one mismatch sample
+of ``nlc_block`` failing to converge. The larger reference units also slowed
+the bias start, so 574 nA still flowed into VG at the slow corner when the
+rest current is measured. The replicas and bleed references at 2u length
+(XMRS1, XMRR2, XMDBZ, XMBZS, XMDBP, XMBYR) are off the fast path. They brought
+the worst rest current under mismatch to 0.56 nA and left the undershoot at
+the slow corner at 105.5 mV, but the source bleed at 2u moved the source edge
+at the fast corner to 41.4 mV. Kept: the sink's three (XMRS1, XMDBZ, XMBZS).
+With them the worst rest current under mismatch is 0.55 nA, and the edges
+spread from -43.0 to -27.5 mV and from 29.6 to 44.1 mV. Matching that holds
+the edges in 20 to 40 mV needs about half the present spread, which this
+circuit reaches only with gate area on the nodes that set the undershoot.
 
 First operating point at two crossings
 --------------------------------------

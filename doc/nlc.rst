@@ -136,3 +136,158 @@ Budgets not met
   47.3 uA (``iq``) against 80 uA.
 * The edges spread too far under mismatch and move with the supply at the
   slow corner (``doc/failures.rst``, ``doc/crossings.rst``).
+
+Layout
+------
+
+.. image:: nlc_layout.png
+   :width: 100%
+
+The circuit is drawn by layout/nlc.py, a klayout.db script written in the
+manner of layout/ea_fc.py. It places the PDK's PCells (pmosHV, nmosHV, cmim,
+ntap1, ptap1 and via_stack) one at a time and wires them at coordinates of its
+own. Run ``make layout`` to write build/gds/nlc.gds. LVS compares the layout with
+cells/nlc.spice, which carries no estimated wire loads, since the drawn
+block's parasitics come from extraction. ``make
+layout-image`` redraws the figure above.
+
+Floorplan
+~~~~~~~~~
+
+Every transistor is drawn as its ng fingers, each a single-gate PCell of
+width w/ng and length l. The fingers stand in 17 rows, listed below from the
+bottom. Each row has its gate tracks on Metal2 above it and its source and
+drain tracks on Metal2 below it, and every track runs left to a Metal3 spine
+of its net. The 48 spines lie between the rows and a column of capacitors on
+the left. The spines of hold, s1, r1, ws, wr, zs, yr and VG are the ones
+nearest the rows, so that these nets have short tracks.
+
+The two 1 pF sense capacitors XCSS and XCSR are placed at the top of the
+capacitor column, beside the pair and copy rows and about 140 um above the
+highest row that carries VG. XCVC and XCVCP are placed below them, and the
+hold capacitor XCH sits beside the logic rows at the bottom. A top plate is
+taken out on a TopMetal1 strap and a via stack, a bottom plate on a Metal5
+tab, and both reach their spines on Metal4. The top plates of XCSS and XCSR
+are joined on TopMetal1, which carries the VSNS label.
+
+=============  =================================================  =====================================
+Row            Devices                                            Arrangement
+=============  =================================================  =====================================
+pair (2)       XMP1 (A), XMP2 (B)                                 DABBA ABBAD over DBAAB BAABD,
+                                                                  NWell on tail
+copies (4)     XMD1 (A), XMD2 (B), XMC1 (C), XMC2 (E), XMSAC (S)  DAB D ECD, DCE S BAD, DAB S ECD,
+                                                                  DCE D BAD
+units (2)      XMT (T), XMTHS (S), XMTHR (R), XMSAR (A),          DTSRT AINZ TRSTD over DTRST ZVOA
+               XMBZ (Z), XMIB (I), XMBN (N), XMVC (V),            TSRTD, then XMCC2 and XR1OFF
+               XMRR0 (O)
+source gain    XMCC1, XMS1OFF, XMGR, XMDWR, XMKR, XMGRC,          in order
+               XMR1OFF, XMRR1, XMRR2, XMKROFF
+sink side      XMKS, then XMDWS, XMGS1, XMGS1C, XMG1OFF, XMRS1,   XMKS in an NWell on ws, XMRS2 in an
+               XMKSOFF, XMDVCP, XMVCPOFF, then XMRS2              NWell on nks
+bias           XMCRR, XMDBN, XMBP, XMVCP, XMRS3, then XMBNOFF,    the vbn copies side by side
+               XMTOFF, XMENN, XMDVC, XMVCOFF
+sink gain      XMDZS, XMDZS2, XMZSW, XMZ2OFF, XMKD, XMKN,         XMBZS in two halves around XMDBZ
+               XMBZS, XMDBZ, XMZOFF, XMCKX, XMCKD, XMCKR,
+               XMBZOFF
+source side    XMOR, XMDYR, XMDYR2, XMYSW, XMY2OFF, XMKPD,        XMBYR in two halves around XMDBP
+               XMBYR, XMDBP, XMBPOFF
+clamps         XMRG, XMRKS, XMRS, XMCRD, XMCRY, XMCRM             in order
+output         XMOS, XMKV, XMKVS, XMKVOFF, XMST1, XMST2, XMCQD,   in order
+               XMST3, XMSTOFF
+logic          XMSAN1, XMHR, XMHKN, XMSEN1, XMSEN2, XMQN1,        in order
+               XMQN2, XMBN1, XMBN2
+enable         XMENP, XMIBOFF, XMSAOFF, XMSAP1, XMHC, XMHKP,      in order
+               XMSEP1, XMSEP2, XMQP1, XMQP2, XMBP1, XMBP2
+=============  =================================================  =====================================
+
+Matching
+~~~~~~~~
+
+In the arrangements above a letter is one finger, a space is a tie and D is
+a dummy. A dummy has its gate, source and drain on one net (tail, VIN or
+VSS), so LVS drops it. The input pair is common-centroid over two rows, with
+a dummy at each end of both rows. The four rows of long NMOS copies place
+each of XMD1, XMD2, XMC1 and XMC2 once in every row, mirrored from row to row
+about a common centre, with the two fingers of XMSAC in the middle. The 8u/2u
+PMOS units on IB are interdigitated over two rows with a common centroid for
+the tail, both thresholds, XMSAR and XMBZ, and the single units (XMIB, XMBN,
+XMVC, XMRR0) in the middle.
+
+The sizes of the tuned devices are set in ``SIZES`` at the top of the
+script. A pattern letter must occur exactly ng times over its rows, or else
+the script stops before it draws.
+
+Ties, wells and labels
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every NMOS row has a ptap1 at each end and between its groups of fingers,
+and no group is wider than 27 um. Every PMOS row sits in an NWell with an
+ntap1 at each end and between its groups in the same way. Apart from VIN,
+there are NWells on tail (pair rows), ws (XMKS) and nks (XMRS2), each tied
+by its own ntap1 and 6 um tie to tie from its neighbour. The ports VIN, VSS, VREF, VFB, VG, IB and
+ENB are labelled on their Metal3 spines, VSNS on the TopMetal1 of the sense
+capacitors. The inner nets arm and hd_n, which the block testbench probes,
+are labelled on their spines.
+
+Note that the keeper gate qc is held only by the subthreshold diode XMCQD at
+rest. In an earlier drawing its track ran beside that of arm (15 fF), and
+``signoff run signoff/nlc.toml`` gave an extracted rest current of 2.2 nA at
+tt and 8.9 nA at fast, still decaying 15 us after arming. The qc tracks
+therefore have VSS, VG and zs as neighbours. Keep logic wiring away from qc.
+
+Measured rules
+~~~~~~~~~~~~~~
+
+The script measures two rules on its own drawing, prints them, and writes
+no GDS when either is missed.
+
+=====================================================  ========  ========
+Measured by layout/nlc.py                              Drawn     Rule
+=====================================================  ========  ========
+farthest N+ active from a substrate tie (LU.b)         14.34 um  20 um
+space beside a Metal3 line wider than 0.39 um          0.50 um   0.24 um
+space beside a Metal4 line wider than 0.39 um          1.60 um   0.24 um
+space beside a Metal5 plate wider than 10 um           2.80 um   0.6 um
+Metal1: neighbour within 4 um over a run of 1 um       none      0.22 um
+beside a line wider than 0.3 um
+Metal2, TopMetal2: lines over the rule's width         none
+=====================================================  ========  ========
+
+The farthest N+ active lies in the middle of a group of three long copy
+fingers. The narrowest wide-line spaces are those between neighbouring
+Metal3 spines, between the two Metal4 straps of XCH, and between the bottom
+plates of XCVC and XCVCP.
+
+Sign-off
+~~~~~~~~
+
+The drawing is 152.6 um by 292.8 um, 44,667 um2 (``nlc.area_um2``).
+``signoff run signoff/nlc.toml`` runs the PDK's DRC deck (no violation,
+with density and antenna rules not run), LVS (the circuits match uniquely,
+119 devices and 49 nets) and extraction (1,896 fF of wiring capacitance, no
+wire resistance). Its one row holds the sink band edge of the extracted
+block in the block testbench between -40 mV and -20 mV at every corner.
+The testbench takes the divider from cells/fb_div.spice, which the
+configuration includes.
+
+The figures below are from that run, on the extracted layout, without
+mismatch. The schematic column is from ``signoff sim signoff/nlc.toml
+nlc_block --corner tt --schematic`` on the same cells/nlc.spice.
+
+==================================  =========  =========  =========  ==========
+figure                              tt         slow       fast       schematic,
+                                                                     tt
+==================================  =========  =========  =========  ==========
+band edge, sink (mV at VOUT)        -34.6      -33.8      -31.5      -34.1
+band edge, source (mV at VOUT)      +34.9      +31.7      +39.0      +32.9
+rest current into VG (nA)           0.019      0.012      4.08       0.011
+time to 100 uA, sink/source (ns)    31.0/31.2  30.1/29.9  31.2/33.0  27.6/27.1
+rate that fires sink/source (V/us)  1.15/1.17  1.18/1.13  0.97/1.17  1.00/0.98
+hold from enable (us)               2.19       2.43       2.21       1.66
+idle supply current (uA)            31.6       31.1       35.1       31.6
+==================================  =========  =========  =========  ==========
+
+At tt the wiring adds 3.4 ns to 4.1 ns to the time to 100 uA and 0.15 V/us
+to 0.19 V/us to the rate that fires a branch. The hold is about 0.5 us
+longer than on the schematic, because the hold node carries about 20 fF of
+wiring beside the 32 fF of XCH.

@@ -40,7 +40,7 @@ signoff: layout
 	  signoff run $$config || exit 1; done
 
 # block and regulator benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(CROSSING_BENCHES),--benches $(CROSSING_BENCHES)) $(if $(REPORT),--report)
 
 # drawn blocks

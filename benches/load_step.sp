@@ -21,6 +21,8 @@ BLOAD vout 0 I = v(prog) * (1 - exp(-max(v(vout), 0) / 0.05))
 .save v(vout) v(prog) v(xdut.xbias.nres)
 
 .control
+* find the first operating point by a power-up transient, as loop_ac does
+optran 0 0 0 20n 12u 4u
 tran 1n 50u 0 5n
 let ibias = v(xdut.xbias.nres) / 62.2e3 * 1e6
 set wr_singlescale

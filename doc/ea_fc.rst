@@ -238,9 +238,9 @@ Open points
   5 mA is 3.6 MHz to 4.0 MHz over the three corners.
 * Every figure assumes an ideal 1 uA at IB. The spread of bias_bm over the
   corners scales the light-load UGF directly.
-* The regulator configuration (signoff/mbarel.toml) still simulates the
-  amplifier's schematic, which no longer carries estimated wire loads, until
-  it takes the layout key.
+* The regulator configuration (signoff/mbarel.toml) gives the amplifier its
+  layout key, so every regulator bench simulates its extracted netlist
+  (wiring capacitance, no wire resistance).
 * XMPR3 brings the dc loop gain of the block bench (resistive load) below the
   60 dB of the design budget at 5 mA (51 dB to 55 dB) and to 60 dB at
   0.5 mA, and lowers the output at 5 mA by 5 mV. A smaller XMPR3 gains this

@@ -347,18 +347,26 @@ Loop held by a conducting branch
 Not fixed. ``firing`` gives the correction circuit a reference 25 mV above or
 below the amplifier's, so that its sink or source branch conducts while the
 amplifier holds the output, and measures the loop gain there (Tian's method,
-as in ``loop_ac``). In a run of that bench at tt and fast with the extracted
-amplifier (``signoff sim signoff/mbarel.toml firing``), the output moves 10
-to 20 mV, until the branch sits near its edge with 0.4 to 2.3 uA, and with the
-sink conducting the phase margin is 5.7 degrees at 50 uA and 43.8 degrees at
-5 mA at tt, and 19.7 degrees at 5 mA at fast. With the source conducting the
-loop gain reads -180 degrees at 10 mHz at every load at both corners. Cause, from the
-figures: the branch's level gain (near 1 mS referred to VOUT) is about twenty
-times the amplifier's transconductance at light load, so once a branch
-conducts it sets the loop, and its current into VG sees the same 5 pF
-Miller capacitor as the amplifier's. The crossover then moves up to
-3 to 18 MHz, among the poles of the branch's own gain stages. With the
-source conducting, the amplifier is pushed 10 mV off balance, and its
+as in ``loop_ac``). In ``signoff run signoff/mbarel.toml``, with the
+amplifier and the correction circuit extracted, the output moves 10 to 30 mV,
+until the branch sits near its edge with 0.02 to 2.3 uA, and with the sink
+conducting the phase margin is 2.9 degrees at fast, 9.5 at slow and 11.4 at
+tt at 50 uA, 24 to 46 degrees at 0.5 and 5 mA at tt and fast, and 54 and 70
+degrees at slow. With the source conducting the loop gain reads -180 degrees
+at 10 mHz at every load and corner, and the phase rises to -93 degrees by
+10 kHz: the open loop has a real right-half-plane pole, which the margin
+reading of ``measure.py`` rejects, so those nine runs give no value. The
+closed loop is stable there: a copy of the ``firing`` deck at tt and 0.5 mA
+with the source branch conducting, its AC analyses replaced by a 40 us
+transient with a 20 uA, 200 ns load pulse at 10 us (run once, not in CI), rings at
+about 6.5 MHz and falls by about 0.85 a period, from 4.7 mV to under
+0.01 mV in 9.5 us, which is a margin of a few degrees, like the sink case.
+Cause, from the figures: the branch's level gain (near 1 mS referred to
+VOUT) is about twenty times the amplifier's transconductance at light load,
+so once a branch conducts it sets the loop, and its current into VG sees
+the same 5 pF Miller capacitor as the amplifier's. The crossover then moves
+up to 3 to 18 MHz, among the poles of the branch's own gain stages. With
+the source conducting, the amplifier is pushed 10 mV off balance, and its
 load-adaptive tail then feeds VG back to itself with positive sign, which
 ``XMPR3`` outweighs only near balance. In normal operation neither branch
 conducts at the regulation point, which is why the band edges must keep
@@ -439,15 +447,76 @@ spread from -43.0 to -27.5 mV and from 29.6 to 44.1 mV. Matching that holds
 the edges in 20 to 40 mV needs about half the present spread, which this
 circuit reaches only with gate area on the nodes that set the undershoot.
 
+A third attempt moved the two thresholds instead, to centre each edge's
+mismatch spread in the 20 to 40 mV window, on copies of the cells
+(``signoff sim signoff/mbarel.toml nlc_block --schematic``, tt, no
+mismatch). The rest current is read with VOUT 20 mV from regulation, so an
+edge that comes near 20 mV also raises it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold (kept: XMTHS 34u, XMTHR 30.4u)
+     - Edge
+     - Rest current at 20 mV
+   * - XMTHS 33.2u
+     - -28.8 mV
+     - 0.012 nA
+   * - XMTHS 32.8u
+     - -26.1 mV
+     - 27.2 nA
+   * - XMTHS 32.4u
+     - -23.4 mV
+     - 463 nA
+   * - XMTHR 31.2u
+     - +27.6 mV
+     - 0.041 nA
+   * - XMTHR 31.6u
+     - +25.0 mV
+     - 0.29 nA
+   * - XMTHR 32.0u
+     - +22.3 mV
+     - 633 nA
+
+The rest-current row holds only with the sink edge beyond about -27 mV and
+the source edge above about +24.5 mV, which leaves windows of 13 and
+15.5 mV inside the 40 mV limit, against mismatch spreads of 16.1 and
+17.3 mV (tt and slow, 10 samples each). No centring meets both the band
+rows and the rest-current row, so the thresholds were left as they were.
+The spread itself must narrow, which the second attempt showed costs the
+undershoot in this circuit; both band mismatch rows stay on the pending
+list after three attempts.
+
+With the drawn amplifier and correction circuit extracted into every bench
+(``signoff run signoff/mbarel.toml``, 10 samples each at tt and slow), the
+sink edge spreads from -38.0 to -24.3 mV and the source edge from 27.5 to
+40.2 mV. The sink band row now holds in every sample, the source band row
+misses by 0.2 mV in one sample (tt sample 5), and the rest current is 514
+and 6.5 nA in the two tt samples whose sink edge lies at -24.3 and
+-27.8 mV. The sink side still has a 13 mV window against a 13.7 mV spread.
+The source side's 12.7 mV spread now fits its 15.5 mV window, so a source
+threshold about 1 mV lower would meet both of its rows in these samples;
+that change is not made, because the row already has its three attempts
+and stays pending until the rest of the specification is built.
+
 First operating point at two crossings
 --------------------------------------
 
-Not fixed. At slow transistors, -20 C and 3.0 V, ``startup`` at 50 uA and
-``hold`` at 0.2 mA, and with passives at bcs ``hold`` at 2 mA, stop before
-time zero: gmin and source stepping fail, and the transient operating point
-gives up with "timestep too small". In the first case ngspice also reports
-a singular matrix at an internal node of a core resistor of ``bias_bm``. Copies of those runs
-passed with ``gmin=1e-11`` in the options, and the first one also with
-``noopiter``. Neither is in the sign-off options, because the cause is a
-node that is held too weakly while disabled, not the simulator; the cases
-stay on the pending list.
+Fixed. At slow transistors, -20 C and 3.0 V, ``startup`` at 50 uA and
+``hold`` at 0.2 mA, and with passives at bcs ``hold`` at 2 mA, stopped before
+time zero: gmin and source stepping failed, and the transient operating point
+gave up with "timestep too small". In the first case ngspice also reported
+a singular matrix at an internal node of a core resistor of ``bias_bm``.
+Copies of those runs passed with ``gmin=1e-11`` in the options, and the
+first one also with ``noopiter``; neither went into the sign-off options.
+The disabled amplifier's floating nodes were then switched to the rails
+(``XMPD4`` to ``XMPD9``). With the amplifier and the correction
+circuit extracted, the next ``make crossings`` found the same failure in
+``load_step`` and in ``hold`` at 50 uA and 5 mA at slow, -20 C and 3.0 V,
+while ``startup`` there passed: its deck powers the regulator up from
+enable. ``load_step`` and ``hold`` now find their first operating point as
+``loop_ac`` and ``firing`` do, by a power-up transient (``optran 0 0 0 20n
+12u 4u``, a 4 us ramp of the sources), and every crossing then runs both
+benches to their figures (``doc/crossings.rst``). In ``signoff run`` at tt,
+slow and fast the figures of both benches moved by at most 0.1 mV and
+0.5 ns.

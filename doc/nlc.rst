@@ -93,47 +93,49 @@ Figures
 -------
 
 From ``signoff run signoff/mbarel.toml`` (bench ``nlc_block``) on the
-schematic, without mismatch. The transfer sweep holds VG at the 50 uA level;
-the rate and timing runs load VG with the pass device and Cc through
-100 kOhm.
+extracted layout of ``layout/nlc.py``, without mismatch. The transfer sweep
+holds VG at the 50 uA level; the rate and timing runs load VG with the pass
+device and Cc through 100 kOhm.
 
 ==================================  ========  ========  ========  ============================
 figure                              tt        slow      fast      budget (architecture)
 ==================================  ========  ========  ========  ============================
-band edge, sink (mV at VOUT)        -32.7     -30.8     -30.9     20 to 40 mV
-band edge, source (mV at VOUT)      +33.2     +30.1     +37.3     20 to 40 mV
-rest current into VG, VFB +-10 mV   0.011 nA  0.013 nA  4.2 nA    at most 5 nA
-rate that fires a branch at rest    0.99/1.03 0.98/0.99 0.86/1.03 V/us, sink/source
-time to 100 uA, sink (ns)           28.3      27.3      28.2      20 ns, 5 ns branch
-time to 100 uA, source (ns)         27.9      26.7      29.8      20 ns
-peak of the sweep, sink/source (uA) 67/57     69/66     77/46     level path 80 uA or more
-idle supply current (uA)            31.2      30.7      33.1      30 uA
-hold from enable (us)               1.69      1.84      1.70
+band edge, sink (mV at VOUT)        -34.6     -33.8     -31.5     20 to 40 mV
+band edge, source (mV at VOUT)      +34.9     +31.7     +39.0     20 to 40 mV
+rest current into VG, VFB +-10 mV   0.019 nA  0.012 nA  4.1 nA    at most 5 nA
+rate that fires a branch at rest    1.15/1.17 1.18/1.13 0.97/1.17 V/us, sink/source
+time to 100 uA, sink (ns)           31.0      30.1      31.2      20 ns, 5 ns branch
+time to 100 uA, source (ns)         31.2      29.9      33.0      20 ns
+peak of the sweep, sink/source (uA) 64/57     66/65     75/45     level path 80 uA or more
+idle supply current (uA)            31.6      31.1      35.1      30 uA
+hold from enable (us)               2.19      2.43      2.21
 ==================================  ========  ========  ========  ============================
 
 The peaks are those of a sweep to 120 mV past regulation, not the level
 path's saturation (about 3.7 uA times K, or near 180 uA). With 10 mismatch
-samples at tt the sink edge spreads from -41.9 to -25.3 mV and the source
-edge from 29.6 to 44.1 mV.
+samples each at tt and at slow (extracted) the sink edge spreads from -38.0
+to -24.3 mV and the source edge from 27.5 to 40.2 mV. On the schematic the
+same run gave edges of -32.7/+33.2 mV at tt and 28.3/27.9 ns to 100 uA.
 
-On the whole regulator (``load_step`` in the same run) the undershoot is
-104.3 to 108.9 mV and the overshoot 80.0 to 101.3 mV over the three corners,
-and with 10 mismatch samples at tt and at slow they stay at or below
-115.6 mV and 91.5 mV. With every branch idle, ``loop_ac`` gives 61.2 to
-82.6 degrees, and ``hold`` shows at most 0.01 mV of ripple 5 us after a 1 mA
-kick at every load from 50 uA to 5 mA.
+On the whole regulator (``load_step`` in the same run, extracted) the
+undershoot is 120.3 to 125.9 mV and the overshoot 94.4 to 106.7 mV over the
+three corners, and with 10 mismatch samples at tt and at slow they stay at
+or below 129.7 mV and 107.5 mV. With every branch idle, ``loop_ac`` gives
+61.0 to 81.7 degrees, and ``hold`` shows at most 0.06 mV of ripple 5 us
+after a 1 mA kick at every load from 50 uA to 5 mA. The schematic gave an
+undershoot of 104.3 to 108.9 mV: the drawn wiring adds about 16 mV.
 
 Budgets not met
 ---------------
 
-* The time to 100 uA is 27 to 30 ns against 20 ns, because the sense node
+* The time to 100 uA is 30 to 33 ns (extracted) against 20 ns, because the sense node
   has a 9 ns time constant and the output gate swings from its collapsed
   rest level (``doc/failures.rst``).
 * K Cs is 50 pF at light load against about 30 pF, so that the undershoot
   keeps its margin with the slower branch. By estimate it falls to about
   12 pF (sink) and 25 pF (source) by 1 mA of pass current.
-* The idle current is 31 to 33 uA against 30 uA; the whole regulator draws
-  47.3 uA (``iq``) against 80 uA.
+* The idle current is 31 to 35 uA against 30 uA; the whole regulator draws
+  47.7 uA (``iq``, extracted) against 80 uA.
 * The edges spread too far under mismatch and move with the supply at the
   slow corner (``doc/failures.rst``, ``doc/crossings.rst``).
 

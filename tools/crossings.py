@@ -45,9 +45,9 @@ def crossings(config):
 
 
 def circuit():
-    """A short hash of every cell netlist, to tell which circuit a run simulated."""
+    """A short hash of every cell netlist and layout script, to tell which circuit a run simulated."""
     digest = hashlib.sha256()
-    for path in sorted(glob.glob("cells/*.spice")):
+    for path in sorted(glob.glob("cells/*.spice") + glob.glob("layout/*.py")):
         with open(path, "rb") as handle:
             digest.update(path.encode() + handle.read())
     return digest.hexdigest()[:12]
@@ -201,9 +201,13 @@ def write(config, corners, benches):
         "The sign-off corners tt, slow and fast pair slow transistors with cold and low supply,",
         "and fast transistors with hot and high supply. The runs below take each block bench and the",
         "whole-regulator benches load_step, hold and startup once at the other crossings of the",
-        "specification's ranges, on the schematics and without mismatch. A figure is judged against",
+        "specification's ranges, without mismatch. The error amplifier and the correction circuit",
+        "are simulated from their extracted layouts (built by ``make layout``, which ``make crossings``",
+        "runs first), the bias, divider, pass device and capacitor from their schematics. A figure is judged against",
         f"every binding row of the configuration that names it (``{config}`` and the files it includes),",
         "at the run points of that row. Rows with samples, named corners or a stretch flag are not judged here.",
+        "The status words are signoff's: it says 'on the schematic' of every row of this regulator, whose",
+        "top level is not drawn, though the amplifier and the correction circuit in it are extracted.",
         "",
         "This page is written by ``tools/crossings.py``. You can run it again with the command below.",
         "It starts at most three ngspice at a time, each",
@@ -221,9 +225,9 @@ def write(config, corners, benches):
         "",
         f"The runs took {seconds / 60:.1f} minutes in all, three at a time.",
         "",
-        f"The cells (hash {', '.join(sorted(versions))} of ``cells/*.spice``) changed while the runs were made,"
+        f"The cells (hash {', '.join(sorted(versions))} of ``cells/*.spice`` and ``layout/*.py``) changed while the runs were made,"
         f" so the figures below come from {len(versions)} versions of the circuit and must be run again."
-        if len(versions) > 1 else f"Every run simulated the same cells (hash {''.join(versions)} of ``cells/*.spice``).",
+        if len(versions) > 1 else f"Every run simulated the same cells (hash {''.join(versions)} of ``cells/*.spice`` and ``layout/*.py``).",
         "",
         "Corners",
         "-------",

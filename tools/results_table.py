@@ -26,6 +26,16 @@ def main():
         text = item.get("text", "").replace("|", "/")
         print(f"| {item['name']} | {text} | {item['status']} |")
 
+    # which blocks the run took from their schematics, in signoff's notes
+    suffix = ": simulated from the SPICE netlist, with no layout extracted"
+    notes = [note for note in report["checks"]["spec"].get("notes", []) if note.endswith(suffix)]
+    print()
+    if notes:
+        schematic = max((note[: -len(suffix)] for note in notes), key=len)
+        print(f"Simulated from the schematic: {schematic}; every other block from its extracted layout.")
+    else:
+        print("signoff's notes name no block simulated from its schematic.")
+
 
 if __name__ == "__main__":
     main()

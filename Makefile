@@ -49,10 +49,10 @@ export KLAYOUT_PATH
 
 layout: build/gds/ea_fc.gds build/gds/nlc.gds
 
-build/gds/ea_fc.gds: layout/ea_fc.py
+build/gds/ea_fc.gds: layout/ea_fc.py layout/drawing.py
 	klayout -zz -r layout/ea_fc.py
 
-build/gds/nlc.gds: layout/nlc.py
+build/gds/nlc.gds: layout/nlc.py layout/drawing.py
 	klayout -zz -r layout/nlc.py
 
 layout-image: build/gds/ea_fc.gds build/gds/nlc.gds

@@ -154,7 +154,10 @@ Layout
 
 The amplifier is drawn by layout/ea_fc.py, a klayout.db script that places
 the PDK's PCells (pmosHV, nmosHV, cmim, ntap1, ptap1 and one via_stack) one at
-a time and wires them at coordinates of its own. Run ``make layout`` to write
+a time and wires them at coordinates of its own. The drawing of a row of
+fingers with its tracks, the spines, and the measurement of LU.b and the
+wide-line spaces are shared with layout/nlc.py in layout/drawing.py, so both
+blocks are drawn and measured by the same code. Run ``make layout`` to write
 build/gds/ea_fc.gds, and ``make layout-image`` to redraw the figure above. LVS
 compares the layout with cells/ea_fc.spice, which carries no estimated wire
 loads, since the drawn block's parasitics come from extraction.

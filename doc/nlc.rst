@@ -145,8 +145,9 @@ Layout
 .. image:: nlc_layout.png
    :width: 100%
 
-The circuit is drawn by layout/nlc.py, a klayout.db script written in the
-manner of layout/ea_fc.py. It places the PDK's PCells (pmosHV, nmosHV, cmim,
+The circuit is drawn by layout/nlc.py, a klayout.db script that draws its
+rows, spines and measurements through layout/drawing.py, as layout/ea_fc.py
+does. It places the PDK's PCells (pmosHV, nmosHV, cmim,
 ntap1, ptap1 and via_stack) one at a time and wires them at coordinates of its
 own. Run ``make layout`` to write build/gds/nlc.gds. LVS compares the layout with
 cells/nlc.spice, which carries no estimated wire loads, since the drawn

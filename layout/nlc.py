@@ -1,27 +1,12 @@
 # Correction circuit layout
 
-import math
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import SPLIT, TRACK, Drawing, mos, nmos, pmos, repeat  # noqa: E402
 
 OUTPUT = "build/gds/nlc.gds"
-LIBRARY = "SG13_dev"
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-}
-
-PAD = 0.32          # square metal pad around every via
-TRACK = 0.7         # pitch of the Metal2 channel tracks
-SPINE = 0.9         # pitch of the Metal3 spines
-GAP = 0.34          # active to active between fingers, so that pSD and ThickGateOx merge
-TAP_GAP = 1.2       # active to active between a tie and a finger
-WELL_GAP = 6.0      # tie to tie between two NWells on different nets
 
 # matched devices, as (w, l, ng) of cells/nlc.spice
 SIZES = {
@@ -32,78 +17,9 @@ SIZES = {
     "XMD1": (8, 8, 4), "XMD2": (8, 8, 4), "XMC1": (8, 8, 4), "XMC2": (8, 8, 4), "XMSAC": (4, 8, 2),
 }
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("nlc")
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(name, x, y, size):
-    box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(lower, cut, upper, x, y):
-    square(lower, x, y, PAD)
-    square(cut, x, y, 0.19)
-    square(upper, x, y, PAD)
-
-
-def label(name, text, x, y):
-    number, _ = LAYERS[name]
-    top.shapes(layout.layer(number, 25)).insert(db.DText(text, x, y))
-
-
-# Cache the PCells, one variant at a time
-variants = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(name, LIBRARY, params)
-    return variants[key]
-
-
-def boxes(cell, name):
-    found = []
-    shapes = cell.begin_shapes_rec(layer(name))
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return found
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-
-
-# Rows of single fingers: (kind, w, l, gate, left strip, right strip), (tie, net) or ("split",)
-def mos(kind, w, l, gate, left, right):
-    return (kind, w, l, gate, left, right)
-
-
-def pmos(w, l, gate, left, right):
-    return mos("pmos", w, l, gate, left, right)
-
-
-def nmos(w, l, gate, left, right):
-    return mos("nmos", w, l, gate, left, right)
-
-
 def unit(kind, name, gate, left, right):
     w, l, ng = SIZES[name]
     return mos(kind, round(w / ng, 3), l, gate, left, right)
-
-
-def repeat(pattern, devices):
-    return [devices[key] for key in pattern]
 
 
 def check(patterns, owners):
@@ -120,8 +36,6 @@ def fingers(count, entry):
 
 
 VSS_TIE, VIN_TIE = ("ptap", "VSS"), ("ntap", "VIN")
-SPLIT = ("split",)
-
 # Matched pmos units on IB
 units = {"T": unit("pmos", "XMT", "IB", "VIN", "tail"), "S": unit("pmos", "XMTHS", "IB", "VIN", "ws"),
          "R": unit("pmos", "XMTHR", "IB", "VIN", "r1"), "A": unit("pmos", "XMSAR", "IB", "VIN", "sak"),
@@ -260,92 +174,15 @@ for name, entries, *order in ROWS:
 
 CAP_X = 1.0
 SPINE_X0 = CAP_X + 25.8 + 8.0
-spine_x = {net: SPINE_X0 + n * SPINE for n, net in enumerate(NETS)}
-spine_ends = {net: [] for net in NETS}
-row_x = spine_x[NETS[-1]] + 2.5
-
-
-def finger(kind, w, l):
-    cell = pcell({"pmos": "pmosHV", "nmos": "nmosHV"}[kind], w=f"{w:g}u", l=f"{l:g}u", ng="1")
-    active = boxes(cell, "Activ")
-    outline = active[0]
-    for each in active[1:]:
-        outline += each
-    strips = sorted(boxes(cell, "Metal1"), key=lambda strip: strip.left)
-    gate = boxes(cell, "GatPoly")[0]
-    return cell, outline, strips, gate
+draw = Drawing("nlc", NETS, SPINE_X0)
+spine_x, spine_ends = draw.spine_x, draw.spine_ends
+box, via, label, pcell, place, strap = draw.box, draw.via, draw.label, draw.pcell, draw.place, draw.strap
 
 
 def draw_row(entries, y, *order):
-    """Place a row with its active bottom at y, then run every pin to its channel track."""
+    """Draw a row with its tracks in the row's own order, and return the top of its gate tracks."""
     gate_nets, drain_nets = nets_of(entries, *order)
-    height = max(entry[1] for entry in entries if entry[0] in ("pmos", "nmos"))
-    gate_y = {net: y + height + 1.1 + n * TRACK for n, net in enumerate(gate_nets)}
-    drain_y = {net: y - 1.0 - n * TRACK for n, net in enumerate(drain_nets)}
-    reach = {}
-    x, last, wells, start = row_x, None, [], row_x
-    oxide = db.DBox()
-
-    # Place fingers and ties
-    for entry in entries + [SPLIT]:
-        kind = entry[0]
-
-        # Cover each run of fingers between ties with one ThickGateOx box, since
-        # fingers of unequal height leave notches narrower than TGO.e.
-        if kind in ("split", "ptap", "ntap") and not oxide.empty():
-            box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
-            oxide = db.DBox()
-        if kind == "split":
-            wells.append((start, x))
-            x, last = x + WELL_GAP, None
-            start = x
-            continue
-        if kind in ("ptap", "ntap"):
-            x += TAP_GAP if last else 0
-            cell = pcell(f"{kind}1", w="1u", l="1u")
-            place(cell, x, y)
-            centre, net = x + 0.5, entry[1]
-            box("Metal1", centre - 0.15, drain_y[net] - PAD / 2, centre + 0.15, y + 0.5)
-            via("Metal1", "Via1", "Metal2", centre, drain_y[net])
-            reach.setdefault((net, drain_y[net]), []).append(centre)
-            x, last = x + 1.0, kind
-            continue
-        _, w, l, gate_net, left, right = entry
-        x += (TAP_GAP if last in ("ptap", "ntap") else GAP) if last else 0
-        cell, outline, strips, gate = finger(kind, w, l)
-        origin = db.DVector(x - outline.left, y - outline.bottom)
-        place(cell, origin.x, origin.y)
-        oxide += boxes(cell, "ThickGateOx")[0].moved(origin)
-
-        # Contact the gate above the active and climb to its track
-        top_edge = y + outline.height()
-        centre = origin.x + gate.center().x
-        box("GatPoly", origin.x + gate.left, top_edge, origin.x + gate.right, top_edge + 0.6)
-        square("Cont", centre, top_edge + 0.38, 0.16)
-        box("Metal1", centre - 0.13, top_edge + 0.22, centre + 0.13, gate_y[gate_net])
-        square("Metal1", centre, top_edge + 0.38, PAD)
-        via("Metal1", "Via1", "Metal2", centre, gate_y[gate_net])
-        reach.setdefault((gate_net, gate_y[gate_net]), []).append(centre)
-
-        # Drop source and drain to their tracks
-        for strip, net in zip(strips, (left, right)):
-            middle = origin.x + strip.center().x
-            box("Metal1", middle - 0.08, drain_y[net], middle + 0.08, y + 0.1)
-            via("Metal1", "Via1", "Metal2", middle, drain_y[net])
-            reach.setdefault((net, drain_y[net]), []).append(middle)
-        x, last = x + outline.width(), kind
-
-    # Run each track from its spine
-    for (net, track), xs in reach.items():
-        box("Metal2", spine_x[net] - PAD / 2, track - PAD / 2, max(xs) + PAD / 2, track + PAD / 2)
-        via("Metal2", "Via2", "Metal3", spine_x[net], track)
-        spine_ends[net].append(track)
-
-    # Cover the pmos fingers and their ties with one NWell for each well net
-    if any(entry[0] == "pmos" for entry in entries):
-        for left, right in wells:
-            box("NWell", left - 1.5, y - 1.5, right + 1.5, y + max(height + 1.0, 2.5))
-    return y + height + 1.1 + len(gate_nets) * TRACK
+    return draw.draw_row(entries, y, gate_nets, drain_nets, oxide_runs=True)[0]
 
 
 # Stack the rows from the bottom
@@ -361,13 +198,6 @@ CAPACITORS = [("XCSS", 25.8, "VSNS", "s1"), ("XCSR", 25.8, "VSNS", "r1"), ("XCVC
               ("XCVCP", 18.0, "VIN", "vcasp"), ("XCH", 4.6, "hold", "VSS")]
 CAP_SPACE = 4.0
 stack = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
-
-
-def strap(net, x, y):
-    box("Metal4", x, y - 0.25, spine_x[net], y + 0.25)
-    via("Metal3", "Via3", "Metal4", spine_x[net], y)
-    spine_ends[net].append(y)
-
 
 cap_top = y - 1.5
 sense = []
@@ -400,108 +230,9 @@ for name, size, plus, minus in CAPACITORS:
 (x, upper, size), (_, lower, _) = sense
 box("TopMetal1", x + size / 2 - 2.0, lower + size - 1.0, x + size / 2 + 2.0, upper + 1.0)
 label("TopMetal1", "VSNS", x + size / 2, upper - CAP_SPACE / 2)
-
 # Draw the spines and label them
-for net, ends in spine_ends.items():
-    if not ends:
-        continue
-    x = spine_x[net]
-    box("Metal3", x - 0.2, min(ends) - 0.4, x + 0.2, max(ends) + 0.4)
-    if net in PORTS + PROBES:
-        label("Metal3", net, x, max(ends))
+draw.spines(PORTS + PROBES)
 
-
-# Measure LU.b and the wide-line spaces of the drawing
-def region(name):
-    found = db.Region(top.begin_shapes_rec(layer(name)))
-    return found.merged()
-
-
-def distance(point, target):
-    dx = max(target.left - point.x, 0, point.x - target.right)
-    dy = max(target.bottom - point.y, 0, point.y - target.top)
-    return math.hypot(dx, dy)
-
-
-def latch_up_margin():
-    active, implant, well = region("Activ"), region("pSD"), region("NWell")
-    ndiff = (active - implant) - well
-    ties = [polygon.bbox().to_dtype(layout.dbu) for polygon in ((active & implant) - well).each()]
-    worst, where = 0.0, None
-    for polygon in ndiff.each():
-        shape = polygon.bbox().to_dtype(layout.dbu)
-        steps_x = max(1, int(shape.width() / 0.5))
-        steps_y = max(1, int(shape.height() / 0.5))
-        for i in range(steps_x + 1):
-            for j in range(steps_y + 1):
-                point = db.DPoint(shape.left + shape.width() * i / steps_x, shape.bottom + shape.height() * j / steps_y)
-                nearest = min(distance(point, tie) for tie in ties)
-                if nearest > worst:
-                    worst, where = nearest, point
-    return worst, where
-
-
-def wide_spaces(name, width, run, near):
-    """Nearest space beside any part wider than width, over a parallel run above run, and its rule."""
-    metal = region(name)
-    pieces = list(metal.each())
-    half = int(width / 2 / layout.dbu) + 1
-    results = []
-    for n, piece in enumerate(pieces):
-        wide = db.Region(piece).sized(-half).sized(half) & db.Region(piece)
-        if wide.is_empty():
-            continue
-        reach = piece.bbox().enlarged(int(near / layout.dbu))
-        others = db.Region([other for m, other in enumerate(pieces) if m != n and other.bbox().touches(reach)])
-        pairs = wide.separation_check(others, int(near / layout.dbu), False, db.Region.Projection, 90,
-                                      int(run / layout.dbu))
-        space = min((pair.distance() * layout.dbu for pair in pairs.each()), default=None)
-        closest = min((pair.distance() * layout.dbu for pair in wide.separation_check(others, int(near / layout.dbu)).each()),
-                      default=None)
-        results.append((space, wide.bbox().to_dtype(layout.dbu), closest))
-    return results
-
-
-print("nlc: measuring the drawing")
-worst, where = latch_up_margin()
-print(f"nlc: LU.b farthest N+ active from a substrate tie {worst:.2f} um at {where} "
-      f"(rule 20 um, margin {20 - worst:.2f} um)")
-shortfalls = [f"LU.b by {worst - 20:.2f} um"] if worst > 20 else []
-
-RULES = [("Metal1", 0.3, 0.22), ("Metal2", 0.39, 0.24), ("Metal3", 0.39, 0.24), ("Metal4", 0.39, 0.24),
-         ("Metal5", 0.39, 0.24), ("TopMetal2", 5.0, 5.0)]
-for name, width, rule in RULES:
-    run = 50.0 if name == "TopMetal2" else 1.0
-    # Search 4 um around each wide line, far beyond every rule here, to keep the search short
-    near = 20.0 if name == "TopMetal2" else 4.0
-    found = wide_spaces(name, width, run, near)
-    if not found:
-        print(f"nlc: {name} has no line wider than {width:g} um")
-        continue
-    worst = None
-    closest = min((each[2] for each in found if each[2] is not None), default=None)
-    for space, where, _ in found:
-        need = 0.6 if name != "TopMetal2" and min(where.width(), where.height()) > 10.0 else rule
-        margin = None if space is None else space - need
-        if worst is None or (margin is not None and (worst[0] is None or margin < worst[0])):
-            worst = (margin, space, need, where)
-    margin, space, need, where = worst
-    if space is None:
-        shortest = f"none within {near:g} um" if closest is None else f"{closest:.3f} um"
-        print(f"nlc: {name} wide lines ({len(found)}) have no neighbour within {near:g} um over a run above {run:g} um "
-              f"(nearest over any run {shortest})")
-    else:
-        print(f"nlc: {name} nearest space beside a wide line {space:.3f} um at {where} "
-              f"(rule {need:g} um, margin {margin:.3f} um, {len(found)} wide lines)")
-        if margin < 0:
-            shortfalls.append(f"{name} wide-line space by {-margin:.3f} um")
-
-# Refuse a drawing that misses its own measured rules
-if shortfalls:
-    print(f"nlc: measured rules missed: {', '.join(shortfalls)}; no GDS written")
-    sys.exit(1)
-
-# Write the GDS
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-print(f"nlc: wrote {OUTPUT}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+# Measure LU.b and the wide-line spaces, and write the GDS if they hold. Search
+# 4 um around each wide line, far beyond every rule here, to keep the search short.
+draw.measure_and_write(OUTPUT, near=4.0)

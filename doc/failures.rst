@@ -371,7 +371,12 @@ load-adaptive tail then feeds VG back to itself with positive sign, which
 ``XMPR3`` outweighs only near balance. In normal operation neither branch
 conducts at the regulation point, which is why the band edges must keep
 their distance from it under mismatch and over the crossings. A level gain
-that is small at the edge and grows past it is the route not yet tried.
+that is small at the edge and grows past it is the route not yet tried. No
+change was simulated for this row: a pole in the level path near 1 MHz (a
+few picofarads on ``a1``) would lower the crossover, but it also slows the
+level current on the 200 ns step, and the undershoot at slow, 85 C and
+1.6 V is already 148.9 mV against 150 mV (``doc/crossings.rst``), so the
+row stays on the pending list with no attempt recorded.
 
 Band edges move with the supply and under mismatch
 --------------------------------------------------

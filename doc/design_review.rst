@@ -15,7 +15,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R1
      - high
      - A correction branch that idles just below its threshold gains only a decade of current for every 84 to 110 mV. Going from 50 nA to 100 uA then needs 280 to 360 mV of droop, and undershoot and overshoot fail at every corner.
-     - Each branch has a current threshold at a class-AB node and a gain of 50 after it, so the output goes from the rest level to 1 uA within about 10 mV and reaches 100 uA on the step's law in 30 to 33 ns, extracted (``doc/nlc.rst``).
+     - Each branch has a current threshold at a class-AB node and a gain of 50 after it, so the output goes from the rest level to 1 uA within about 10 mV and reaches 100 uA on the step's law in 30 to 33 ns, extracted, in ``signoff run signoff/mbarel.toml`` (``doc/nlc.rst``).
      - ``nlc_block`` (band edges, ``t100_*_ns``); ``load_step``
    * - R2
      - high
@@ -90,7 +90,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - K3
      - high
      - The first circuit fired 0.725 uA above a 3.33 uA copy with its mirrors in weak inversion, so its edges spread with every millivolt of mismatch.
-     - The rebuilt threshold is a copy of the tail's reference against a strong-inversion copy of the pair's load (R19). The spread is narrower (sink -38.0 to -24.3 mV and source 27.5 to 40.2 mV in 10 samples each at tt and slow, extracted), but one source edge still leaves its row by 0.2 mV and two sink edges come near enough to the regulation point to carry more than 5 nA at rest (``signoff/pending``).
+     - The rebuilt threshold is a copy of the tail's reference against a strong-inversion copy of the pair's load (R19). The spread is narrower (sink -38.0 to -24.3 mV and source 27.5 to 40.2 mV in 10 samples each at tt and slow, extracted, ``signoff run signoff/mbarel.toml``), but one source edge still leaves its row by 0.2 mV and two sink edges come near enough to the regulation point to carry more than 5 nA at rest (``signoff/pending``).
      - ``nlc_band_*_mismatch``; ``undershoot_mismatch`` at tt and slow
    * - K4
      - high
@@ -155,7 +155,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - N1
      - high
      - Once a branch conducts at 5 mA, the rate path acts like a Miller capacitor of K Cs behind the 9 ns pole of the sense node. With 25 mS in the pass device the crossover lands between 87 and 274 MHz, where that pole alone leaves 14 to 25 degrees, and a 4 mV ripple at 40 MHz already exceeds the rate threshold.
-     - Holds. ``firing`` shifts the correction circuit's reference by 25 mV so that a branch conducts at the operating point, and the loop then has 2.9 to 70 degrees with the sink conducting (2.9 to 11.4 at 50 uA, extracted), and with the source conducting an open loop with a right-half-plane pole that the margin reading rejects, whose closed loop rings at 6.5 MHz with little damping after a small load kick (``doc/failures.rst``). ``hold`` and ``load_step`` show no ringing after the branches stop, at every corner.
+     - Holds. ``firing`` shifts the correction circuit's reference by 25 mV so that a branch conducts at the operating point, and in ``signoff run signoff/mbarel.toml`` (extracted) the loop then has 2.9 to 70 degrees with the sink conducting (2.9 to 11.4 at 50 uA), and with the source conducting an open loop with a right-half-plane pole that the margin reading rejects, whose closed loop rings at 6.5 MHz with little damping after a small load kick (``doc/failures.rst``). ``hold`` and ``load_step`` show no ringing after the branches stop, at every corner.
      - ``firing`` (own row ``phase_margin_firing``, on the pending list); ``hold``; ``load_step`` settling
    * - N2
      - medium
@@ -170,7 +170,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - N4
      - medium
      - The estimated edge spread (about 8 mV one sigma with the amplifier's offset) puts 30 mV edges only about 3 sigma from zero, and 10 samples cannot show the tail.
-     - Holds: 20 samples at typical and slow (extracted) put one source edge at 40.2 mV, outside its row, and two samples at typical over 5 nA at rest, and the 200-sample run that the reading asks for is not made. Longer reference units (16u/4u) and a wider pair moved the slow corner's rest current to 69 nA in a run outside CI and were not kept (``doc/failures.rst``).
+     - Holds: 20 samples at typical and slow (``signoff run signoff/mbarel.toml``, extracted) put one source edge at 40.2 mV, outside its row, and two samples at typical over 5 nA at rest, and the 200-sample run that the reading asks for is not made. Longer reference units (16u/4u) and a wider pair moved the slow corner's rest current to 69 nA in a run outside CI and were not kept (``doc/failures.rst``).
      - ``nlc_band_*_mismatch``, ``nlc_rest_current_mismatch``
    * - N5
      - medium

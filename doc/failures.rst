@@ -375,7 +375,8 @@ that is small at the edge and grows past it is the route not yet tried. No
 change was simulated for this row: a pole in the level path near 1 MHz (a
 few picofarads on ``a1``) would lower the crossover, but it also slows the
 level current on the 200 ns step, and the undershoot at slow, 85 C and
-1.6 V is already 148.9 mV against 150 mV (``doc/crossings.rst``), so the
+1.6 V is already 148.9 mV against 150 mV (``make crossings``, extracted,
+``doc/crossings.rst``), so the
 row stays on the pending list with no attempt recorded.
 
 Band edges move with the supply and under mismatch
@@ -522,6 +523,7 @@ while ``startup`` there passed: its deck powers the regulator up from
 enable. ``load_step`` and ``hold`` now find their first operating point as
 ``loop_ac`` and ``firing`` do, by a power-up transient (``optran 0 0 0 20n
 12u 4u``, a 4 us ramp of the sources), and every crossing then runs both
-benches to their figures (``doc/crossings.rst``). In ``signoff run`` at tt,
-slow and fast the figures of both benches moved by at most 0.1 mV and
+benches to their figures (``doc/crossings.rst``). In ``signoff run
+signoff/mbarel.toml`` (extracted) at tt, slow and fast the figures of both
+benches moved by at most 0.1 mV and
 0.5 ns.

@@ -114,28 +114,30 @@ hold from enable (us)               2.19      2.43      2.21
 The peaks are those of a sweep to 120 mV past regulation, not the level
 path's saturation (about 3.7 uA times K, or near 180 uA). With 10 mismatch
 samples each at tt and at slow (extracted) the sink edge spreads from -38.0
-to -24.3 mV and the source edge from 27.5 to 40.2 mV. On the schematic the
-same run gave edges of -32.7/+33.2 mV at tt and 28.3/27.9 ns to 100 uA.
+to -24.3 mV and the source edge from 27.5 to 40.2 mV. On the schematic, ``signoff run
+signoff/mbarel.toml`` at commit bcab2f8 gave edges of -32.7/+33.2 mV at tt
+and 28.3/27.9 ns to 100 uA.
 
 On the whole regulator (``load_step`` in the same run, extracted) the
 undershoot is 120.3 to 125.9 mV and the overshoot 94.4 to 106.7 mV over the
 three corners, and with 10 mismatch samples at tt and at slow they stay at
 or below 129.7 mV and 107.5 mV. With every branch idle, ``loop_ac`` gives
 61.0 to 81.7 degrees, and ``hold`` shows at most 0.06 mV of ripple 5 us
-after a 1 mA kick at every load from 50 uA to 5 mA. The schematic gave an
-undershoot of 104.3 to 108.9 mV: the drawn wiring adds about 16 mV.
+after a 1 mA kick at every load from 50 uA to 5 mA. The schematic run at
+bcab2f8 gave an undershoot of 104.3 to 108.9 mV: the drawn wiring adds about
+16 mV.
 
 Budgets not met
 ---------------
 
-* The time to 100 uA is 30 to 33 ns (extracted) against 20 ns, because the sense node
+* The time to 100 uA is 30 to 33 ns (extracted, the run above) against 20 ns, because the sense node
   has a 9 ns time constant and the output gate swings from its collapsed
   rest level (``doc/failures.rst``).
 * K Cs is 50 pF at light load against about 30 pF, so that the undershoot
   keeps its margin with the slower branch. By estimate it falls to about
   12 pF (sink) and 25 pF (source) by 1 mA of pass current.
 * The idle current is 31 to 35 uA against 30 uA; the whole regulator draws
-  47.7 uA (``iq``, extracted) against 80 uA.
+  47.7 uA (``iq``, extracted, the run above) against 80 uA.
 * The edges spread too far under mismatch and move with the supply at the
   slow corner (``doc/failures.rst``, ``doc/crossings.rst``).
 

@@ -67,13 +67,13 @@ The table below gives, for every row, the worst figure over the typical, slow an
 
 Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from its extracted layout.
 
-The rows marked fail are on the list of open items, `signoff/pending`, with their reasons. The undershoot also misses the 90 mV stretch row (printed, not gated): 125.9 mV at tt, extracted. On the schematics alone the undershoot was 104.3 to 108.9 mV over the corners; the drawn wiring adds about 16 mV (`doc/nlc.rst`).
+The rows marked fail are on the list of open items, `signoff/pending`, with their reasons. The undershoot also misses the 90 mV stretch row (printed, not gated): 125.9 mV at tt, extracted. On the schematics alone, in `signoff run signoff/mbarel.toml` at commit bcab2f8 before the layouts were taken in, the undershoot was 104.3 to 108.9 mV over the corners; the drawn wiring adds about 16 mV (`doc/nlc.rst`).
 
 The drawn blocks pass their own configurations alone (DRC, LVS, extraction and one row each on their block bench): `signoff run signoff/ea_fc.toml` gives the extracted amplifier a phase margin of 73.0, 73.4 and 73.9 degrees at 5 mA at tt, slow and fast against 60 degrees, and `signoff run signoff/nlc.toml` gives the extracted correction circuit's sink band edge as -34.6, -33.8 and -31.5 mV at tt, slow and fast against its row of -40 to -20 mV. Both end in SIGNOFF PASS.
 
 ## Status
 
-Every block is at transistor level, with junction areas, and every row of the specification except the model's has a bench. The error amplifier and the correction circuit are drawn (`layout/ea_fc.py`, `layout/nlc.py`), pass DRC and LVS in their own configurations, and every regulator bench simulates their extracted netlists; the bias, divider, pass device and output capacitor are simulated from their schematics and are not drawn. Every node of a disabled block is held at a rail by a device, and the sign-off options carry no shunt resistance. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs: undershoot and overshoot stay at or below 129.7 mV over the corners and with mismatch at tt and slow, extracted. Its own rows on the source band edge under mismatch (40.2 mV in one of 20 samples), on the rest current under mismatch (two of 10 samples) and on the time to 100 uA (30 to 33 ns against 20 ns) are not met, and neither is the own row `phase_margin_firing`, which measures the loop while a branch conducts (2.9 to 11.4 degrees at 50 uA with the sink conducting); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The Verilog-A model, the second planted circuit fault (one that moves a figure of the model) and the datasheet are not built yet. Two planted faults run in CI: a sink threshold drawn 2 um too wide in `cells/nlc.spice`, caught by `nlc_band_low`, and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement (`tests/faults/`). The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
+Every block is at transistor level, with junction areas, and every row of the specification except the model's has a bench. The error amplifier and the correction circuit are drawn (`layout/ea_fc.py`, `layout/nlc.py`), pass DRC and LVS in their own configurations, and every regulator bench simulates their extracted netlists; the bias, divider, pass device and output capacitor are simulated from their schematics and are not drawn. Every node of a disabled block is held at a rail by a device, and the sign-off options carry no shunt resistance. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs. The figures in this paragraph come from the `signoff run signoff/mbarel.toml` of the table above, with the two drawn blocks extracted: undershoot and overshoot stay at or below 129.7 mV over the corners and with mismatch at tt and slow. Its own rows on the source band edge under mismatch (40.2 mV in one of 20 samples), on the rest current under mismatch (two of 10 samples) and on the time to 100 uA (30 to 33 ns against 20 ns) are not met, and neither is the own row `phase_margin_firing`, which measures the loop while a branch conducts (2.9 to 11.4 degrees at 50 uA with the sink conducting); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The Verilog-A model, the second planted circuit fault (one that moves a figure of the model) and the datasheet are not built yet. Two planted faults run in CI: a sink threshold drawn 2 um too wide in `cells/nlc.spice`, caught by `nlc_band_low`, and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement (`tests/faults/`). The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`, with the two drawn blocks extracted): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
 
 ## Use
 

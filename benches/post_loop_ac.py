@@ -1,4 +1,4 @@
-"""Phase margin and unity-gain frequency from the loop_ac deck's record"""
+"""Phase margin and unity-gain frequency from the record of the loop_ac or firing deck"""
 
 import math
 import os
@@ -10,7 +10,7 @@ def main():
     folder = measure.signoff_dir()
     paths = [os.path.join(folder, name) for name in ("loop_ac1.txt", "loop_ac2.txt")]
     if not any(os.path.exists(path) for path in paths):
-        print("loop_ac: no record, the regulator had not started")
+        print("no loop record: the regulator had not started")
         return
     first, second = (measure.read_table(path) for path in paths)
     if len(first["frequency"]) != len(second["frequency"]) or any(first["frequency"] != second["frequency"]):

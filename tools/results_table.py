@@ -29,10 +29,12 @@ def main():
     # which blocks the run took from their schematics, in signoff's notes
     suffix = ": simulated from the SPICE netlist, with no layout extracted"
     notes = [note for note in report["checks"]["spec"].get("notes", []) if note.endswith(suffix)]
+    schematic = []
+    for note in notes:
+        schematic += [name for name in note[: -len(suffix)].split(", ") if name not in schematic]
     print()
-    if notes:
-        schematic = max((note[: -len(suffix)] for note in notes), key=len)
-        print(f"Simulated from the schematic: {schematic}; every other block from its extracted layout.")
+    if schematic:
+        print(f"Simulated from the schematic: {', '.join(schematic)}; every other block from its extracted layout.")
     else:
         print("signoff's notes name no block simulated from its schematic.")
 

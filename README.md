@@ -98,6 +98,6 @@ make crossings  # block and regulator benches at the crossings of the ranges, ou
 | `benches/` | ngspice testbenches, and the waveform measurements in `measure.py` |
 | `layout/` | `ea_fc.py` and `nlc.py` (the klayout.db scripts that draw the error amplifier and the correction circuit), `drawing.py` (the rows, spines and measured rules that both share) and `image.py` (their datasheet pictures) |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/` | tests of the measurements, with their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurements, with their cases in `tests/cases/`, a test that the firing deck's copy of the regulator follows `cells/mbarel.spice`, and the planted faults in `tests/faults/` |
 | `tools/` | `junctions.py` (fills and checks junction areas), `sim_table.py` (the table of `make sim`), `results_table.py` (the results table of this file), `crossings.py` (the runs of `make crossings` and `doc/crossings.rst`) |
 | `doc/` | block notes (`bias_bm`, `ea_fc`, `nlc`, `pass_pmos`), the design review (`design_review.rst`), the design failures met so far (`failures.rst`), the runs at the crossings of the ranges (`crossings.rst`, generated) and the pictures of the drawn blocks |

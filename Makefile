@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 4
 
-.PHONY: sim blocks test check-measure check-cells signoff pending crossings layout layout-image clean
+.PHONY: sim blocks test check-measure check-cells signoff pending crossings layout layout-image model burst plots clean
 
 # every bench at the typical corner, one table
 sim:
@@ -33,7 +33,7 @@ check-measure:
 check-cells:
 	$(PYTHON) tools/junctions.py --check cells/*.spice
 
-signoff: layout
+signoff: layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -58,6 +58,27 @@ build/gds/nlc.gds: layout/nlc.py layout/drawing.py
 layout-image: build/gds/ea_fc.gds build/gds/nlc.gds
 	$(PYTHON_EXE) layout/image.py build/gds/ea_fc.gds ea_fc doc/ea_fc_layout.png
 	$(PYTHON_EXE) layout/image.py build/gds/nlc.gds nlc doc/nlc_layout.png
+
+# loop model
+model: build/model/mbarel.osdi
+
+build/model/mbarel.osdi: model/mbarel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Long burst record on the model, fitted at tt, outside CI. The fit is kept
+# even where a model row misses, so signoff's exit code is not used here.
+burst: model
+	-signoff sim signoff/mbarel.toml model --corner tt --samples 0
+	$(PYTHON) model/burst.py build/signoff/mbarel.sim.model/spec/model/tt/params.spice
+
+# datasheet curves and results table, from the records of a signoff run
+PLOT_RUNS ?= build/signoff/mbarel
+plots:
+	$(PYTHON) tools/plots.py $(PLOT_RUNS)
+	@mkdir -p build
+	$(PYTHON) tools/results_table.py --rst --config signoff/mbarel.toml build/signoff/mbarel/report.json > build/datasheet_table.rst
+	mv build/datasheet_table.rst doc/datasheet_table.rst
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -73,6 +73,9 @@ meas tran thi when inet=1e-6 rise=1 from=21u to=27u
 meas tran dhi find d at=thi
 meas tran pksink min inet from=9u to=33u
 meas tran pksrc max inet from=9u to=33u
+set wr_singlescale
+set wr_vecnames
+wrdata nlc_transfer.txt d inet
 
 * report the static figures once the bias has started
 set started = 0
@@ -128,16 +131,22 @@ alter vlaw dc = 1
 alter vsign dc = 1
 tran 0.1n 10.1u 9.9u 1n
 let inet = -i(vgs)
+meas tran tls10 when inet=-10e-6 fall=1 from=10u
 meas tran tls when inet=-100e-6 fall=1 from=10u
 if $started = 1
+  let v = (tls10 - 10u) * 1e9
+  echo "t10_sink_ns = $&v"
   let v = (tls - 10u) * 1e9
   echo "t100_sink_ns = $&v"
 end
 alter vsign dc = -1
 tran 0.1n 10.1u 9.9u 1n
 let inet = -i(vgs)
+meas tran tlr10 when inet=10e-6 rise=1 from=10u
 meas tran tlr when inet=100e-6 rise=1 from=10u
 if $started = 1
+  let v = (tlr10 - 10u) * 1e9
+  echo "t10_source_ns = $&v"
   let v = (tlr - 10u) * 1e9
   echo "t100_source_ns = $&v"
 end

@@ -46,5 +46,13 @@ end
 if $started2
   echo "psr_sink_db = $&r2"
 end
+
+* record the rejection against frequency
+ac dec 10 100 100meg
+let psr_load = -db(v(vout1))
+let psr_sink = -db(v(vout2))
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt psr_load psr_sink
 .endc
 .end

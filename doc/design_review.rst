@@ -21,7 +21,7 @@ The plan was broken by reading before any circuit existed, and again after each 
      - high
      - After the source branch fires on the 5 mA to 50 uA step, the charge left on VG moves VOUT across the opposite threshold through Cc. The branches then take turns and the output rings for microseconds.
      - Each branch is clamped by a replica of the pass device (source near 20 uA of pass current, sink near 8 mA), a keeper holds the pass current near 20 uA once armed, and the rate input of the opposite branch sees VOUT turn and opposes it. The class-AB threshold nodes never collapse, so a branch stops within a few nanoseconds of leaving its band.
-     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``hold``
+     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``hold``; the loop model's burst record of steps that arrive before the last has settled (``make burst``, ``doc/burst.rst``, model figures, outside CI)
    * - R3
      - high
      - The divider's 100 kOhm with 0.35 to 0.5 pF on VFB puts a pole near 3 MHz, which takes 13 degrees at 0.75 MHz.

@@ -527,3 +527,75 @@ benches to their figures (``doc/crossings.rst``). In ``signoff run
 signoff/mbarel.toml`` (extracted) at tt, slow and fast the figures of both
 benches moved by at most 0.1 mV and
 0.5 ns.
+Loop model with its loop gain inverted
+--------------------------------------
+
+Fixed. The first model amplifier had its output resistance as a resistor
+from VG to VIN. At rest the pair then had to carry the resistor's current
+through an input offset, and the tail's growth with the pass current turned
+that standing current into a negative conductance at VG, larger than
+1/rout at 50 uA. The model's loop gain read -177 degrees at 0.1 Hz and the
+bench stopped. The same happened again when the output resistance entered as
+an input offset scaled by the whole tail's gm. It now enters as an input
+offset of (V_G - V_IN)/(g_m0·rout), with g_m0 of the fixed part of the tail,
+so the whole output current passes the tanh and is zero at rest
+(``doc/model.rst``).
+
+Loop model source branch cut off by its own clamp
+-------------------------------------------------
+
+Fixed. In the fit of the time to 100 uA the model's source branch never
+reached 100 uA. Its floor clamp read the pass current at once, and the
+first 30 mV of rise on VG took the pass current below 20 uA and shut the
+branch. The transistors' clamp replica drives a node biased at 0.6 uA and
+acts late, so the model's clamps now read the pass current through a 50 ns
+lag.
+
+Loop model in a limit cycle at the fast corner
+----------------------------------------------
+
+Fixed. With three equal poles a branch (the sense pole and two gain-stage
+poles) the model's step at the fast corner went round a limit cycle at
+about 10 MHz at 5 mA, between 0.8 and 1.35 V, with the branches taking
+turns. Without the sink's rate input it was stable. In the circuit a branch
+turns on slowly, as its output device's gate slews from its idle level, but
+stops within a few nanoseconds of leaving its band, because the class-AB
+threshold node never collapses. The model's gain-stage poles now charge
+with the fitted time constant and release with 2 ns, and the step settles
+at every corner.
+
+Loop model undershoot against the transistors
+---------------------------------------------
+
+Open (``signoff/pending``). The specification asks the model's undershoot
+to lie within 20 percent of the transistors' at typical. Each attempt was run
+with ``signoff sim signoff/mbarel.toml model --corner tt --samples 0``
+against a transistor undershoot of 125.9 mV (error amplifier and correction
+circuit extracted).
+
+1. Each branch as a sense pole for the rate and one gain pole, both of the
+   fitted time constant, and K falling with pass current by an assumed
+   law: 89.1 mV, 29.2 percent.
+2. A second gain pole, and K against pass current fitted to a run of the
+   correction circuit with VG held at 0.2, 0.5, 1 and 2 mA (the sink keeps
+   0.35 of its gain at 2 mA, the source 0.66): 95.3 mV, 24.3 percent, but
+   in a limit cycle at the fast corner (see above). With the fast release
+   that cures it, and the fits as they now stand, the model gives 85.9 mV,
+   31.8 percent. This is the model that the bench runs.
+3. The level current passed through the sense pole with the rate current,
+   as both meet at the cascode source in the circuit: 86.7 mV. A third gain
+   pole put the model into a limit cycle at tt. An expansive onset of the
+   output device moved the undershoot both ways (100.1 mV with a 10 uA
+   onset, 92.4 mV with 30 uA). A sense pole fitted to the time to 10 uA on
+   the t² law and a stage pole to the rise from 10 to 100 uA did not
+   converge: the transistors rise from 10 to 100 uA in 3.2 ns (27.85 to
+   31.03 ns at tt, ``nlc_block``), which a branch of linear gain cannot do
+   on that input. None of these was kept.
+
+A record of both steps with the current into VG shows the cause. In the
+regulator the transistors' sink branch drives 0.6 uA 20 ns into the ramp
+and 24.5 uA at 30 ns, then turns off within 20 ns although VOUT is still
+50 mV low. The model's branch starts earlier and softer. The transistors'
+onset is an expansive, slewing one that no linear branch fitted to the block
+bench's figures reproduces, and fitting the model to the regulator's own
+step would leave nothing to compare.

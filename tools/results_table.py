@@ -1,7 +1,14 @@
 #!/usr/bin/env python3
 """Results table for the README from a signoff report."""
+import argparse
 import json
+import os
+import re
 import sys
+import tomllib
+
+SOURCE_MODEL = "model"
+SOURCE_EXTRACTED = "extracted"
 
 
 def spec_items(report):
@@ -12,13 +19,65 @@ def spec_items(report):
     return spec["items"]
 
 
-def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: results_table.py build/signoff/NAME/report.json")
-    with open(sys.argv[1]) as handle:
-        report = json.load(handle)
-    print(f"results_table: {report.get('name')} verdict {report.get('verdict')}", file=sys.stderr)
+def schematic_blocks(report):
+    suffix = ": simulated from the SPICE netlist, with no layout extracted"
+    notes = [note for note in report["checks"]["spec"].get("notes", []) if note.endswith(suffix)]
+    schematic = []
+    for note in notes:
+        schematic += [name for name in note[: -len(suffix)].split(", ") if name not in schematic]
+    return schematic
 
+
+def config_figures(path):
+    """Figure of every [[spec]] row of a signoff configuration and the files it includes."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"results_table: {path}: no such configuration")
+    with open(path, "rb") as handle:
+        try:
+            settings = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise SystemExit(f"results_table: {path}: {error}")
+    name = settings.get("name", os.path.splitext(os.path.basename(path))[0])
+    rows = settings.get("spec", [])
+
+    # follow the includes, which signoff reads relative to the project's root
+    included = settings.get("include", [])
+    for include in [included] if isinstance(included, str) else included:
+        _, more = config_figures(include)
+        rows = rows + [{"name": row, "figure": figure} for row, figure in more.items()]
+
+    figures = {}
+    for row in rows:
+        if "name" not in row or not isinstance(row.get("figure"), str):
+            raise SystemExit(f"results_table: {path}: a [[spec]] row without a name or figure: {row}")
+        figures[row["name"]] = row["figure"]
+    return name, figures
+
+
+def figure_of(item, figures):
+    """Figure name of a row, from the report item or else from the configuration given."""
+    figure = item.get("figure")
+    if figures is not None and item.get("name") in figures:
+        if figure is not None and figure != figures[item["name"]]:
+            raise SystemExit(f"results_table: row {item['name']}: the report gives figure {figure}, "
+                             f"the configuration {figures[item['name']]}")
+        figure = figures[item["name"]]
+    if not isinstance(figure, str) or "." not in figure:
+        hint = "nor does the configuration" if figures is not None else "give --config with the run's configuration"
+        raise SystemExit(f"results_table: row {item.get('name', '(no name)')}: the report item names no figure ({hint})")
+    return figure
+
+
+def rst_text(text):
+    # Escape inline markup, a trailing underscore (a reference) and a leading list marker, which would open a list
+    text = re.sub(r"([\\*`|])", r"\\\1", " ".join(str(text).split()))
+    text = re.sub(r"_(?![A-Za-z0-9])", r"\\_", text)
+    if re.match(r"([-+#]|\(?[0-9A-Za-z]+[.)])(\s|$)", text):
+        text = "\\" + text
+    return text
+
+
+def markdown(report):
     # one line a row, worst figure as signoff words it
     print("| Row | Worst figure over the corners and mismatch, with its limit | Result |")
     print("|---|---|---|")
@@ -27,16 +86,81 @@ def main():
         print(f"| {item['name']} | {text} | {item['status']} |")
 
     # which blocks the run took from their schematics, in signoff's notes
-    suffix = ": simulated from the SPICE netlist, with no layout extracted"
-    notes = [note for note in report["checks"]["spec"].get("notes", []) if note.endswith(suffix)]
-    schematic = []
-    for note in notes:
-        schematic += [name for name in note[: -len(suffix)].split(", ") if name not in schematic]
+    schematic = schematic_blocks(report)
     print()
     if schematic:
         print(f"Simulated from the schematic: {', '.join(schematic)}; every other block from its extracted layout.")
     else:
         print("signoff's notes name no block simulated from its schematic.")
+
+
+def rst(report, path, figures, config):
+    # check every row before printing any
+    rows = []
+    for item in spec_items(report):
+        for key in ("name", "text", "status"):
+            if not isinstance(item.get(key), str):
+                raise SystemExit(f"results_table: row {item.get('name', '(no name)')}: no {key} in the report")
+        figure = figure_of(item, figures)
+        source = SOURCE_MODEL if figure.startswith("model.") else SOURCE_EXTRACTED
+        rows.append((item["name"], item["text"], item["status"], source))
+
+    origin = f"{path}" + (f", figure names from {config}" if config else "")
+    print(f".. Generated by tools/results_table.py from {origin}; do not edit.")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print("   :widths: 22 52 8 12")
+    print()
+    print("   * - Row")
+    print("     - Worst figure over the corners and mismatch, with its limit")
+    print("     - Result")
+    print("     - Source")
+    for row in rows:
+        print(f"   * - {rst_text(row[0])}")
+        for cell in row[1:]:
+            print(f"     - {rst_text(cell)}")
+
+    # which blocks the run took from their schematics, in signoff's notes
+    schematic = schematic_blocks(report)
+    print()
+    if schematic:
+        print(rst_text(f"Simulated from the schematic: {', '.join(schematic)}; every other block from its "
+                       "extracted layout."))
+    else:
+        print(rst_text("signoff's notes name no block simulated from its schematic."))
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="results_table.py", description="Results table from a signoff report")
+    parser.add_argument("report", help="build/signoff/NAME/report.json")
+    parser.add_argument("--rst", action="store_true", help="write an RST list-table with a source column")
+    parser.add_argument("--config", help="signoff configuration of the run, for the figure names of --rst")
+    args = parser.parse_args()
+    if args.config and not args.rst:
+        parser.error("--config goes with --rst")
+    if not os.path.isfile(args.report):
+        raise SystemExit(f"results_table: {args.report}: no such report")
+    with open(args.report) as handle:
+        try:
+            report = json.load(handle)
+        except json.JSONDecodeError as error:
+            raise SystemExit(f"results_table: {args.report}: not a JSON report ({error})")
+    if not isinstance(report, dict):
+        raise SystemExit(f"results_table: {args.report}: not a signoff report")
+    print(f"results_table: {report.get('name')} verdict {report.get('verdict')}", file=sys.stderr)
+
+    if not args.rst:
+        markdown(report)
+        return
+
+    # take the figure names from the configuration, which must be that of the report
+    figures = None
+    if args.config:
+        name, figures = config_figures(args.config)
+        if name != report.get("name"):
+            raise SystemExit(f"results_table: {args.config} is configuration {name}, the report is of {report.get('name')}")
+    rst(report, args.report, figures, args.config)
 
 
 if __name__ == "__main__":

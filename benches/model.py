@@ -1,0 +1,367 @@
+"""Loop model bench"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import fit  # noqa: E402
+import measure  # noqa: E402
+
+OSDI = os.path.join(ROOT, "build", "model", "mbarel.osdi")
+MODEL_NETLIST = os.path.join(ROOT, "model", "mbarel_model.spice")
+FAILURE = re.compile(r"error|aborted|timestep too small|no such vector|not found", re.IGNORECASE)
+MEASURE_FAILURE = re.compile(r"^\s*Error: measure\s+\w+\s+when\(WHEN\) : out of interval")
+
+# load program of benches/load_step.sp: the rising and the falling step
+STEP_PROGRAM = "0 50u 10u 50u 10.2u 5m 20u 5m 20.2u 50u 30u 50u"
+LIGHT, HEAVY = 50e-6, 5e-3
+# pass currents of the gain-against-load run, below the sink's clamp
+LOAD_POINTS = (0.2e-3, 0.5e-3, 1e-3, 2e-3)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    setting = {name: os.environ[name] for name in names}
+    setting["temp"] = float(setting["SIGNOFF_TEMP"])
+    setting["vdd"] = float(setting["SIGNOFF_VDD"])
+    return setting
+
+
+def simulate(folder, name, text, measures_may_fail=False):
+    """Run one deck in batch mode and return what it printed"""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1200)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(output)
+    bad = [line for line in output.splitlines() if FAILURE.search(line)
+           and not (measures_may_fail and MEASURE_FAILURE.search(line))]
+    if result.returncode != 0 or bad:
+        first = bad[0].strip() if bad else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {first} (see {os.path.join(folder, name + '.log')})")
+    return output
+
+
+def block_deck(bench, setting):
+    """A bench deck of the project behind the signoff header and netlist"""
+    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
+        title, *body = handle.read().splitlines()
+    body = [re.sub(r"^\.include\s+(cells/\S+)", lambda m: ".include " + os.path.join(ROOT, m.group(1)), line)
+            for line in body]
+    head = [title, f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}"]
+    return "\n".join(head + body) + "\n"
+
+
+def run_block(bench, setting):
+    print(f"model: block bench {bench}", flush=True)
+    folder = os.path.join(setting["SIGNOFF_DIR"], bench)
+    return folder, fit.parse_figures(simulate(folder, bench, block_deck(bench, setting)))
+
+
+def capacitors(setting):
+    """Output and Miller capacitors at the corner, from the units that the cells draw"""
+    lines = []
+    for path, pattern, node in (("cells/mbarel.spice", r"^XCOUT\d+ VOUT VSS (cap_cmim .*)$", "cout"),
+                                ("cells/ea_fc.spice", r"^XCC VG VOUT (cap_cmim [^$]*)", "cc")):
+        with open(os.path.join(ROOT, path)) as handle:
+            units = [m.group(1).strip() for m in map(lambda line: re.match(pattern, line), handle) if m]
+        if not units:
+            raise SimulationError(f"{path} has no {node} capacitor")
+        lines += [f"X{node}{k} {node} 0 {unit}" for k, unit in enumerate(units)]
+    deck = "\n".join([
+        "capacitors", f".include {setting['SIGNOFF_HEADER']}",
+        "VCOUT cout 0 dc 0 ac 1", "VCC cc 0 dc 0 ac 1", *lines,
+        ".control", "ac lin 1 1meg 1meg",
+        "let c = abs(imag(i(vcout))) / (2 * pi * 1e6) * 1e12", 'echo "cout_pf = $&c"',
+        "let c = abs(imag(i(vcc))) / (2 * pi * 1e6) * 1e12", 'echo "cc_pf = $&c"',
+        ".endc", ".end", ""])
+    figures = fit.parse_figures(simulate(os.path.join(setting["SIGNOFF_DIR"], "capacitors"), "capacitors", deck))
+    cout, cc = fit.require(figures, ["cout_pf", "cc_pf"], "capacitors")
+    return cout * 1e-12, cc * 1e-12
+
+
+def divider(setting):
+    deck = "\n".join([
+        "divider", f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}",
+        "VS sns 0 dc 1.2 ac 1", "VEN en 0 {vdd}", "XDIV sns fb 0 en fb_div",
+        ".control", "op",
+        "let r = 1.2 / abs(i(vs))", 'echo "resistance = $&r"',
+        "let ratio = v(fb) / 1.2", 'echo "ratio = $&ratio"',
+        "ac lin 1 1meg 1meg",
+        "let h = real(v(fb))", 'echo "response_re = $&h"',
+        "let h = imag(v(fb))", 'echo "response_im = $&h"',
+        ".endc", ".end", ""])
+    figures = fit.parse_figures(simulate(os.path.join(setting["SIGNOFF_DIR"], "divider"), "divider", deck))
+    resistance, ratio, real, imaginary = fit.require(
+        figures, ["resistance", "ratio", "response_re", "response_im"], "divider")
+    return fit.fit_divider(resistance, ratio, 1e6, complex(real, imaginary)), ratio
+
+
+def nlc_gain_against_load(setting, gates):
+    """Sink and source currents of the correction circuit with VG held at each pass current"""
+    body = ["VIN vin 0 {vdd}", "VREF vref 0 0.6", "VSNS vsns 0 1.2",
+            "VOFS ofs 0 pwl(0 0 6u 0 7u -0.05 9u -0.05 10u 0.05 12u 0.05)",
+            "BFB vfbs 0 V = v(vref) + v(ofs)", "RFB vfbs vfb 1k",
+            "VENB enb 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)"]
+    save = ["tran 5n 12u 0 5n"]
+    for k, gate in enumerate(gates):
+        body += [f"IIB{k} ib{k} 0 pwl(0 0 2u 0 2.2u 1u)", f"VG{k} vg{k} 0 {gate:.6g}", f"VM{k} vg{k} vgn{k} 0",
+                 f"X{k} vin 0 vref vfb vsns vgn{k} ib{k} enb nlc"]
+        save += [f"meas tran sink{k} avg i(vm{k}) from=8.5u to=8.9u",
+                 f"meas tran source{k} avg i(vm{k}) from=11.5u to=11.9u"]
+    deck = "\n".join(["nlc gain against load", f".include {setting['SIGNOFF_HEADER']}",
+                       f".include {setting['SIGNOFF_NETLIST']}", *body, ".control", *save, ".endc", ".end", ""])
+    print("model: correction circuit's gain against load", flush=True)
+    folder = os.path.join(setting["SIGNOFF_DIR"], "nlc_load")
+    figures = fit.parse_figures(simulate(folder, "nlc_load", deck))
+    sink = fit.require(figures, [f"sink{k}" for k in range(len(gates))], "nlc_load")
+    source = fit.require(figures, [f"source{k}" for k in range(len(gates))], "nlc_load")
+    return np.array(sink), -np.array(source)
+
+
+def model_deck(title, params, setting, body, save):
+    """A deck of the model alone, with its fitted parameters"""
+    lines = [title, f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
+    lines += [f".param {name}={value:.8g}" for name, value in sorted(params.items())]
+    lines += [f".include {MODEL_NETLIST}", *body, ".control", f"pre_osdi {OSDI}", *save, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def model_loop_gain(params, setting):
+    """Loop gain of the model at both ends of the load, opened at the divider's input
+
+    A closed copy sets the operating point, and the open copy's divider is
+    driven at that copy's output voltage. A break of 1 GH and 1 F, as in
+    ea_fc_block, gave scattered points on the model at the fast corner."""
+    body = ["VIN vin 0 {vdd}", "VREF vref 0 0.6"]
+    for k, load in enumerate(("24k", "240")):
+        for copy in ("c", "o"):
+            node = f"{copy}{k}"
+            sense = f"out{node}" if copy == "c" else f"sns{node}"
+            body += [f"NEA{node} vin 0 vref fb{node} vg{node} model_ea",
+                     f"NPASS{node} vin vg{node} out{node} model_pass",
+                     f"NDIV{node} {sense} fb{node} 0 model_div", f"NCC{node} vg{node} out{node} model_cc",
+                     f"NCOUT{node} out{node} 0 model_cout", f"R{node} out{node} 0 {load}"]
+        body.append(f"VS{k} snso{k} 0 dc 1.2 ac 1")
+    save = ["op"]
+    for k in range(2):
+        save += [f"let level = v(outc{k})", f"alter vs{k} dc = level"]
+    save += ["ac dec 40 0.1 100meg", "let g0 = -v(outo0)", "let g1 = -v(outo1)",
+             "set wr_singlescale", "set wr_vecnames", "wrdata loop.txt real(g0) imag(g0) real(g1) imag(g1)"]
+    folder = os.path.join(setting["SIGNOFF_DIR"], "model_fit")
+    simulate(folder, "loop", model_deck("model loop gain", params, setting, body, save))
+    table = measure.read_table(os.path.join(folder, "loop.txt"))
+    columns = list(table)
+    frequency = table["frequency"]
+    result = []
+    for k in range(2):
+        gain = table[columns[1 + 2 * k]] + 1j * table[columns[2 + 2 * k]]
+        unity, _ = measure.phase_margin(frequency, gain)
+        result.append((abs(gain[0]), unity))
+    return result
+
+
+def fit_amplifier(params, figures, setting):
+    gain_light, ugf_light, ugf_heavy = fit.require(figures, ["gain_50u_db", "ugf_50u_mhz", "ugf_5m_mhz"], "ea_fc_block")
+    target_gain = 10 ** (gain_light / 20)
+
+    def update(values):
+        trial = {**params, **values}
+        (gain, unity_light), (_, unity_heavy) = model_loop_gain(trial, setting)
+        tail_light = values["ea_itail"] + values["ea_adapt"] * LIGHT
+        tail_heavy = values["ea_itail"] + values["ea_adapt"] * HEAVY
+        new_light = tail_light * ugf_light * 1e6 / unity_light
+        new_heavy = tail_heavy * ugf_heavy * 1e6 / unity_heavy
+        adapt = max(0.0, (new_heavy - new_light) / (HEAVY - LIGHT))
+        following = {"ea_itail": new_light - adapt * LIGHT, "ea_adapt": adapt,
+                     "ea_rout": values["ea_rout"] * target_gain / gain * tail_light / new_light}
+        error = max(abs(unity_light / (ugf_light * 1e6) - 1), abs(unity_heavy / (ugf_heavy * 1e6) - 1),
+                    abs(gain / target_gain - 1))
+        return following, error
+
+    start = {"ea_itail": 3e-6, "ea_adapt": 0.006, "ea_rout": 1e8}
+    return fit.converge(update, start)
+
+
+def nlc_runs(params, setting, vg_light):
+    """Rate that fires each branch at rest and time to 100 uA on the t-squared law, on the model"""
+    start = 1e-6
+    ramp = f"5e-3 * (exp(min(max(time - {start}, 0), 500n) / 100n) - 1)"
+    law = f"1.25e14 * min(max(time - {start}, 0), 60n) ** 2"
+    cases = [("sink_rate", 1, ramp), ("source_rate", -1, ramp), ("sink_law", 1, law), ("source_law", -1, law)]
+    body = ["VIN vin 0 {vdd}", "VREF vref 0 0.6", f"VGL vgl 0 {vg_light:.6g}", "VOUT vo 0 1.2"]
+    save = ["tran 0.1n 1.6u 0.5u 0.1n"]
+    for k, (name, sign, shape) in enumerate(cases):
+        feedback = f"fb{k}" if name.endswith("law") else "vref"
+        body += [f"BSNS{k} si{k} 0 V = 1.2 - {sign} * {shape}", f"RSNS{k} si{k} sns{k} 100",
+                 f"RG{k} vgl vg{k} 100k", f"NPASS{k} vin vg{k} vo model_pass", f"NCC{k} vg{k} vo model_cc",
+                 f"CP{k} vg{k} 0 100f", f"VGS{k} vg{k} vn{k} 0",
+                 f"XN{k} vin 0 vref {feedback} sns{k} vn{k} mbarel_model_nlc"]
+        if name.endswith("law"):
+            body.append(f"NDIV{k} sns{k} fb{k} 0 model_div")
+        level = 1e-6 if name.endswith("rate") else 100e-6
+        cross = "fall" if sign > 0 else "rise"
+        save += [f"let inet{k} = -i(vgs{k})", f"meas tran {name} when inet{k}={-sign * level:g} {cross}=1 from={start}"]
+    folder = os.path.join(setting["SIGNOFF_DIR"], "model_fit")
+    # a branch of the model that never reaches its level leaves a figure out, which ends the fit
+    deck = model_deck("model correction circuit", params, setting, body, save)
+    figures = fit.parse_figures(simulate(folder, "nlc", deck, measures_may_fail=True))
+    times = fit.require(figures, [name for name, _, _ in cases], "model correction circuit")
+    rates = [0.05 * math.exp((t - start) / 100e-9) for t in times[:2]]
+    return rates, [1e9 * (t - start) for t in times[2:]]
+
+
+def fit_nlc(params, figures, setting, vg_light):
+    measured_rates = fit.require(figures, ["rate_sink_vus", "rate_source_vus"], "nlc_block")
+    measured_times = fit.require(figures, ["t100_sink_ns", "t100_source_ns"], "nlc_block")
+
+    # the rate at rest sets K Cs, the time to 100 uA the branch's time constant
+    def update(values):
+        rates, times = nlc_runs({**params, **values}, setting, vg_light)
+        following, errors = {}, []
+        for k, side in enumerate(("sink", "source")):
+            following[side + "_kcs"] = values[side + "_kcs"] * rates[k] / measured_rates[k]
+            following[side + "_tau"] = values[side + "_tau"] * (measured_times[k] / times[k]) ** 1.5
+            errors += [abs(rates[k] / measured_rates[k] - 1), abs(times[k] / measured_times[k] - 1)]
+            if following[side + "_tau"] < 1e-11:
+                raise fit.FitError(f"{side} branch of the model is slower than the transistors with no delay")
+        return following, max(errors)
+
+    start = {}
+    for side, rate in zip(("sink", "source"), measured_rates):
+        start[side + "_kcs"] = params[side + "_threshold"] / (rate * 1e6)
+        start[side + "_tau"] = 5e-9
+    return fit.converge(update, start)
+
+
+def model_step(params, setting, vg_light):
+    body = ["VSUP vsup 0 {vdd}", "RSUP vsup vin 1", "VREFS refs 0 0.6", "RREF refs vref 10k",
+            "X1 vin 0 vref vout vout mbarel_model", f"VPROG prog 0 PWL({STEP_PROGRAM})",
+            "BLOAD vout 0 I = v(prog)", f".nodeset v(vout)=1.2 v(x1.vg)={vg_light:.6g}"]
+    save = ["tran 0.2n 30u 0 1n", "set wr_singlescale", "set wr_vecnames", "wrdata model_step.txt v(vout) v(prog)"]
+    folder = os.path.join(setting["SIGNOFF_DIR"], "model_step")
+    simulate(folder, "model_step", model_deck("model load step", params, setting, body, save))
+    return step_figures(os.path.join(folder, "model_step.txt"))
+
+
+def step_figures(path):
+    """Undershoot, overshoot and settling of the first rise and fall of a load record"""
+    table = measure.read_table(path)
+    t, vout, program = table["time"], table["v(vout)"], table["v(prog)"]
+    edges = measure.find_edges(t, program)
+    if len(edges) < 2 or not edges[0][1] or edges[1][1]:
+        raise measure.MeasureError(f"{path}: load program has no rise followed by a fall")
+    (rise, _), (fall, _) = edges[:2]
+    stop = edges[2][0] if len(edges) > 2 else float(t[-1])
+    return {"undershoot": measure.undershoot(t, vout, rise, fall), "overshoot": measure.overshoot(t, vout, fall, stop),
+            "settle_rise": measure.settle_time(t, vout, rise, fall, 0.01)[0],
+            "settle_fall": measure.settle_time(t, vout, fall, stop, 0.01)[0],
+            "before": measure.value_at(t, vout, rise)}
+
+
+def transistor_step(setting):
+    folder, _ = run_block("load_step", setting)
+    table = measure.read_table(os.path.join(folder, "load_step.txt"))
+    starts = [start for start, _ in measure.find_edges(table["time"], table["v(prog)"])]
+    bias = measure.value_at(table["time"], table["ibias"], starts[0])
+    before = measure.value_at(table["time"], table["v(vout)"], starts[0])
+    if not measure.started(bias, before):
+        raise SimulationError(f"load_step: regulator not started (ibias {bias:.3g} uA, vout {before:.4f} V)")
+    return step_figures(os.path.join(folder, "load_step.txt"))
+
+
+def main():
+    setting = environment()
+    if not os.path.exists(OSDI):
+        raise SimulationError(f"{OSDI} is missing: build it with make model")
+    vt = fit.thermal_voltage(setting["temp"])
+    params = {}
+
+    # pass device law and gate capacitance
+    folder, figures = run_block("pass_pmos_block", setting)
+    table = measure.read_table(os.path.join(folder, "pass_pmos.txt"))
+    params["pass_is"], params["pass_vth"], params["pass_n"] = fit.fit_pass(table["vsg"], table["i(VD2)"], vt)
+    cgg, cgd = fit.require(figures, ["cgg_1m_pf", "cgd_1m_pf"], "pass_pmos_block")
+    params["pass_cgs"], params["pass_cgd"] = (cgg - cgd) * 1e-12, cgd * 1e-12
+    vsg_light = fit.solve_increasing(lambda v: fit.pass_current(v, params["pass_is"], params["pass_vth"],
+                                                                params["pass_n"], vt), LIGHT, 0.0, setting["vdd"])
+    vg_light = setting["vdd"] - vsg_light
+
+    # divider and capacitors
+    (params["div_rtop"], params["div_rbottom"], params["div_cff"], params["div_cfb"]), params["div_beta"] = \
+        divider(setting)
+    params["cout"], params["ea_cc"] = capacitors(setting)
+
+    # correction circuit: level from the transfer sweep, rate and delay from its timing runs
+    folder, nlc_figures = run_block("nlc_block", setting)
+    table = measure.read_table(os.path.join(folder, "nlc_transfer.txt"))
+    sweep = (table["time"] > 15e-6) & (table["time"] < 27e-6)
+    error, current = table["d"][sweep] / params["div_beta"], table["inet"][sweep]
+    for side, sign in (("sink", -1), ("source", 1)):
+        level, width, threshold = fit.fit_level(sign * error, sign * current)
+        params.update({side + "_level": level, side + "_width": width, side + "_threshold": threshold})
+
+    # correction circuit's gain against pass current, from VG held at each level
+    gates = [setting["vdd"] - fit.solve_increasing(
+        lambda v: fit.pass_current(v, params["pass_is"], params["pass_vth"], params["pass_n"], vt),
+        current, 0.0, setting["vdd"]) for current in (LIGHT, *LOAD_POINTS)]
+    sink, source = nlc_gain_against_load(setting, gates)
+    for side, current in (("sink", sink), ("source", source)):
+        params[side + "_fall"], params[side + "_knee"] = fit.fit_fall(LOAD_POINTS, current[1:] / current[0], LIGHT)
+
+    # amplifier from the loop gain of ea_fc_block
+    _, ea_figures = run_block("ea_fc_block", setting)
+    params.update({"ea_itail": 3e-6, "ea_adapt": 0.006, "ea_rout": 1e8, "sink_kcs": 0, "sink_tau": 5e-9,
+                   "source_kcs": 0, "source_tau": 5e-9})
+    print("model: fitting the amplifier", flush=True)
+    params.update(fit_amplifier(params, ea_figures, setting))
+    print("model: fitting the correction circuit's rate and delay", flush=True)
+    params.update(fit_nlc(params, nlc_figures, setting, vg_light))
+
+    # keep the parameters for the burst record
+    with open(os.path.join(setting["SIGNOFF_DIR"], "params.spice"), "w") as handle:
+        handle.write(f"* loop model parameters fitted by benches/model.py at {os.environ.get('SIGNOFF_CORNER', '?')}\n")
+        handle.writelines(f".param {name}={value:.8g}\n" for name, value in sorted(params.items()))
+
+    # same step on model and transistors
+    print("model: load step on the model", flush=True)
+    model = model_step(params, setting, vg_light)
+    print("model: load step on the transistors", flush=True)
+    transistors = transistor_step(setting)
+
+    for name, value in sorted(params.items()):
+        measure.report("fit_" + name, value)
+    measure.report("model_undershoot_mv", 1e3 * model["undershoot"])
+    measure.report("model_overshoot_mv", 1e3 * model["overshoot"])
+    measure.report("model_settle_rise_us", 1e6 * model["settle_rise"])
+    measure.report("model_settle_fall_us", 1e6 * model["settle_fall"])
+    measure.report("transistor_undershoot_mv", 1e3 * transistors["undershoot"])
+    measure.report("undershoot_error_pct", 100 * abs(model["undershoot"] / transistors["undershoot"] - 1))
+
+
+if __name__ == "__main__":
+    # a fit that did not converge prints no figure; a failed simulation exits non-zero
+    try:
+        main()
+    except fit.FitError as problem:
+        print(f"model: {problem}", file=sys.stderr)
+    except (SimulationError, measure.MeasureError, OSError, subprocess.TimeoutExpired) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        sys.exit(1)

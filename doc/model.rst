@@ -1,0 +1,121 @@
+Loop model
+==========
+
+``model/mbarel.va`` describes the regulator's loop and its correction circuit
+in continuous Verilog-A, with no events, so that you can run records that are
+too long for the transistors (``make burst``). OpenVAF compiles it into
+``build/model/mbarel.osdi`` (``make model``), and ``model/mbarel_model.spice``
+wires its modules as ``cells/mbarel.spice`` wires the blocks. The bias, the
+enable sequence and the arm latch are not modelled, so the model starts from
+its operating point and covers the regulator once it runs.
+
+Equations
+---------
+
+Error amplifier (``mbarel_ea``)
+  A weak-inversion pair whose tail grows with the pass current,
+  I_tail = itail + adapt·I_pass. The current into VG is
+  I_tail·tanh((V_FB − V_REF − (V_G − V_IN)/(g_m0·rout)) / (2·n·U_T)), with
+  g_m0 = itail/(2·n·U_T) and n = 1.3. The output resistance to VIN enters as
+  an input offset, so the whole output current passes the tanh and is zero
+  at rest.
+
+Pass device (``mbarel_pass``)
+  The EKV law I = I_s·ln²(1 + exp((V_SG − V_th)/(2·n_p·U_T))), with constant
+  gate-source and gate-drain capacitances.
+
+Divider and capacitors (``mbarel_div``, ``mbarel_cap``)
+  The two legs with the feed-forward capacitor and the capacitance at VFB,
+  the Miller capacitor from VG to VOUT and the output capacitor.
+
+Correction circuit (``mbarel_nlc``)
+  Each branch sums a level current, level·tanh(±e/width) of the output error
+  e = (V_FB − V_REF)/β, and a rate current K·C_s·dV_SNS/dt that passes one
+  sense pole, against its threshold. The excess passes two gain-stage poles,
+  which charge with the branch's time constant and release in 2 ns, and is
+  limited to 400 uA. K falls with the pass current as
+  1/(1 + fall·I_pass/(I_pass + knee)), normalised to 1 at 50 uA. The sink
+  branch stops near 8 mA of pass current and the source branch near 20 uA,
+  and a 10 uA keeper holds the pass current near that floor. The clamps see
+  the pass current through a 50 ns lag, as their replicas drive nodes biased
+  at a few microamps.
+
+The output limit, the clamp currents, the keeper, the release and the lag
+are taken from the schematic's sizing and are not fitted.
+
+Fit
+---
+
+``benches/model.py`` is signoff's bench ``model``. At each corner it runs the
+block benches on the signoff header and netlist, in which the error amplifier
+and the correction circuit are extracted from their layouts, and fits the
+model with ``model/fit.py``:
+
+==============================  ===============================================
+parameter                       taken from
+==============================  ===============================================
+I_s, V_th, n_p                  ``pass_pmos_block``: I against V_SG at 1.2 V
+                                out, least squares on log current, 5 uA to 10 mA
+gate capacitances               ``pass_pmos_block``: AC at 1 mA
+divider, C_out, Cc              a DC and a 1 MHz AC run of ``fb_div``, and the
+                                kit's cap_cmim units of the cells at the corner
+level, width, threshold         ``nlc_block`` transfer sweep, each side past 5 uA
+K against pass current          the correction circuit with VG held at 50 uA,
+                                0.2, 0.5, 1 and 2 mA and VOUT 100 mV off
+K·C_s and time constant         ``nlc_block``: rate that fires each branch at
+                                rest and time to 100 uA on the t² law, matched
+                                on the model by fixed-point steps
+itail, adapt, rout              ``ea_fc_block``: loop gain at 50 uA, unity-gain
+                                frequency at 50 uA and 5 mA, matched on the
+                                model by fixed-point steps
+==============================  ===============================================
+
+A fit that does not converge prints no figure, so its rows fail. The bench
+then steps the model and the transistors (``benches/load_step.sp``) from
+50 uA to 5 mA and back with 200 ns edges and prints the model's undershoot
+and overshoot and the difference between the two undershoots. It leaves the
+fitted values in its run folder as ``params.spice``.
+
+Agreement
+---------
+
+On the 50 uA to 5 mA step the model undershoots by 85.9 mV at tt against the
+transistors' 125.9 mV (error amplifier and correction circuit extracted), so
+it is 31.8 percent optimistic against the specification's 20 percent, and
+the row ``model_agreement`` stays open (``signoff/pending``). At fast it
+gives 98.9 mV, 20.6 percent below the transistors, and at slow 76.0 mV.
+These figures come from ``signoff sim signoff/mbarel.toml model --corner
+CORNER --samples 0`` at each corner. The model's own rows, undershoot and
+overshoot of at most 150 mV, hold at every corner.
+
+The transistors' sink branch turns on late and then fast. On the t² law of
+``nlc_block`` it drives 10 uA at 27.9 ns and 100 uA at 31.0 ns at tt, and in
+the regulator it drives 0.6 uA 20 ns into the ramp and 24.5 uA at 30 ns. The
+model's branch, with linear gain past its threshold, starts earlier and
+softer, so the model recovers sooner. ``doc/failures.rst`` gives the three
+attempts.
+
+Burst record
+------------
+
+``make burst`` fits the model at tt and runs 1.2 ms of load steps on it
+(``doc/burst.rst``). Its worst undershoot, 131.9 mV, comes from a rise that
+arrives 0.5 us after a fall, while the output still sags from the fall. That
+sequence was run once on the transistors at tt as well, outside CI, with
+``benches/load_step.sp``'s load program changed to a rise at 10 us, a fall at
+20 us and a rise at 20.5 us, on the header and netlist of the model bench
+(error amplifier and correction circuit extracted). The transistors
+undershot by 101.7 mV, to 1.078 V, against the model's 131.9 mV, to
+1.029 V, so on this sequence the model is pessimistic.
+
+Planted fault
+-------------
+
+The planted fault ``tests/faults/nlc_sense_cap_small.patch`` draws the sink
+branch's sense capacitor at a quarter of its area. In a copy with the patch
+applied, ``signoff sim signoff/mbarel.toml model --corner tt --samples 0``
+gave a model undershoot of 137.9 mV against 224.7 mV on the transistors, and
+at the slow corner the model's sink branch no longer reached 100 uA on the
+t² law, so the fit did not converge and the bench printed no undershoot. The
+row ``model_undershoot`` therefore fails at slow, and ``signoff run`` counts
+the fault as caught there.

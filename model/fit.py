@@ -1,0 +1,162 @@
+"""Fits of the loop model to block records"""
+
+import math
+import re
+
+import numpy as np
+
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+[a-z]+=.*)?\s*$")
+
+
+class FitError(Exception):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def parse_figures(text):
+    """Every 'name = number' line of a simulator's output, last value kept"""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise FitError(f"{source} printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def pass_current(vsg, scale, vth, slope, vt):
+    """EKV law of the pass device, as in model/mbarel.va"""
+    return scale * np.logaddexp(0.0, (np.asarray(vsg) - vth) / (2 * slope * vt)) ** 2
+
+
+def fit_pass(vsg, current, vt, low=5e-6, high=10e-3):
+    """Scale, threshold and slope of the EKV law, least squares on log current"""
+    vsg = np.asarray(vsg, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = (current >= low) & (current <= high)
+    if keep.sum() < 10:
+        raise FitError(f"pass device record has {keep.sum()} points between {low:g} and {high:g} A")
+    v, y = vsg[keep], np.log(current[keep])
+
+    # coarse grid, then a fine one around the best point
+    def search(slopes, thresholds):
+        best = None
+        for slope in slopes:
+            law = 2 * np.log(np.logaddexp(0.0, (v[None, :] - thresholds[:, None]) / (2 * slope * vt)))
+            offset = (y[None, :] - law).mean(axis=1)
+            rms = np.sqrt(((y[None, :] - law - offset[:, None]) ** 2).mean(axis=1))
+            k = int(np.argmin(rms))
+            if best is None or rms[k] < best[0]:
+                best = (rms[k], slope, thresholds[k], offset[k])
+        return best
+
+    slopes, thresholds = np.arange(0.9, 3.0, 0.02), np.arange(-0.2, 1.4, 0.005)
+    rms, slope, vth, offset = search(slopes, thresholds)
+    edge = slope in (slopes[0], slopes[-1]) or vth in (thresholds[0], thresholds[-1])
+    rms, slope, vth, offset = search(np.linspace(slope - 0.06, slope + 0.06, 61),
+                                     np.linspace(vth - 0.015, vth + 0.015, 61))
+    if edge or rms > 0.05:
+        raise FitError(f"pass device law did not converge (rms log error {rms:.3f}, slope {slope:.2f}, vth {vth:.3f})")
+    return math.exp(offset), vth, slope
+
+
+def fit_level(error, current, floor=5e-6):
+    """Level, width and threshold of one branch, i = level*tanh(x/width) - threshold
+
+    error is the output error referred to VOUT, and current the branch's current
+    into VG, both signed so that the branch acts where both are positive."""
+    x = np.asarray(error, dtype=float)
+    y = np.asarray(current, dtype=float)
+    keep = (x > 0) & (y >= floor)
+    if keep.sum() < 10:
+        raise FitError(f"level record has {keep.sum()} points past the edge")
+    x, y = x[keep], y[keep]
+
+    # least squares for level and threshold at each width
+    widths = np.geomspace(5e-3, 5.0, 600)
+    best = None
+    for width in widths:
+        basis = np.column_stack([np.tanh(x / width), -np.ones_like(x)])
+        solution, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        rms = float(np.sqrt(((basis @ solution - y) ** 2).mean()))
+        if best is None or rms < best[0]:
+            best = (rms, width, solution)
+    rms, width, (level, threshold) = best
+    if width == widths[0] or level <= 0 or threshold <= 0 or rms > 0.05 * y.max():
+        raise FitError(f"level fit did not converge (rms {rms:.3g} A, width {width:.3g} V)")
+    return float(level), float(width), float(threshold)
+
+
+def fall_law(current, fall, knee, rest):
+    """Gain of a branch against pass current, relative to rest, as in model/mbarel.va"""
+    current = np.asarray(current, dtype=float)
+    return (1 + fall * rest / (rest + knee)) / (1 + fall * current / (current + knee))
+
+
+def fit_fall(current, ratio, rest):
+    """Fall and knee of a branch's gain against pass current, least squares on log ratio"""
+    current = np.asarray(current, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    if len(current) < 2 or np.any(ratio <= 0) or np.any(~np.isfinite(ratio)):
+        raise FitError(f"gain ratios {ratio} cannot be fitted")
+    falls, knees = np.linspace(0, 20, 401), np.geomspace(1e-5, 1e-1, 201)
+    best = None
+    for knee in knees:
+        law = np.log(fall_law(current[None, :], falls[:, None], knee, rest))
+        rms = np.sqrt(((law - np.log(ratio)[None, :]) ** 2).mean(axis=1))
+        k = int(np.argmin(rms))
+        if best is None or rms[k] < best[0]:
+            best = (rms[k], falls[k], knee)
+    rms, fall, knee = best
+    if fall == falls[-1] or (fall > 0 and knee in (knees[0], knees[-1])) or rms > 0.1:
+        raise FitError(f"gain against load did not converge (rms log error {rms:.3f}, fall {fall:g}, knee {knee:g})")
+    return float(fall), float(knee)
+
+
+def fit_divider(resistance, ratio, frequency, response):
+    """Top and bottom resistors and capacitors from the DC load, DC ratio and one AC point"""
+    if not (resistance > 0 and 0 < ratio < 1 and frequency > 0):
+        raise FitError(f"divider record out of range (R {resistance:g}, ratio {ratio:g})")
+    top, bottom = resistance * (1 - ratio), resistance * ratio
+    conductance = 1 / top + 1 / bottom
+    omega = 2 * math.pi * frequency
+    if response.imag == 0:
+        raise FitError("divider response has no imaginary part")
+
+    # H (G + jwCt) = G1 + jwCff, split into real and imaginary parts
+    total = (response.real * conductance - 1 / top) / (response.imag * omega)
+    feedforward = (response.imag * conductance + response.real * omega * total) / omega
+    if total <= 0 or feedforward < 0 or feedforward > total:
+        raise FitError(f"divider capacitors out of range (Cff {feedforward:g}, total {total:g})")
+    return top, bottom, feedforward, total - feedforward
+
+
+def solve_increasing(function, target, low, high, tolerance=1e-6):
+    """x in [low, high] where an increasing function reaches target, by bisection"""
+    if not function(low) <= target <= function(high):
+        raise FitError(f"{target:g} lies outside {function(low):g}..{function(high):g}")
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if function(middle) < target else (low, middle)
+    return 0.5 * (low + high)
+
+
+def converge(update, start, tolerance=2e-3, limit=40):
+    """Step update(values) -> (next values, worst relative error of these) until the error is below tolerance"""
+    values = dict(start)
+    for _ in range(limit):
+        following, error = update(values)
+        if error < tolerance:
+            return values
+        values = following
+    raise FitError(f"fit did not converge in {limit} steps (error {error:.3g})")

@@ -1,0 +1,175 @@
+// Mbarel loop model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// pass device law (EKV), shared by the pass device and its replicas
+`define PASS_CURRENT(vsg) (pass_is * pow(ln(1 + limexp(((vsg) - pass_vth) / (2 * pass_n * $vt))), 2))
+
+// Internal state nodes carry currents as volts, 1 V per mA, so that a
+// microampere sits well above the simulator's voltage tolerance.
+`define SCALE 1e3
+
+// gain of a branch against pass current, as its split diode takes over
+// A gain-stage pole charges with tau and discharges with release_tau. The
+// output device's gate slews up from its idle level, but a branch that
+// leaves its band stops within a few nanoseconds.
+`define LAG(target, state, tau) (release_tau + ((tau) - release_tau) / (1 + limexp(-((target) - (state)) / 1e-3)))
+
+`define FALL(fall, knee, current) (1 + (fall) * (current) / ((current) + (knee)))
+
+module mbarel_ea(vin, vss, inp, inn, vg);
+  inout vin, vss, inp, inn, vg;
+  electrical vin, vss, inp, inn, vg;
+
+  parameter real itail = 3e-6 from (0:inf);
+  parameter real adapt = 0.006 from [0:inf);
+  parameter real slope = 1.3 from (0:inf);
+  parameter real rout = 1e8 from (0:inf);
+  parameter real pass_is = 1e-3 from (0:inf);
+  parameter real pass_vth = 0.7;
+  parameter real pass_n = 1.3 from (0:inf);
+
+  real tail, gm;
+
+  analog begin
+    // tail grows with the pass current through its replica
+    tail = itail + adapt * `PASS_CURRENT(V(vin, vg));
+    gm = itail / (2 * slope * $vt);
+
+    // Weak-inversion pair, INN above INP raises VG. The output resistance
+    // to VIN enters as an input offset of (VG - VIN)/(gm rout), with gm of
+    // the fixed tail, so the whole output current passes the tanh and is
+    // zero at rest. A resistor to VIN, or an offset that scales with the
+    // load-dependent tail, would turn the tail's growth into a negative
+    // conductance at VG.
+    I(vin, vg) <+ tail * tanh((V(inn, inp) - V(vg, vin) / (gm * rout)) / (2 * slope * $vt));
+  end
+endmodule
+
+module mbarel_pass(vin, vg, vout);
+  inout vin, vg, vout;
+  electrical vin, vg, vout;
+
+  parameter real pass_is = 1e-3 from (0:inf);
+  parameter real pass_vth = 0.7;
+  parameter real pass_n = 1.3 from (0:inf);
+  parameter real cgs = 2e-12 from [0:inf);
+  parameter real cgd = 0.4e-12 from [0:inf);
+
+  analog begin
+    I(vin, vout) <+ `PASS_CURRENT(V(vin, vg));
+    I(vin, vg) <+ cgs * ddt(V(vin, vg));
+    I(vg, vout) <+ cgd * ddt(V(vg, vout));
+  end
+endmodule
+
+module mbarel_div(vsns, vfb, vss);
+  inout vsns, vfb, vss;
+  electrical vsns, vfb, vss;
+
+  parameter real rtop = 200e3 from (0:inf);
+  parameter real rbottom = 200e3 from (0:inf);
+  parameter real cff = 1e-12 from [0:inf);
+  parameter real cfb = 0.1e-12 from [0:inf);
+
+  analog begin
+    I(vsns, vfb) <+ V(vsns, vfb) / rtop + cff * ddt(V(vsns, vfb));
+    I(vfb, vss) <+ V(vfb, vss) / rbottom + cfb * ddt(V(vfb, vss));
+  end
+endmodule
+
+module mbarel_cap(p, n);
+  inout p, n;
+  electrical p, n;
+
+  parameter real c = 1e-12 from [0:inf);
+
+  analog I(p, n) <+ c * ddt(V(p, n));
+endmodule
+
+// Each branch sums a level current and a rate current against its threshold,
+// all referred to VG. The rate current passes the sense pole, the excess
+// passes two gain-stage poles, and K falls with the pass current.
+module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
+  inout vin, vss, vref, vfb, vsns, vg;
+  electrical vin, vss, vref, vfb, vsns, vg;
+  electrical sink_rate, sink_gain, sink_out, source_rate, source_gain, source_out, replica;
+
+  parameter real beta = 0.5 from (0:1];
+
+  parameter real sink_level = 100e-6 from (0:inf);
+  parameter real sink_width = 0.05 from (0:inf);
+  parameter real sink_threshold = 50e-6 from (0:inf);
+  parameter real sink_kcs = 30e-12 from [0:inf);
+  parameter real sink_tau = 5e-9 from (0:inf);
+  parameter real sink_max = 400e-6 from (0:inf);
+  parameter real sink_clamp = 8e-3 from (0:inf);
+
+  parameter real source_level = 100e-6 from (0:inf);
+  parameter real source_width = 0.05 from (0:inf);
+  parameter real source_threshold = 50e-6 from (0:inf);
+  parameter real source_kcs = 30e-12 from [0:inf);
+  parameter real source_tau = 5e-9 from (0:inf);
+  parameter real source_max = 400e-6 from (0:inf);
+  parameter real source_floor = 20e-6 from (0:inf);
+
+  parameter real sink_fall = 3 from [0:inf);
+  parameter real sink_knee = 0.3e-3 from (0:inf);
+  parameter real source_fall = 1 from [0:inf);
+  parameter real source_knee = 0.3e-3 from (0:inf);
+  parameter real rest_current = 50e-6 from (0:inf);
+  parameter real keeper = 10e-6 from [0:inf);
+  parameter real knee = 0.1e-6 from (0:inf);
+  parameter real replica_tau = 50e-9 from (0:inf);
+  parameter real release_tau = 2e-9 from (0:inf);
+
+  parameter real pass_is = 1e-3 from (0:inf);
+  parameter real pass_vth = 0.7;
+  parameter real pass_n = 1.3 from (0:inf);
+
+  real error, ipass, ireplica, drive, excess, floor_share;
+
+  analog begin
+    // Output error referred to VOUT, and the pass current seen by the
+    // replicas. The clamps' replicas drive nodes biased at a few microamps,
+    // so they see the pass current late.
+    error = V(vfb, vref) / beta;
+    ipass = `PASS_CURRENT(V(vin, vg));
+    I(replica) <+ V(replica) - `SCALE * ipass;
+    I(replica) <+ replica_tau * ddt(V(replica));
+    ireplica = max(V(replica) / `SCALE, 1e-12);
+    floor_share = pow(source_floor, 5) / (pow(ireplica, 5) + pow(source_floor, 5));
+
+    // sense poles of the rate inputs
+    I(sink_rate) <+ V(sink_rate) + `SCALE * sink_kcs * ddt(V(vsns));
+    I(sink_rate) <+ sink_tau * ddt(V(sink_rate));
+    I(source_rate) <+ V(source_rate) - `SCALE * source_kcs * ddt(V(vsns));
+    I(source_rate) <+ source_tau * ddt(V(source_rate));
+
+    // sink branch: a low or falling output, off above its clamp current
+    drive = sink_level * tanh(-error / sink_width) + V(sink_rate) / `SCALE - sink_threshold;
+    excess = 0.5 * (drive + sqrt(drive * drive + knee * knee));
+    excess = excess * `FALL(sink_fall, sink_knee, rest_current) / `FALL(sink_fall, sink_knee, ipass);
+    excess = excess / (1 + limexp((ireplica - sink_clamp) / (0.1 * sink_clamp)));
+    I(sink_gain) <+ V(sink_gain) - `SCALE * excess;
+    I(sink_gain) <+ `LAG(`SCALE * excess, V(sink_gain), sink_tau) * ddt(V(sink_gain));
+    I(sink_out) <+ V(sink_out) - V(sink_gain);
+    I(sink_out) <+ `LAG(V(sink_gain), V(sink_out), sink_tau) * ddt(V(sink_out));
+    I(vg, vss) <+ sink_max * tanh(V(sink_out) / `SCALE / sink_max);
+
+    // source branch: a high or rising output, off below its floor current
+    drive = source_level * tanh(error / source_width) + V(source_rate) / `SCALE - source_threshold;
+    excess = 0.5 * (drive + sqrt(drive * drive + knee * knee));
+    excess = excess * `FALL(source_fall, source_knee, rest_current) / `FALL(source_fall, source_knee, ipass);
+    excess = excess * (1 - floor_share);
+    I(source_gain) <+ V(source_gain) - `SCALE * excess;
+    I(source_gain) <+ `LAG(`SCALE * excess, V(source_gain), source_tau) * ddt(V(source_gain));
+    I(source_out) <+ V(source_out) - V(source_gain);
+    I(source_out) <+ `LAG(V(source_gain), V(source_out), source_tau) * ddt(V(source_out));
+    I(vin, vg) <+ source_max * tanh(V(source_out) / `SCALE / source_max);
+
+    // keeper holds the pass current near the source branch's floor
+    I(vg, vss) <+ keeper * floor_share;
+  end
+endmodule

@@ -1,0 +1,32 @@
+* Mbarel loop model
+
+* Fitted values arrive as parameters from benches/model.py. Devices are
+* N instances of the modules in model/mbarel.va.
+
+.subckt mbarel_model VIN VSS VREF VOUT VSNS
+NEA VIN VSS VREF VFB VG model_ea
+NNLC VIN VSS VREF VFB VSNS VG model_nlc
+NPASS VIN VG VOUT model_pass
+NDIV VSNS VFB VSS model_div
+NCC VG VOUT model_cc
+NCOUT VOUT VSS model_cout
+.ends mbarel_model
+
+* correction circuit alone, for its block fit
+.subckt mbarel_model_nlc VIN VSS VREF VFB VSNS VG
+NNLC VIN VSS VREF VFB VSNS VG model_nlc
+.ends mbarel_model_nlc
+
+.model model_ea mbarel_ea itail={ea_itail} adapt={ea_adapt} rout={ea_rout}
++ pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}
+.model model_pass mbarel_pass pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}
++ cgs={pass_cgs} cgd={pass_cgd}
+.model model_div mbarel_div rtop={div_rtop} rbottom={div_rbottom} cff={div_cff} cfb={div_cfb}
+.model model_cc mbarel_cap c={ea_cc}
+.model model_cout mbarel_cap c={cout}
+.model model_nlc mbarel_nlc beta={div_beta}
++ sink_level={sink_level} sink_width={sink_width} sink_threshold={sink_threshold}
++ sink_kcs={sink_kcs} sink_tau={sink_tau} sink_fall={sink_fall} sink_knee={sink_knee}
++ source_level={source_level} source_width={source_width} source_threshold={source_threshold}
++ source_kcs={source_kcs} source_tau={source_tau} source_fall={source_fall} source_knee={source_knee}
++ pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}

@@ -1,0 +1,59 @@
+"""Write the block records with known answers for the model fit tests"""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "model"))
+
+import fit  # noqa: E402
+
+# known answers
+PASS = {"scale": 2.7e-4, "vth": 0.46, "slope": 1.36, "temp": 85.0}
+SINK = {"level": 3.0e-4, "width": 0.40, "threshold": 2.9e-5}
+SOURCE = {"level": 2.0e-4, "width": 0.25, "threshold": 2.4e-5}
+
+
+def write(folder, name, columns, garble=None):
+    path = os.path.join(folder, name)
+    names = list(columns)
+    data = np.column_stack([columns[key] for key in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for number, row in enumerate(data):
+            line = " ".join(f"{value:.9e}" for value in row)
+            if garble is not None and number == garble:
+                line = line.replace("e", "x", 1)
+            handle.write(line + "\n")
+    print(f"wrote {path}")
+
+
+def pass_case(folder):
+    vt = fit.thermal_voltage(PASS["temp"])
+    gate = np.arange(0, 3.0001, 0.002)
+    vsg = 3.0 - gate
+    current = fit.pass_current(vsg, PASS["scale"], PASS["vth"], PASS["slope"], vt)
+    columns = {"v-sweep": gate, "vsg": vsg, "i(VD2)": current}
+    write(folder, "pass_known.txt", columns)
+    write(folder, "pass_double.txt", {**columns, "i(VD2)": 2 * current})
+    write(folder, "pass_garbled.txt", columns, garble=700)
+
+
+def transfer_case(folder):
+    # VFB from -60 to +60 mV past VREF, current into VG positive for the source
+    time = np.linspace(15e-6, 27e-6, 1201)
+    offset = np.linspace(-0.06, 0.06, 1201)
+    error = offset / 0.5
+    sink = np.maximum(0, SINK["level"] * np.tanh(-error / SINK["width"]) - SINK["threshold"])
+    source = np.maximum(0, SOURCE["level"] * np.tanh(error / SOURCE["width"]) - SOURCE["threshold"])
+    write(folder, "transfer_known.txt", {"time": time, "d": offset, "inet": source - sink})
+
+
+def main(folder):
+    pass_case(folder)
+    transfer_case(folder)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ".")

@@ -73,22 +73,31 @@ The drawn blocks pass their own configurations alone (DRC, LVS, extraction and o
 
 ## Status
 
-Every block is at transistor level, with junction areas, and every row of the specification except the model's has a bench. The error amplifier and the correction circuit are drawn (`layout/ea_fc.py`, `layout/nlc.py`), pass DRC and LVS in their own configurations, and every regulator bench simulates their extracted netlists; the bias, divider, pass device and output capacitor are simulated from their schematics and are not drawn. Every node of a disabled block is held at a rail by a device, and the sign-off options carry no shunt resistance. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs. The figures in this paragraph come from the `signoff run signoff/mbarel.toml` of the table above, with the two drawn blocks extracted: undershoot and overshoot stay at or below 129.7 mV over the corners and with mismatch at tt and slow. Its own rows on the source band edge under mismatch (40.2 mV in one of 20 samples), on the rest current under mismatch (two of 10 samples) and on the time to 100 uA (30 to 33 ns against 20 ns) are not met, and neither is the own row `phase_margin_firing`, which measures the loop while a branch conducts (2.9 to 11.4 degrees at 50 uA with the sink conducting); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The Verilog-A model, the second planted circuit fault (one that moves a figure of the model) and the datasheet are not built yet. Two planted faults run in CI: a sink threshold drawn 2 um too wide in `cells/nlc.spice`, caught by `nlc_band_low`, and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement (`tests/faults/`). The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`, with the two drawn blocks extracted): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
+Every block is at transistor level, with junction areas, and every row of the specification has a bench. The error amplifier and the correction circuit are drawn (`layout/ea_fc.py`, `layout/nlc.py`), pass DRC and LVS in their own configurations, and every regulator bench simulates their extracted netlists; the bias, divider, pass device and output capacitor are simulated from their schematics and are not drawn. Every node of a disabled block is held at a rail by a device, and the sign-off options carry no shunt resistance. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs.
+
+The figures in this section come from the `signoff run signoff/mbarel.toml` of the table above, with the two drawn blocks extracted. Undershoot and overshoot stay at or below 129.7 mV over the corners and with mismatch at tt and slow. The correction circuit's own rows on the source band edge under mismatch (40.2 mV in one of 20 samples), on the rest current under mismatch (two of 10 samples) and on the time to 100 uA (30 to 33 ns against 20 ns) are not met, and neither is the own row `phase_margin_firing`, which measures the loop while a branch conducts (2.9 to 11.4 degrees at 50 uA with the sink conducting); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts.
+
+The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. At tt it undershoots by 85.9 mV against the transistors' 125.9 mV, 31.8 percent apart against the specification's 20 percent, so `model_agreement` stays open after three recorded attempts; its own undershoot and overshoot rows hold at every corner. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
+
+Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low`; the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row at the slow corner, where the model can no longer be fitted to the weakened branch and prints no undershoot (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
 
 ## Use
 
-You need ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command that this project is judged by. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need ngspice, OpenVAF, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for `make plots` and `make burst`), and `signoff`, the sign-off command that this project is judged by. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
 make sim     # every bench at the typical corner, one table of figures
 make test    # measurement tests, junction-area check of the cells, signoff run on each configuration, open items
 make layout  # the drawn error amplifier and correction circuit, build/gds/ea_fc.gds and build/gds/nlc.gds
 make crossings  # block and regulator benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
+make model   # the Verilog-A loop model, build/model/mbarel.osdi
+make burst   # a 1.2 ms burst of load steps on the model fitted at tt, outside CI; writes doc/burst.rst
+make plots   # the datasheet's curves and results table from the records of build/signoff/mbarel
 ```
 
 `make layout-image` redraws `doc/ea_fc_layout.png` and `doc/nlc_layout.png` from the GDS. `signoff run signoff/ea_fc.toml` and `signoff run signoff/nlc.toml` check each drawn block alone (DRC, LVS, extraction and its block bench).
 
-`make blocks CORNER=slow` runs the block benches (`ea_fc_block`, `nlc_block`, `bias_bm_block`) at one corner. `signoff sim signoff/mbarel.toml BENCH --corner tt` runs one bench at one corner.
+`make blocks CORNER=slow` runs the block benches (`ea_fc_block`, `nlc_block`, `bias_bm_block`) at one corner. `signoff sim signoff/mbarel.toml BENCH --corner tt` runs one bench at one corner. The bench `model` fits the loop model to the block benches at its corner, steps model and transistors, and leaves the fitted parameters in its run folder (`params.spice`); `doc/model.rst` describes it.
 
 ## Layout of the repository
 
@@ -98,6 +107,7 @@ make crossings  # block and regulator benches at the crossings of the ranges, ou
 | `benches/` | ngspice testbenches, and the waveform measurements in `measure.py` |
 | `layout/` | `ea_fc.py` and `nlc.py` (the klayout.db scripts that draw the error amplifier and the correction circuit), `drawing.py` (the rows, spines and measured rules that both share) and `image.py` (their datasheet pictures) |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `tests/` | tests of the measurements, with their cases in `tests/cases/`, a test that the firing deck's copy of the regulator follows `cells/mbarel.spice`, and the planted faults in `tests/faults/` |
-| `tools/` | `junctions.py` (fills and checks junction areas), `sim_table.py` (the table of `make sim`), `results_table.py` (the results table of this file), `crossings.py` (the runs of `make crossings` and `doc/crossings.rst`) |
-| `doc/` | block notes (`bias_bm`, `ea_fc`, `nlc`, `pass_pmos`), the design review (`design_review.rst`), the design failures met so far (`failures.rst`), the runs at the crossings of the ranges (`crossings.rst`, generated) and the pictures of the drawn blocks |
+| `tests/` | tests of the measurements, of the model's fits and of the results table, with their cases in `tests/cases/`, a test that the firing deck's copy of the regulator follows `cells/mbarel.spice`, and the planted faults in `tests/faults/` |
+| `model/` | the Verilog-A loop model (`mbarel.va`), its wiring as the regulator (`mbarel_model.spice`), the fits of its parameters (`fit.py`) and the burst record (`burst.py`) |
+| `tools/` | `junctions.py` (fills and checks junction areas), `sim_table.py` (the table of `make sim`), `results_table.py` (the results table of this file and of the datasheet), `crossings.py` (the runs of `make crossings` and `doc/crossings.rst`), `plots.py` (the datasheet's curves) |
+| `doc/` | the datasheet (`datasheet.rst`, with its generated table and curves), block notes (`bias_bm`, `ea_fc`, `nlc`, `pass_pmos`), the loop model (`model.rst`), the burst record (`burst.rst`, generated), the design review (`design_review.rst`), the design failures met so far (`failures.rst`), the runs at the crossings of the ranges (`crossings.rst`, generated) and the pictures of the drawn blocks |

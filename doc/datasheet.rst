@@ -54,7 +54,8 @@ Results
 
 .. include:: datasheet_table.rst
 
-The table is generated from the report of ``signoff run signoff/mbarel.toml``.
+The table is generated from the report of ``signoff run signoff/mbarel.toml``
+at commit ee1f6eb.
 In that run the error amplifier and the NLC are simulated from their extracted
 layouts, and the bias, pass device, divider and output capacitor from their
 schematics. Each row gives the worst figure over the typical, slow and fast
@@ -74,11 +75,11 @@ the specification's 20 percent (``doc/model.rst``).
 Curves
 ------
 
-Every curve below is drawn by ``tools/plots.py`` from the records of the runs
-named with it, and the caption line of each picture names the folders that the
-records came from. In all of these runs the error amplifier and the NLC are
-simulated from their extracted layouts and the other blocks from their
-schematics. The corners are those of the table: tt at 1.8 V and 27 C, slow at
+Every curve below is drawn by ``tools/plots.py`` (``make plots``) from the
+records of that same run at ee1f6eb, and the caption line of each picture
+names the folder that the records came from. In that run the error amplifier
+and the NLC are simulated from their extracted layouts and the other blocks
+from their schematics. The corners are those of the table: tt at 1.8 V and 27 C, slow at
 1.6 V and -20 C, and fast at 3.0 V and 85 C.
 
 .. image:: plot_load_step.png

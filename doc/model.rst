@@ -85,7 +85,8 @@ it is 31.8 percent optimistic against the specification's 20 percent, and
 the row ``model_agreement`` stays open (``signoff/pending``). At fast it
 gives 98.9 mV, 20.6 percent below the transistors, and at slow 76.0 mV.
 These figures come from ``signoff sim signoff/mbarel.toml model --corner
-CORNER --samples 0`` at each corner. The model's own rows, undershoot and
+CORNER --samples 0`` at each corner, and ``signoff run signoff/mbarel.toml``
+at commit ee1f6eb gave the same. The model's own rows, undershoot and
 overshoot of at most 150 mV, hold at every corner.
 
 The transistors' sink branch turns on late and then fast. On the t² law of

@@ -47,7 +47,7 @@ The table below gives, for every row, the worst figure over the typical, slow an
 | iq_mismatch | 49.5861 uA (at most 80) at tt sample 4; 10 values from 43.306 to 49.586 | pass |
 | disabled_current | 0.022302 uA (at most 2) at fast | pass |
 | psr_100k | 31.9207 dB (at least 30) at slow; 3 values from 31.921 to 32.693 | pass |
-| model_agreement | there is no [[bench]] named model yet | fail |
+| model_agreement | 31.76 % (at most 20) at tt | fail |
 | startup_charged_time | 3.749 us (at most 5) at slow vpre=1.1; 6 values from 0.5951 to 3.749 | pass |
 | startup_charged_peak | 1.234 V (at most 1.32) at fast vpre=0.6; 6 values from 1.199 to 1.234 | pass |
 | nlc_band_low | -34.5913 mV (at least -40, at most -20) at tt; 3 values from -34.591 to -31.451 | pass |
@@ -64,10 +64,12 @@ The table below gives, for every row, the worst figure over the typical, slow an
 | settle_after_fall_mismatch | 1.059 us (at most 2) at tt sample 7; 10 values from 0.3983 to 1.059 | pass |
 | hold_ripple | 0.05933 mV (at most 2) at fast iload=5e-05; 18 values from 0.0004815 to 0.05933 | pass |
 | hold_ripple_mismatch | 0.007204 mV (at most 2) at tt iload=0.0002 sample 8; 20 values from 0.0002939 to 0.007204 | pass |
+| model_undershoot | 98.88 mV (at most 150) at fast; 3 values from 76.03 to 98.88 | pass |
+| model_overshoot | 105.6 mV (at most 150) at fast; 3 values from 78.14 to 105.6 | pass |
 
 Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from its extracted layout.
 
-The rows marked fail are on the list of open items, `signoff/pending`, with their reasons. The undershoot also misses the 90 mV stretch row (printed, not gated): 125.9 mV at tt, extracted. On the schematics alone, in `signoff run signoff/mbarel.toml` at commit bcab2f8 before the layouts were taken in, the undershoot was 104.3 to 108.9 mV over the corners; the drawn wiring adds about 16 mV (`doc/nlc.rst`).
+The rows `model_undershoot` and `model_overshoot` are figures of the Verilog-A model, fitted at each corner by the bench `model`, and `model_agreement` compares the model's undershoot with the extracted transistors' at tt (`doc/model.rst`). The rows marked fail are on the list of open items, `signoff/pending`, with their reasons. The undershoot also misses the 90 mV stretch row (printed, not gated): 125.9 mV at tt, extracted. On the schematics alone, in `signoff run signoff/mbarel.toml` at commit bcab2f8 before the layouts were taken in, the undershoot was 104.3 to 108.9 mV over the corners; the drawn wiring adds about 16 mV (`doc/nlc.rst`).
 
 The drawn blocks pass their own configurations alone (DRC, LVS, extraction and one row each on their block bench): `signoff run signoff/ea_fc.toml` gives the extracted amplifier a phase margin of 73.0, 73.4 and 73.9 degrees at 5 mA at tt, slow and fast against 60 degrees, and `signoff run signoff/nlc.toml` gives the extracted correction circuit's sink band edge as -34.6, -33.8 and -31.5 mV at tt, slow and fast against its row of -40 to -20 mV. Both end in SIGNOFF PASS.
 

@@ -134,6 +134,13 @@ def settle_time(t, v, start, stop, tolerance, final_window=100e-9):
     return float(crossing - start), final
 
 
+def step_figures(t, v, rise, fall, stop):
+    """Undershoot, overshoot and settling to 1 percent of a rise at rise and a fall at fall."""
+    return {"undershoot": undershoot(t, v, rise, fall), "overshoot": overshoot(t, v, fall, stop),
+            "settle_rise": settle_time(t, v, rise, fall, 0.01)[0],
+            "settle_fall": settle_time(t, v, fall, stop, 0.01)[0]}
+
+
 def peak_to_peak(t, v, start, stop):
     """Highest minus lowest value of v over start..stop, in the unit of v."""
     if stop <= start:

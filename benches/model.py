@@ -261,30 +261,25 @@ def model_step(params, setting, vg_light):
     return step_figures(os.path.join(folder, "model_step.txt"))
 
 
-def step_figures(path):
-    """Undershoot, overshoot and settling of the first rise and fall of a load record"""
+def step_figures(path, started=False):
+    """Figures of the first rise and fall of a load record, the bench's own measure"""
     table = measure.read_table(path)
     t, vout, program = table["time"], table["v(vout)"], table["v(prog)"]
     edges = measure.find_edges(t, program)
     if len(edges) < 2 or not edges[0][1] or edges[1][1]:
         raise measure.MeasureError(f"{path}: load program has no rise followed by a fall")
     (rise, _), (fall, _) = edges[:2]
+    if started:
+        bias, before = measure.value_at(t, table["ibias"], rise), measure.value_at(t, vout, rise)
+        if not measure.started(bias, before):
+            raise SimulationError(f"{path}: regulator not started (ibias {bias:.3g} uA, vout {before:.4f} V)")
     stop = edges[2][0] if len(edges) > 2 else float(t[-1])
-    return {"undershoot": measure.undershoot(t, vout, rise, fall), "overshoot": measure.overshoot(t, vout, fall, stop),
-            "settle_rise": measure.settle_time(t, vout, rise, fall, 0.01)[0],
-            "settle_fall": measure.settle_time(t, vout, fall, stop, 0.01)[0],
-            "before": measure.value_at(t, vout, rise)}
+    return measure.step_figures(t, vout, rise, fall, stop)
 
 
 def transistor_step(setting):
     folder, _ = run_block("load_step", setting)
-    table = measure.read_table(os.path.join(folder, "load_step.txt"))
-    starts = [start for start, _ in measure.find_edges(table["time"], table["v(prog)"])]
-    bias = measure.value_at(table["time"], table["ibias"], starts[0])
-    before = measure.value_at(table["time"], table["v(vout)"], starts[0])
-    if not measure.started(bias, before):
-        raise SimulationError(f"load_step: regulator not started (ibias {bias:.3g} uA, vout {before:.4f} V)")
-    return step_figures(os.path.join(folder, "load_step.txt"))
+    return step_figures(os.path.join(folder, "load_step.txt"), started=True)
 
 
 def main():

@@ -25,12 +25,11 @@ def main():
         return
 
     # single steps
-    measure.report("undershoot_mv", 1e3 * measure.undershoot(t, vout, starts[0], starts[1]))
-    measure.report("overshoot_mv", 1e3 * measure.overshoot(t, vout, starts[1], starts[2]))
-    settle_rise, _ = measure.settle_time(t, vout, starts[0], starts[1], 0.01)
-    settle_fall, _ = measure.settle_time(t, vout, starts[1], starts[2], 0.01)
-    measure.report("settle_rise_us", 1e6 * settle_rise)
-    measure.report("settle_fall_us", 1e6 * settle_fall)
+    single = measure.step_figures(t, vout, starts[0], starts[1], starts[2])
+    measure.report("undershoot_mv", 1e3 * single["undershoot"])
+    measure.report("overshoot_mv", 1e3 * single["overshoot"])
+    measure.report("settle_rise_us", 1e6 * single["settle_rise"])
+    measure.report("settle_fall_us", 1e6 * single["settle_fall"])
 
     # a fall then a rise 200 ns later, both against the level before the fall
     measure.report("pair_overshoot_mv", 1e3 * measure.overshoot(t, vout, starts[3], starts[4]))

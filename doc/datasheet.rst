@@ -69,8 +69,9 @@ A continuous Verilog-A model of the loop and the NLC (``model/mbarel.va``) is
 fitted at each corner to the block benches and stepped beside the
 transistors. You can use it for records that are too long for the
 transistors, such as a burst of load steps (``doc/burst.rst``). At tt it is
-optimistic: its undershoot is 32 percent below the transistors', outside
-the specification's 20 percent (``doc/model.rst``).
+optimistic: its undershoot is 32 percent below the extracted
+transistors', outside the specification's 20 percent, in the run of the
+table (``doc/model.rst``).
 
 Curves
 ------

@@ -557,7 +557,8 @@ Loop model in a limit cycle at the fast corner
 Fixed. With three equal poles a branch (the sense pole and two gain-stage
 poles) the model's step at the fast corner went round a limit cycle at
 about 10 MHz at 5 mA, between 0.8 and 1.35 V, with the branches taking
-turns. Without the sink's rate input it was stable. In the circuit a branch
+turns (model figures, ``signoff sim signoff/mbarel.toml model --corner
+fast``). Without the sink's rate input it was stable. In the circuit a branch
 turns on slowly, as its output device's gate slews from its idle level, but
 stops within a few nanoseconds of leaving its band, because the class-AB
 threshold node never collapses. The model's gain-stage poles now charge
@@ -568,18 +569,22 @@ Loop model undershoot against the transistors
 ---------------------------------------------
 
 Open (``signoff/pending``). The specification asks the model's undershoot
-to lie within 20 percent of the transistors' at typical. Each attempt was run
-with ``signoff sim signoff/mbarel.toml model --corner tt --samples 0``
-against a transistor undershoot of 125.9 mV (error amplifier and correction
-circuit extracted).
+to lie within 20 percent of the transistors' at typical. Every figure below
+is a model figure at tt against a transistor undershoot of 125.9 mV (error
+amplifier and correction circuit extracted). Attempts 1 and 2 and the model
+as kept were run with ``signoff sim signoff/mbarel.toml model --corner tt
+--samples 0``. The variants of attempt 3 were run with a scratch script, not
+kept, that took the block benches' figures of such a run, refitted the
+model's rate gain and time constant and stepped the model.
 
 1. Each branch as a sense pole for the rate and one gain pole, both of the
    fitted time constant, and K falling with pass current by an assumed
    law: 89.1 mV, 29.2 percent.
 2. A second gain pole, and K against pass current fitted to a run of the
    correction circuit with VG held at 0.2, 0.5, 1 and 2 mA (the sink keeps
-   0.35 of its gain at 2 mA, the source 0.66): 95.3 mV, 24.3 percent, but
-   in a limit cycle at the fast corner (see above). With the fast release
+   0.35 of its gain at 2 mA, the source 0.66, extracted, in that run's
+   ``nlc_load`` deck): 95.3 mV, 24.3 percent, but in a limit cycle at the
+   fast corner (see above). With the fast release
    that cures it, and the fits as they now stand, the model gives 85.9 mV,
    31.8 percent. This is the model that the bench runs.
 3. The level current passed through the sense pole with the rate current,
@@ -592,10 +597,53 @@ circuit extracted).
    31.03 ns at tt, ``nlc_block``), which a branch of linear gain cannot do
    on that input. None of these was kept.
 
-A record of both steps with the current into VG shows the cause. In the
-regulator the transistors' sink branch drives 0.6 uA 20 ns into the ramp
+A record of both steps with the current into VG shows the cause. It came
+from one ngspice run of ``benches/load_step.sp`` at tt with a 0 V source in
+series with the NLC's VG pin, on the header and netlist of the model bench
+(extracted, not kept in the project), beside the model with attempt 2's
+fit. In the regulator the transistors' sink branch drives 0.6 uA 20 ns into the ramp
 and 24.5 uA at 30 ns, then turns off within 20 ns although VOUT is still
 50 mV low. The model's branch starts earlier and softer. The transistors'
 onset is an expansive, slewing one that no linear branch fitted to the block
 bench's figures reproduces, and fitting the model to the regulator's own
 step would leave nothing to compare.
+
+Loop model's loop gain scattered at the fast corner
+---------------------------------------------------
+
+Fixed. The model's loop gain was first read as ``ea_fc_block`` reads the
+transistors', broken at the divider by 1 GH and 1 F. At the fast corner and
+50 uA the points above 100 kHz scattered by tens of decibels from one
+frequency to the next, and the amplifier fit stopped on "loop gain never
+falls below unity". A single-point AC run at the same frequencies gave sane
+values, so the break, not the model, was at fault. The bench now sets the
+operating point with a closed copy of the model and drives an open copy's
+divider at that copy's output voltage.
+
+Pass device law not fitted at the slow corner
+---------------------------------------------
+
+Fixed. The EKV fit refined its coarse grid by one step on each side, and at
+the slow corner the best point of the fine grid fell on its edge, which the
+fit took for a failure although the log error was 0.9 percent. The fine grid
+now spans three coarse steps each way, and only the coarse grid's edge
+counts as a failure (``model/fit.py``).
+
+First sense-capacitor fault broke the block bench
+-------------------------------------------------
+
+Replaced. The first planted fault drew the sink's sense capacitor ten times
+too small. The sink branch then did not fire on the rate ramp of
+``nlc_block``, which reaches 7.4 V/us, so that bench's measure failed and the
+model bench stopped on a simulation error rather than on a figure. The
+planted fault now draws the capacitor at a quarter of its area, which the
+block benches still measure.
+
+Burst settling read the supply ripple
+-------------------------------------
+
+Fixed. The first burst record put 100 mV peak to peak of 100 kHz ripple on
+VIN, and the model's output then rippled by about 16 mV at 50 uA, more than
+the 1 percent band, so the worst settling (26 us) measured the ripple, not a
+step. The record now uses 20 mV peak to peak, and ``doc/burst.rst`` gives the
+ripple at each load beside the settling.

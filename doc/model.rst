@@ -90,8 +90,10 @@ at commit ee1f6eb gave the same. The model's own rows, undershoot and
 overshoot of at most 150 mV, hold at every corner.
 
 The transistors' sink branch turns on late and then fast. On the t² law of
-``nlc_block`` it drives 10 uA at 27.9 ns and 100 uA at 31.0 ns at tt, and in
-the regulator it drives 0.6 uA 20 ns into the ramp and 24.5 uA at 30 ns. The
+``nlc_block`` it drives 10 uA at 27.9 ns and 100 uA at 31.0 ns at tt
+(extracted, ``signoff run signoff/mbarel.toml`` at ee1f6eb), and in the
+regulator it drives 0.6 uA 20 ns into the ramp and 24.5 uA at 30 ns
+(extracted, a probed run described in ``doc/failures.rst``). The
 model's branch, with linear gain past its threshold, starts earlier and
 softer, so the model recovers sooner. ``doc/failures.rst`` gives the three
 attempts.
@@ -115,7 +117,8 @@ Planted fault
 The planted fault ``tests/faults/nlc_sense_cap_small.patch`` draws the sink
 branch's sense capacitor at a quarter of its area. In a copy with the patch
 applied, ``signoff sim signoff/mbarel.toml model --corner tt --samples 0``
-gave a model undershoot of 137.9 mV against 224.7 mV on the transistors, and
+gave a model undershoot of 137.9 mV against 224.7 mV on the transistors
+(error amplifier and correction circuit extracted), and
 at the slow corner the model's sink branch no longer reached 100 uA on the
 t² law, so the fit did not converge and the bench printed no undershoot. The
 row ``model_undershoot`` therefore fails at slow, and ``signoff run`` counts

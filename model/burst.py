@@ -9,12 +9,10 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 
-OSDI = os.path.join(ROOT, "build", "model", "mbarel.osdi")
-MODEL_NETLIST = os.path.join(ROOT, "model", "mbarel_model.spice")
 LIGHT, HEAVY, EDGE = 50e-6, 5e-3, 200e-9
 
 
@@ -33,17 +31,15 @@ def load_program(seed, length, mean_interval, shortest):
 
 def deck(params, points, vdd, ripple, temp, length):
     pwl = " ".join(f"{t:.9g} {i:.6g}" for t, i in points)
-    lines = ["Mbarel burst record on the loop model", f".temp {temp}", f".param vdd={vdd}",
-             *params, f".include {MODEL_NETLIST}",
-             f"VSUP vsup 0 SIN({vdd} {ripple} 100k)", "RSUP vsup vin 1",
-             "VREFS refs 0 0.6", "RREF refs vref 10k",
-             "X1 vin 0 vref vout vout mbarel_model",
-             f"VPROG prog 0 PWL({pwl})", "BLOAD vout 0 I = v(prog)",
-             ".nodeset v(vout)=1.2",
-             ".options interp",
-             ".control", f"pre_osdi {OSDI}", f"tran 2n {length + 5e-6:.6g} 0 2n",
-             "set wr_singlescale", "set wr_vecnames", "wrdata burst.txt v(vout) v(prog) v(vin)", ".endc", ".end", ""]
-    return "\n".join(lines)
+    body = [f"VSUP vsup 0 SIN({vdd} {ripple} 100k)", "RSUP vsup vin 1",
+            "VREFS refs 0 0.6", "RREF refs vref 10k",
+            "X1 vin 0 vref vout vout mbarel_model",
+            f"VPROG prog 0 PWL({pwl})", "BLOAD vout 0 I = v(prog)",
+            ".nodeset v(vout)=1.2", ".options interp"]
+    save = [f"tran 2n {length + 5e-6:.6g} 0 2n", "set wr_singlescale", "set wr_vecnames",
+            "wrdata burst.txt v(vout) v(prog) v(vin)"]
+    return model_bench.model_deck("Mbarel burst record on the loop model", params, {"temp": temp, "vdd": vdd},
+                                  body, save)
 
 
 def step_table(t, vout, program):
@@ -95,22 +91,19 @@ def main():
 
     # read the fitted parameters
     with open(options.params) as handle:
-        params = [line.strip() for line in handle if line.startswith(".param")]
+        params = dict(line.split()[1].split("=") for line in handle if line.startswith(".param"))
     if not params:
         sys.exit(f"burst: {options.params} holds no parameters")
 
     # simulate the record
-    os.makedirs(options.folder, exist_ok=True)
     points = load_program(options.seed, options.length, 8e-6, 0.3e-6)
-    path = os.path.join(options.folder, "burst.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(params, points, options.vdd, options.ripple, options.temp, options.length))
     print(f"burst: {len(points) // 2} load edges over {options.length * 1e3:g} ms, simulating", flush=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=options.folder, capture_output=True, text=True)
-    with open(os.path.join(options.folder, "burst.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
-        sys.exit(f"burst: ngspice failed, see {options.folder}/burst.log")
+    try:
+        model_bench.simulate(options.folder, "burst", deck({name: float(value) for name, value in params.items()},
+                                                            points, options.vdd, options.ripple, options.temp,
+                                                            options.length))
+    except model_bench.SimulationError as problem:
+        sys.exit(f"burst: {problem}")
 
     # measure every step
     table = measure.read_table(os.path.join(options.folder, "burst.txt"))

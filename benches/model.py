@@ -201,54 +201,88 @@ def fit_amplifier(params, figures, setting):
 
 
 def nlc_runs(params, setting, vg_light):
-    """Rate that fires each branch at rest and time to 100 uA on the t-squared law, on the model"""
+    """Rate that fires each branch at rest, times to 10 and 100 uA on the t-squared law and time to
+    10 uA on a 40 mV step of VFB, on the model"""
     start = 1e-6
     ramp = f"5e-3 * (exp(min(max(time - {start}, 0), 500n) / 100n) - 1)"
     law = f"1.25e14 * min(max(time - {start}, 0), 60n) ** 2"
-    cases = [("sink_rate", 1, ramp), ("source_rate", -1, ramp), ("sink_law", 1, law), ("source_law", -1, law)]
+    cases = [("sink", "rate", 1), ("source", "rate", -1), ("sink", "law", 1), ("source", "law", -1),
+             ("sink", "step", 1), ("source", "step", -1)]
     body = ["VIN vin 0 {vdd}", "VREF vref 0 0.6", f"VGL vgl 0 {vg_light:.6g}", "VOUT vo 0 1.2"]
     save = ["tran 0.1n 1.6u 0.5u 0.1n"]
-    for k, (name, sign, shape) in enumerate(cases):
-        feedback = f"fb{k}" if name.endswith("law") else "vref"
+    names = []
+    for k, (side, kind, sign) in enumerate(cases):
+        shape = {"rate": ramp, "law": law, "step": "0"}[kind]
         body += [f"BSNS{k} si{k} 0 V = 1.2 - {sign} * {shape}", f"RSNS{k} si{k} sns{k} 100",
                  f"RG{k} vgl vg{k} 100k", f"NPASS{k} vin vg{k} vo model_pass", f"NCC{k} vg{k} vo model_cc",
                  f"CP{k} vg{k} 0 100f", f"VGS{k} vg{k} vn{k} 0",
-                 f"XN{k} vin 0 vref {feedback} sns{k} vn{k} mbarel_model_nlc"]
-        if name.endswith("law"):
+                 f"XN{k} vin 0 vref fb{k} sns{k} vn{k} mbarel_model_nlc"]
+        if kind == "law":
             body.append(f"NDIV{k} sns{k} fb{k} 0 model_div")
-        level = 1e-6 if name.endswith("rate") else 100e-6
+        elif kind == "step":
+            body.append(f"VFB{k} fb{k} 0 pwl(0 0.6 {start} 0.6 {start + 2e-9:.6g} {0.6 - sign * 0.04:.6g})")
+        else:
+            body.append(f"VFB{k} fb{k} 0 0.6")
         cross = "fall" if sign > 0 else "rise"
-        save += [f"let inet{k} = -i(vgs{k})", f"meas tran {name} when inet{k}={-sign * level:g} {cross}=1 from={start}"]
+        save.append(f"let inet{k} = -i(vgs{k})")
+        levels = {"rate": [("rate", 1e-6)], "law": [("t10", 10e-6), ("t100", 100e-6)],
+                  "step": [("t10_step", 10e-6)]}[kind]
+        for label, level in levels:
+            names.append(f"{label}_{side}")
+            save.append(f"meas tran {label}_{side} when inet{k}={-sign * level:g} {cross}=1 from={start}")
     folder = os.path.join(setting["SIGNOFF_DIR"], "model_fit")
     # a branch of the model that never reaches its level leaves a figure out, which ends the fit
     deck = model_deck("model correction circuit", params, setting, body, save)
     figures = fit.parse_figures(simulate(folder, "nlc", deck, measures_may_fail=True))
-    times = fit.require(figures, [name for name, _, _ in cases], "model correction circuit")
-    rates = [0.05 * math.exp((t - start) / 100e-9) for t in times[:2]]
-    return rates, [1e9 * (t - start) for t in times[2:]]
+    times = dict(zip(names, fit.require(figures, names, "model correction circuit")))
+    result = {}
+    for side in ("sink", "source"):
+        result[f"rate_{side}_vus"] = 0.05 * math.exp((times[f"rate_{side}"] - start) / 100e-9)
+        for label in ("t10", "t100", "t10_step"):
+            result[f"{label}_{side}_ns"] = 1e9 * (times[f"{label}_{side}"] - start)
+    return result
 
 
 def fit_nlc(params, figures, setting, vg_light):
-    measured_rates = fit.require(figures, ["rate_sink_vus", "rate_source_vus"], "nlc_block")
-    measured_times = fit.require(figures, ["t100_sink_ns", "t100_source_ns"], "nlc_block")
-
-    # the rate at rest sets K Cs, the time to 100 uA the branch's time constant
-    def update(values):
-        rates, times = nlc_runs({**params, **values}, setting, vg_light)
-        following, errors = {}, []
-        for k, side in enumerate(("sink", "source")):
-            following[side + "_kcs"] = values[side + "_kcs"] * rates[k] / measured_rates[k]
-            following[side + "_tau"] = values[side + "_tau"] * (measured_times[k] / times[k]) ** 1.5
-            errors += [abs(rates[k] / measured_rates[k] - 1), abs(times[k] / measured_times[k] - 1)]
-            if following[side + "_tau"] < 1e-11:
-                raise fit.FitError(f"{side} branch of the model is slower than the transistors with no delay")
-        return following, max(errors)
-
+    """K Cs, sense pole, gate capacitance and level pole of each branch, from its rate at rest, its
+    two times on the t-squared law and its time on a step of VFB"""
+    blocks = []
+    for side in ("sink", "source"):
+        blocks.append(([side + "_kcs", side + "_tau", side + "_cz", side + "_level_tau"],
+                       [f"rate_{side}_vus", f"t10_{side}_ns", f"t100_{side}_ns", f"t10_step_{side}_ns"]))
+    names = [name for _, group in blocks for name in group]
+    targets = dict(zip(names, fit.require(figures, names, "nlc_block")))
     start = {}
-    for side, rate in zip(("sink", "source"), measured_rates):
-        start[side + "_kcs"] = params[side + "_threshold"] / (rate * 1e6)
+    for side in ("sink", "source"):
+        start[side + "_kcs"] = params[side + "_threshold"] / (targets[f"rate_{side}_vus"] * 1e6)
         start[side + "_tau"] = 5e-9
-    return fit.converge(update, start)
+        start[side + "_cz"] = 165e-15
+        start[side + "_level_tau"] = 10e-9
+    # Stop at 3 percent, because the source branch comes to about 2 percent of its figures and no closer.
+    values = fit.newton_blocks(lambda trial: nlc_runs({**params, **trial}, setting, vg_light), blocks, start,
+                               targets, tolerance=0.03)
+    # level_tau before tau, since both names end in _tau
+    ranges = [("_level_tau", 0.1e-9, 200e-9), ("_tau", 0.1e-9, 50e-9), ("_cz", 10e-15, 2e-12), ("_kcs", 0, 1e-9)]
+    for name, value in values.items():
+        low, high = next((low, high) for suffix, low, high in ranges if name.endswith(suffix))
+        if not low < value < high:
+            raise fit.FitError(f"{name} of {value:.3g} lies outside the range of the circuit")
+    return values
+
+
+def fit_gates(setting, nlc_figures):
+    """Output device law, ratio and bleed of each branch, from its forced gate"""
+    folder, _ = run_block("nlc_gate", setting)
+    table = measure.read_table(os.path.join(folder, "nlc_gate.txt"))
+    forced = table["time"] > 8.05e-6
+    vt = fit.thermal_voltage(setting["temp"])
+    params = {}
+    for side, rest in (("sink", "zs_rest_mv"), ("source", "yr_rest_mv")):
+        law = fit.fit_gate(table["v(gate)"][forced], table[side + "_force"][forced], table[side + "_out"][forced], vt)
+        for name in ("out_is", "out_vth", "out_n", "ratio", "bleed", "bleed_knee"):
+            params[f"{side}_{name}"] = law[name]
+        params[side + "_rest"] = 1e-3 * fit.require(nlc_figures, [rest], "nlc_block")[0]
+    return params
 
 
 def model_step(params, setting, vg_light):
@@ -323,11 +357,13 @@ def main():
 
     # amplifier from the loop gain of ea_fc_block
     _, ea_figures = run_block("ea_fc_block", setting)
+    params.update(fit_gates(setting, nlc_figures))
     params.update({"ea_itail": 3e-6, "ea_adapt": 0.006, "ea_rout": 1e8, "sink_kcs": 0, "sink_tau": 5e-9,
-                   "source_kcs": 0, "source_tau": 5e-9})
+                   "sink_cz": 165e-15, "sink_level_tau": 10e-9, "source_kcs": 0, "source_tau": 5e-9,
+                   "source_cz": 165e-15, "source_level_tau": 10e-9})
     print("model: fitting the amplifier", flush=True)
     params.update(fit_amplifier(params, ea_figures, setting))
-    print("model: fitting the correction circuit's rate and delay", flush=True)
+    print("model: fitting the correction circuit's rate, sense pole and gate", flush=True)
     params.update(fit_nlc(params, nlc_figures, setting, vg_light))
 
     # keep the parameters for the burst record

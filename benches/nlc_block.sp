@@ -48,7 +48,7 @@ XCP vg 0 cparasitic c=100f
 VGS vg vg_nlc 0
 XDUT vin_nlc 0 vref vfb vsns vg_nlc ib enb nlc
 
-.save v(vfb) v(vref) v(vsns) v(vin) v(ib) v(xdut.arm) v(xdut.hd_n) i(vgs) i(vnlc)
+.save v(vfb) v(vref) v(vsns) v(vin) v(ib) v(xdut.arm) v(xdut.hd_n) v(xdut.zs) v(xdut.yr) i(vgs) i(vnlc)
 
 .option method=gear reltol=1e-4
 .control
@@ -64,6 +64,9 @@ meas tran idle_lo avg inet from=6.6u to=6.95u
 meas tran idle_hi avg inet from=7.6u to=7.95u
 meas tran iq avg inlc from=5.5u to=5.95u
 meas tran bias find ibdrop at=5.9u
+let yrdrop = v(vin) - v(xdut.yr)
+meas tran zsrest avg v(xdut.zs) from=5.5u to=5.95u
+meas tran yrrest avg yrdrop from=5.5u to=5.95u
 meas tran tarm when v(xdut.arm)=0.5 rise=1
 let holdlevel = v(xdut.hd_n) - v(vin) / 2
 meas tran thold when holdlevel=0 fall=1 from=2u
@@ -87,6 +90,10 @@ if bias > 0.3
   echo "iq_nlc_ua = $&v"
   let v = max(abs(idle), max(abs(idle_lo), abs(idle_hi))) * 1e9
   echo "rest_na = $&v"
+  let v = zsrest * 1e3
+  echo "zs_rest_mv = $&v"
+  let v = yrrest * 1e3
+  echo "yr_rest_mv = $&v"
   let v = (thold - 2u) * 1e6
   echo "hold_us = $&v"
   let v = (tarm - 2u) * 1e6
@@ -149,6 +156,27 @@ if $started = 1
   echo "t10_source_ns = $&v"
   let v = (tlr - 10u) * 1e9
   echo "t100_source_ns = $&v"
+end
+
+* time to 10 uA from rest on a 40 mV step of VFB, VSNS still
+echo "nlc_block: level steps from rest"
+alter vlaw dc = 0
+alter vsign dc = 1
+alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 10u 0 10.002u -0.04 ]
+tran 0.1n 10.1u 9.9u 1n
+let inet = -i(vgs)
+meas tran tks10 when inet=-10e-6 fall=1 from=10u
+if $started = 1
+  let v = (tks10 - 10u) * 1e9
+  echo "t10_step_sink_ns = $&v"
+end
+alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 10u 0 10.002u 0.04 ]
+tran 0.1n 10.1u 9.9u 1n
+let inet = -i(vgs)
+meas tran tkr10 when inet=10e-6 rise=1 from=10u
+if $started = 1
+  let v = (tkr10 - 10u) * 1e9
+  echo "t10_step_source_ns = $&v"
 end
 .endc
 .end

@@ -123,6 +123,44 @@ def fit_fall(current, ratio, rest):
     return float(fall), float(knee)
 
 
+def gate_discharge(gate, law_current, ratio, bleed, knee):
+    """Current that holds an output gate above its rest, as in model/mbarel.va, less the stage's rest current"""
+    gate = np.asarray(gate, dtype=float)
+    return np.asarray(law_current) / ratio + bleed * (1 - np.exp(-gate / knee))
+
+
+def fit_gate(gate, force, out, vt, low=10e-9, high=400e-6):
+    """Output device law, stage-to-output ratio and bleed of one branch from its forced gate
+
+    gate is the output device's gate voltage above its rail, force the current
+    that holds it there against the bleed and the diode, less the gain stage's
+    rest current, and out the output device's current."""
+    gate = np.asarray(gate, dtype=float)
+    force = np.asarray(force, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if len(gate) < 20 or force.max() <= 0:
+        raise FitError("gate record holds no forced current")
+    scale, vth, slope = fit_pass(gate, out, vt, low=low, high=high)
+    law = pass_current(gate, scale, vth, slope, vt)
+
+    # least squares for 1/ratio, bleed and the stage's rest current at each knee
+    knees = np.geomspace(5e-3, 0.5, 300)
+    best = None
+    for knee in knees:
+        basis = np.column_stack([law, 1 - np.exp(-gate / knee), -np.ones_like(gate)])
+        solution, *_ = np.linalg.lstsq(basis, force, rcond=None)
+        rms = float(np.sqrt(((basis @ solution - force) ** 2).mean()))
+        if best is None or rms < best[0]:
+            best = (rms, knee, solution)
+    rms, knee, (inverse, bleed, rest) = best
+    if knee in (knees[0], knees[-1]) or not 0.01 < inverse < 1 or bleed <= 0 or rest <= 0 \
+            or rms > 0.02 * np.abs(force).max():
+        raise FitError(f"gate law did not converge (rms {rms:.3g} A, ratio {1 / inverse:.3g}, "
+                       f"bleed {bleed:.3g} A, knee {knee:.3g} V)")
+    return {"out_is": scale, "out_vth": vth, "out_n": slope, "ratio": 1 / inverse, "bleed": bleed,
+            "bleed_knee": knee, "stage_rest": rest}
+
+
 def fit_divider(resistance, ratio, frequency, response):
     """Top and bottom resistors and capacitors from the DC load, DC ratio and one AC point"""
     if not (resistance > 0 and 0 < ratio < 1 and frequency > 0):
@@ -149,6 +187,71 @@ def solve_increasing(function, target, low, high, tolerance=1e-6):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if function(middle) < target else (low, middle)
     return 0.5 * (low + high)
+
+
+def newton_blocks(evaluate, blocks, start, targets, tolerance=2e-3, limit=15, step=0.05):
+    """Positive values whose figures match targets, by damped Newton steps on logs
+
+    blocks pairs each list of parameter names with the list of figure names
+    that they set, in equal numbers. The k-th parameter of every block is
+    perturbed in the same run, so the blocks must act on their own figures
+    alone. evaluate(values) returns a dict of figures."""
+    def misses(figures):
+        return [np.array([math.log(targets[n]) - math.log(figures[n]) for n in names]) for _, names in blocks]
+
+    def worst(miss):
+        return float(np.abs(np.expm1(-miss)).max())
+
+    values = dict(start)
+    figures = evaluate(values)
+    for number in range(limit):
+        miss = misses(figures)
+        error = max(worst(m) for m in miss)
+        print(f"fit: step {number}, worst figure error {error:.3g}", flush=True)
+        if error < tolerance:
+            return values
+
+        # Jacobian of every block from one run for each parameter position
+        width = len(blocks[0][0])
+        jacobians = [np.zeros((width, width)) for _ in blocks]
+        for k in range(width):
+            trial = dict(values)
+            for parameters, _ in blocks:
+                trial[parameters[k]] = values[parameters[k]] * math.exp(step)
+            moved = evaluate(trial)
+            for b, (_, names) in enumerate(blocks):
+                jacobians[b][:, k] = [(math.log(moved[n]) - math.log(figures[n])) / step for n in names]
+        changes = []
+        for (parameters, names), jacobian, block_miss in zip(blocks, jacobians, miss):
+            try:
+                change = np.linalg.solve(jacobian, block_miss)
+            except np.linalg.LinAlgError:
+                raise FitError(f"figures {', '.join(names)} do not depend on {', '.join(parameters)}")
+            changes.append(change * min(1.0, math.log(2) / max(np.abs(change).max(), 1e-12)))
+
+        # halve the step of each block whose figures got worse
+        scales = [1.0] * len(blocks)
+        for _ in range(4):
+            trial = dict(values)
+            for (parameters, _), change, scale in zip(blocks, changes, scales):
+                for name, delta in zip(parameters, change):
+                    trial[name] = values[name] * math.exp(scale * delta)
+            moved = evaluate(trial)
+            worse = [worst(new) > worst(old) for new, old in zip(misses(moved), miss)]
+            if not any(worse):
+                break
+            scales = [scale / 2 if bad else scale for scale, bad in zip(scales, worse)]
+        else:
+            # keep the blocks that still got worse where they were
+            for (parameters, _), bad in zip(blocks, worse):
+                if bad:
+                    trial.update({name: values[name] for name in parameters})
+            moved = evaluate(trial)
+        values, figures = trial, moved
+    error = max(worst(m) for m in misses(figures))
+    if error < tolerance:
+        return values
+    raise FitError(f"fit did not converge in {limit} steps (worst figure error {error:.3g})")
 
 
 def converge(update, start, tolerance=2e-3, limit=40):

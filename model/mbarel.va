@@ -11,12 +11,10 @@
 `define SCALE 1e3
 
 // gain of a branch against pass current, as its split diode takes over
-// A gain-stage pole charges with tau and discharges with release_tau. The
-// output device's gate slews up from its idle level, but a branch that
-// leaves its band stops within a few nanoseconds.
-`define LAG(target, state, tau) (release_tau + ((tau) - release_tau) / (1 + limexp(-((target) - (state)) / 1e-3)))
-
 `define FALL(fall, knee, current) (1 + (fall) * (current) / ((current) + (knee)))
+
+// output device of a branch, EKV law on its gate above its rail
+`define GATE_CURRENT(v, scale, vth, slope) ((scale) * pow(ln(1 + limexp(((v) - (vth)) / (2 * (slope) * $vt))), 2))
 
 module mbarel_ea(vin, vss, inp, inn, vg);
   inout vin, vss, inp, inn, vg;
@@ -89,46 +87,65 @@ module mbarel_cap(p, n);
 endmodule
 
 // Each branch sums a level current and a rate current against its threshold,
-// all referred to VG. The rate current passes the sense pole, the excess
-// passes two gain-stage poles, and K falls with the pass current.
+// all referred to VG. The rate current passes the sense pole. The excess
+// drives the gain stage, which charges the output device's gate from its
+// rest level against the bleed and the diode, and the gate drives VG
+// through the output device's law. K falls with the pass current.
 module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
   inout vin, vss, vref, vfb, vsns, vg;
   electrical vin, vss, vref, vfb, vsns, vg;
-  electrical sink_rate, sink_gain, sink_out, source_rate, source_gain, source_out, replica;
+  electrical sink_level_out, sink_rate, sink_gate, source_level_out, source_rate, source_gate, replica;
 
   parameter real beta = 0.5 from (0:1];
 
   parameter real sink_level = 100e-6 from (0:inf);
   parameter real sink_width = 0.05 from (0:inf);
   parameter real sink_threshold = 50e-6 from (0:inf);
+  parameter real sink_level_tau = 10e-9 from (0:inf);
   parameter real sink_kcs = 30e-12 from [0:inf);
   parameter real sink_tau = 5e-9 from (0:inf);
   parameter real sink_max = 400e-6 from (0:inf);
   parameter real sink_clamp = 8e-3 from (0:inf);
+  parameter real sink_fall = 3 from [0:inf);
+  parameter real sink_knee = 0.3e-3 from (0:inf);
+  parameter real sink_out_is = 20e-6 from (0:inf);
+  parameter real sink_out_vth = 0.6;
+  parameter real sink_out_n = 1.3 from (0:inf);
+  parameter real sink_ratio = 5 from (0:inf);
+  parameter real sink_bleed = 4e-6 from (0:inf);
+  parameter real sink_bleed_knee = 0.08 from (0:inf);
+  parameter real sink_rest = 0.05 from [0:inf);
+  parameter real sink_cz = 165e-15 from (0:inf);
 
   parameter real source_level = 100e-6 from (0:inf);
   parameter real source_width = 0.05 from (0:inf);
   parameter real source_threshold = 50e-6 from (0:inf);
+  parameter real source_level_tau = 10e-9 from (0:inf);
   parameter real source_kcs = 30e-12 from [0:inf);
   parameter real source_tau = 5e-9 from (0:inf);
   parameter real source_max = 400e-6 from (0:inf);
   parameter real source_floor = 20e-6 from (0:inf);
-
-  parameter real sink_fall = 3 from [0:inf);
-  parameter real sink_knee = 0.3e-3 from (0:inf);
   parameter real source_fall = 1 from [0:inf);
   parameter real source_knee = 0.3e-3 from (0:inf);
+  parameter real source_out_is = 5e-6 from (0:inf);
+  parameter real source_out_vth = 0.6;
+  parameter real source_out_n = 1.3 from (0:inf);
+  parameter real source_ratio = 5 from (0:inf);
+  parameter real source_bleed = 4e-6 from (0:inf);
+  parameter real source_bleed_knee = 0.08 from (0:inf);
+  parameter real source_rest = 0.05 from [0:inf);
+  parameter real source_cz = 165e-15 from (0:inf);
+
   parameter real rest_current = 50e-6 from (0:inf);
   parameter real keeper = 10e-6 from [0:inf);
   parameter real knee = 0.1e-6 from (0:inf);
   parameter real replica_tau = 50e-9 from (0:inf);
-  parameter real release_tau = 2e-9 from (0:inf);
 
   parameter real pass_is = 1e-3 from (0:inf);
   parameter real pass_vth = 0.7;
   parameter real pass_n = 1.3 from (0:inf);
 
-  real error, ipass, ireplica, drive, excess, floor_share;
+  real error, ipass, ireplica, floor_share, drive, excess, stage_rest, shift, vz;
 
   analog begin
     // Output error referred to VOUT, and the pass current seen by the
@@ -141,33 +158,50 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
     ireplica = max(V(replica) / `SCALE, 1e-12);
     floor_share = pow(source_floor, 5) / (pow(ireplica, 5) + pow(source_floor, 5));
 
+    // Level currents pass the pole of the pair's long diode loads, so a step
+    // of VFB reaches the branches late.
+    I(sink_level_out) <+ V(sink_level_out) - `SCALE * sink_level * tanh(-error / sink_width);
+    I(sink_level_out) <+ sink_level_tau * ddt(V(sink_level_out));
+    I(source_level_out) <+ V(source_level_out) - `SCALE * source_level * tanh(error / source_width);
+    I(source_level_out) <+ source_level_tau * ddt(V(source_level_out));
+
     // sense poles of the rate inputs
     I(sink_rate) <+ V(sink_rate) + `SCALE * sink_kcs * ddt(V(vsns));
     I(sink_rate) <+ sink_tau * ddt(V(sink_rate));
     I(source_rate) <+ V(source_rate) - `SCALE * source_kcs * ddt(V(vsns));
     I(source_rate) <+ source_tau * ddt(V(source_rate));
 
-    // sink branch: a low or falling output, off above its clamp current
-    drive = sink_level * tanh(-error / sink_width) + V(sink_rate) / `SCALE - sink_threshold;
+    // Sink branch. The gain stage rests at the current that holds the gate
+    // at its rest level, and the stage must first make up the bleed's
+    // deficit, shift, before the output device conducts. The fitted
+    // threshold is that of the output current, so the shift is added back.
+    stage_rest = sink_bleed * (1 - limexp(-sink_rest / sink_bleed_knee))
+      + `GATE_CURRENT(sink_rest, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
+    shift = sink_ratio * (sink_bleed - stage_rest);
+    drive = (V(sink_level_out) + V(sink_rate)) / `SCALE - sink_threshold + shift;
     excess = 0.5 * (drive + sqrt(drive * drive + knee * knee));
-    excess = excess * `FALL(sink_fall, sink_knee, rest_current) / `FALL(sink_fall, sink_knee, ipass);
     excess = excess / (1 + limexp((ireplica - sink_clamp) / (0.1 * sink_clamp)));
-    I(sink_gain) <+ V(sink_gain) - `SCALE * excess;
-    I(sink_gain) <+ `LAG(`SCALE * excess, V(sink_gain), sink_tau) * ddt(V(sink_gain));
-    I(sink_out) <+ V(sink_out) - V(sink_gain);
-    I(sink_out) <+ `LAG(V(sink_gain), V(sink_out), sink_tau) * ddt(V(sink_out));
-    I(vg, vss) <+ sink_max * tanh(V(sink_out) / `SCALE / sink_max);
+    excess = sink_max * tanh(excess / sink_max);
+    vz = V(sink_gate);
+    I(sink_gate) <+ sink_cz * ddt(vz) + sink_bleed * (1 - limexp(-vz / sink_bleed_knee)) - stage_rest - excess / sink_ratio;
+    I(sink_gate) <+ `FALL(sink_fall, sink_knee, ipass) / `FALL(sink_fall, sink_knee, rest_current)
+      * `GATE_CURRENT(vz, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
+    I(vg, vss) <+ `GATE_CURRENT(vz, sink_out_is, sink_out_vth, sink_out_n);
 
-    // source branch: a high or rising output, off below its floor current
-    drive = source_level * tanh(error / source_width) + V(source_rate) / `SCALE - source_threshold;
+    // source branch, its gate counted down from VIN, off below its floor
+    stage_rest = source_bleed * (1 - limexp(-source_rest / source_bleed_knee))
+      + `GATE_CURRENT(source_rest, source_out_is, source_out_vth, source_out_n) / source_ratio;
+    shift = source_ratio * (source_bleed - stage_rest);
+    drive = (V(source_level_out) + V(source_rate)) / `SCALE - source_threshold + shift;
     excess = 0.5 * (drive + sqrt(drive * drive + knee * knee));
-    excess = excess * `FALL(source_fall, source_knee, rest_current) / `FALL(source_fall, source_knee, ipass);
     excess = excess * (1 - floor_share);
-    I(source_gain) <+ V(source_gain) - `SCALE * excess;
-    I(source_gain) <+ `LAG(`SCALE * excess, V(source_gain), source_tau) * ddt(V(source_gain));
-    I(source_out) <+ V(source_out) - V(source_gain);
-    I(source_out) <+ `LAG(V(source_gain), V(source_out), source_tau) * ddt(V(source_out));
-    I(vin, vg) <+ source_max * tanh(V(source_out) / `SCALE / source_max);
+    excess = source_max * tanh(excess / source_max);
+    vz = V(source_gate);
+    I(source_gate) <+ source_cz * ddt(vz) + source_bleed * (1 - limexp(-vz / source_bleed_knee)) - stage_rest
+      - excess / source_ratio;
+    I(source_gate) <+ `FALL(source_fall, source_knee, ipass) / `FALL(source_fall, source_knee, rest_current)
+      * `GATE_CURRENT(vz, source_out_is, source_out_vth, source_out_n) / source_ratio;
+    I(vin, vg) <+ `GATE_CURRENT(vz, source_out_is, source_out_vth, source_out_n);
 
     // keeper holds the pass current near the source branch's floor
     I(vg, vss) <+ keeper * floor_share;

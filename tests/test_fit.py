@@ -84,6 +84,74 @@ def test_level_factor_of_two(cases):
     assert threshold == pytest.approx(2 * model_cases.SOURCE["threshold"], rel=0.02)
 
 
+def gate_record(cases, name="gate_known.txt"):
+    table = measure.read_table(os.path.join(cases, name))
+    return table["v(gate)"], table["sink_force"], table["sink_out"]
+
+
+def test_gate_law_recovered(cases):
+    gate, force, out = gate_record(cases)
+    law = fit.fit_gate(gate, force, out, fit.thermal_voltage(model_cases.GATE["temp"]))
+    known = model_cases.GATE
+    assert law["out_is"] == pytest.approx(known["scale"], rel=0.02)
+    assert law["out_vth"] == pytest.approx(known["vth"], abs=2e-3)
+    assert law["ratio"] == pytest.approx(known["ratio"], rel=0.01)
+    assert law["bleed"] == pytest.approx(known["bleed"], rel=0.02)
+    assert law["bleed_knee"] == pytest.approx(known["knee"], rel=0.03)
+    assert law["stage_rest"] == pytest.approx(known["rest"], rel=0.02)
+
+
+def test_gate_law_doubled_output_halves_the_ratio_share(cases):
+    gate, force, out = gate_record(cases)
+    law = fit.fit_gate(gate, force, 2 * out, fit.thermal_voltage(model_cases.GATE["temp"]))
+    assert law["out_is"] == pytest.approx(2 * model_cases.GATE["scale"], rel=0.02)
+    assert law["ratio"] == pytest.approx(2 * model_cases.GATE["ratio"], rel=0.01)
+
+
+def test_gate_law_swapped_sign_fails(cases):
+    gate, force, out = gate_record(cases)
+    with pytest.raises(fit.FitError):
+        fit.fit_gate(gate, -force, out, fit.thermal_voltage(model_cases.GATE["temp"]))
+
+
+def test_gate_record_garbled_fails(cases):
+    with pytest.raises(measure.MeasureError):
+        gate_record(cases, "gate_garbled.txt")
+
+
+def test_gate_law_with_no_bleed_knee_in_range_fails(cases):
+    # a bleed that saturates at once puts the knee below its grid
+    gate, force, out = gate_record(cases)
+    known = model_cases.GATE
+    sharp = fit.gate_discharge(gate, out, known["ratio"], known["bleed"], 1e-4) - known["rest"]
+    with pytest.raises(fit.FitError):
+        fit.fit_gate(gate, sharp, out, fit.thermal_voltage(known["temp"]))
+
+
+def test_newton_blocks_recovers_two_blocks():
+    # figures of each block are products and quotients of its own values
+    def evaluate(values):
+        return {"p": values["a"] * values["b"], "q": values["a"] / values["b"] ** 2,
+                "r": values["c"] ** 2 * values["d"], "s": values["d"] / values["c"]}
+
+    targets = {"p": 6.0, "q": 2.0 / 9.0, "r": 20.0, "s": 2.5}
+    values = fit.newton_blocks(evaluate, [(["a", "b"], ["p", "q"]), (["c", "d"], ["r", "s"])],
+                               {"a": 1.0, "b": 1.0, "c": 1.0, "d": 1.0}, targets, limit=40)
+    assert values["a"] == pytest.approx(2.0, rel=5e-3)
+    assert values["b"] == pytest.approx(3.0, rel=5e-3)
+    assert values["c"] == pytest.approx(2.0, rel=5e-3)
+    assert values["d"] == pytest.approx(5.0, rel=5e-3)
+
+
+def test_newton_blocks_unreachable_target_fails():
+    # the figure stays within 1 to 2 whatever the value
+    def evaluate(values):
+        return {"p": 1 + values["a"] / (1 + values["a"])}
+
+    with pytest.raises(fit.FitError):
+        fit.newton_blocks(evaluate, [(["a"], ["p"])], {"a": 1.0}, {"p": 3.0}, limit=10)
+
+
 def divider_response(top, bottom, feedforward, shunt, frequency):
     omega = 2 * math.pi * frequency
     return (1 / top + 1j * omega * feedforward) / (1 / top + 1 / bottom + 1j * omega * (feedforward + shunt))

@@ -13,6 +13,8 @@ import fit  # noqa: E402
 PASS = {"scale": 2.7e-4, "vth": 0.46, "slope": 1.36, "temp": 85.0}
 SINK = {"level": 3.0e-4, "width": 0.40, "threshold": 2.9e-5}
 SOURCE = {"level": 2.0e-4, "width": 0.25, "threshold": 2.4e-5}
+GATE = {"scale": 2.0e-5, "vth": 0.62, "slope": 1.26, "ratio": 5.2, "bleed": 3.9e-6, "knee": 0.08, "rest": 1.8e-6,
+        "temp": 27.0}
 
 
 def write(folder, name, columns, garble=None):
@@ -50,9 +52,21 @@ def transfer_case(folder):
     write(folder, "transfer_known.txt", {"time": time, "d": offset, "inet": source - sink})
 
 
+def gate_case(folder):
+    # forced output gate of one branch, 0 to 0.9 V, with the output device's current
+    vt = fit.thermal_voltage(GATE["temp"])
+    gate = np.linspace(0, 0.9, 901)
+    out = fit.pass_current(gate, GATE["scale"], GATE["vth"], GATE["slope"], vt)
+    force = fit.gate_discharge(gate, out, GATE["ratio"], GATE["bleed"], GATE["knee"]) - GATE["rest"]
+    columns = {"v(gate)": gate, "sink_force": force, "sink_out": out}
+    write(folder, "gate_known.txt", columns)
+    write(folder, "gate_garbled.txt", columns, garble=450)
+
+
 def main(folder):
     pass_case(folder)
     transfer_case(folder)
+    gate_case(folder)
 
 
 if __name__ == "__main__":

@@ -10,11 +10,12 @@ JOBS ?= 4
 .PHONY: sim blocks test check-measure check-cells signoff pending crossings layout layout-image model burst plots clean
 
 # every bench at the typical corner, one table
-sim:
+sim: layout model
 	@mkdir -p build/sim
+	@rm -f $(BENCHES:%=build/sim/%.log)
 	@echo "running $(words $(BENCHES)) benches at tt, $(JOBS) at a time"
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c \
-	  'signoff sim signoff/mbarel.toml {} --corner tt --samples 0 > build/sim/{}.log 2>&1; echo "  {} done"'
+	  'signoff sim signoff/mbarel.toml {} --corner tt --samples 0 > build/sim/{}.log 2>&1; echo "  {} done, signoff sim exit $$?"'
 	@$(PYTHON) tools/sim_table.py build/sim $(BENCHES)
 
 # block benches at one corner
@@ -72,10 +73,13 @@ burst: model
 	-signoff sim signoff/mbarel.toml model --corner tt --samples 0
 	$(PYTHON) model/burst.py build/signoff/mbarel.sim.model/spec/model/tt/params.spice
 
-# datasheet curves and results table, from the records of a signoff run
+# Datasheet curves and results table, from the records of a signoff run. The
+# captions name PLOT_COMMIT as the commit of the run, so give it when the
+# records come from another checkout than this one.
 PLOT_RUNS ?= build/signoff/mbarel
+PLOT_COMMIT ?= $(shell git rev-parse --short=7 HEAD)
 plots:
-	$(PYTHON) tools/plots.py $(PLOT_RUNS)
+	$(PYTHON) tools/plots.py --commit $(PLOT_COMMIT) $(PLOT_RUNS)
 	@mkdir -p build
 	$(PYTHON) tools/results_table.py --rst --config signoff/mbarel.toml build/signoff/mbarel/report.json > build/datasheet_table.rst
 	mv build/datasheet_table.rst doc/datasheet_table.rst

@@ -18,13 +18,13 @@ RLOAD vout 0 24k
 tran 2n 40u 0 20n
 let ibias = v(xdut.xbias.nres) / 62.2e3 * 1e6
 let idd = -i(vsup) * 1e6
-meas tran vout_on avg v(vout) from=9u to=10u
-meas tran ib_on find ibias at=10u
-meas tran idis avg idd from=38u to=40u
-meas tran vout_off find v(vout) at=40u
-echo "enabled: vout $&vout_on V, ibias $&ib_on uA; disabled: $&idis uA, vout $&vout_off V"
-if ib_on ge 0.5 and vout_on ge 1.176 and vout_on le 1.224
-  echo "idis_ua = $&idis"
+meas tran vout_on_v avg v(vout) from=9u to=10u
+meas tran ibias_on_ua find ibias at=10u
+meas tran idis_avg_ua avg idd from=38u to=40u
+meas tran vout_off_v find v(vout) at=40u
+echo "enabled: vout $&vout_on_v V, ibias $&ibias_on_ua uA; disabled: $&idis_avg_ua uA, vout $&vout_off_v V"
+if ibias_on_ua ge 0.5 and vout_on_v ge 1.176 and vout_on_v le 1.224
+  echo "idis_ua = $&idis_avg_ua"
 end
 .endc
 .end

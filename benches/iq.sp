@@ -21,12 +21,12 @@ BLOAD sink 0 I = 50u * (1 - exp(-max(v(sink), 0) / 0.05))
 tran 2n 20u 0 20n
 let ibias = v(xdut.xbias.nres) / 62.2e3 * 1e6
 let iq = (-i(vsup) - i(vmeas)) * 1e6
-meas tran iq_avg avg iq from=18u to=20u
-meas tran vout_end avg v(vout) from=18u to=20u
-meas tran ib_end find ibias at=20u
-echo "settled: vout $&vout_end V, ibias $&ib_end uA, quiescent $&iq_avg uA"
-if ib_end ge 0.5 and vout_end ge 1.176 and vout_end le 1.224
-  echo "iq_ua = $&iq_avg"
+meas tran iq_avg_ua avg iq from=18u to=20u
+meas tran vout_end_v avg v(vout) from=18u to=20u
+meas tran ibias_end_ua find ibias at=20u
+echo "settled: vout $&vout_end_v V, ibias $&ibias_end_ua uA, quiescent $&iq_avg_ua uA"
+if ibias_end_ua ge 0.5 and vout_end_v ge 1.176 and vout_end_v le 1.224
+  echo "iq_ua = $&iq_avg_ua"
 end
 .endc
 .end

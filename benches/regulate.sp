@@ -20,19 +20,19 @@ BLOAD vout 0 I = v(vout) * (1 / 24k + v(sel) / 242.4)
 .control
 tran 2n 20u 0 20n
 let ibias = v(xdut.xbias.nres) / 62.2e3 * 1e6
-meas tran vout_light avg v(vout) from=9u to=10u
-meas tran vout_heavy avg v(vout) from=19u to=20u
-meas tran ib_light find ibias at=10u
-meas tran ib_heavy find ibias at=20u
+meas tran vout_light_v avg v(vout) from=9u to=10u
+meas tran vout_heavy_v avg v(vout) from=19u to=20u
+meas tran ibias_light_ua find ibias at=10u
+meas tran ibias_heavy_ua find ibias at=20u
 
 * print each load only when the regulator has started
-echo "light load: vout $&vout_light V, ibias $&ib_light uA"
-if ib_light ge 0.5 and vout_light ge 1.176 and vout_light le 1.224
-  echo "vout_v = $&vout_light"
+echo "light load: vout $&vout_light_v V, ibias $&ibias_light_ua uA"
+if ibias_light_ua ge 0.5 and vout_light_v ge 1.176 and vout_light_v le 1.224
+  echo "vout_v = $&vout_light_v"
 end
-echo "heavy load: vout $&vout_heavy V, ibias $&ib_heavy uA"
-if ib_heavy ge 0.5 and vout_heavy ge 1.176 and vout_heavy le 1.224
-  echo "vout_v = $&vout_heavy"
+echo "heavy load: vout $&vout_heavy_v V, ibias $&ibias_heavy_ua uA"
+if ibias_heavy_ua ge 0.5 and vout_heavy_v ge 1.176 and vout_heavy_v le 1.224
+  echo "vout_v = $&vout_heavy_v"
 end
 .endc
 .end

@@ -17,7 +17,11 @@ RLOAD vout 0 {1.2 / iload}
 .save v(vout) v(ens) v(vin) v(xdut.xbias.nres)
 
 * discharged output
-.ic v(vout)=0 v(xdut.vfb)=0
+* The output is held through 1 Ohm during the operating point and let go
+* at 1 ns. An .ic would be lost where ngspice falls back to a transient
+* operating point, which it does at tt. With the foot open VFB follows VOUT.
+VHELD held 0 PWL(0 1 1n 0)
+BHOLD vout 0 I = v(held) * v(vout)
 
 .control
 tran 1n 15u 0 5n

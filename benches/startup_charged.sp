@@ -17,7 +17,11 @@ RLOAD vout 0 24k
 .save v(vout) v(ens) v(vin) v(xdut.xbias.nres)
 
 * output left charged from the last burst, divider foot open
-.ic v(vout)={vpre} v(xdut.vfb)={vpre}
+* The output is held through 1 Ohm during the operating point and let go
+* at 1 ns. An .ic would be lost where ngspice falls back to a transient
+* operating point, which it does at tt. With the foot open VFB follows VOUT.
+VHELD held 0 PWL(0 1 1n 0)
+BHOLD vout 0 I = v(held) * (v(vout) - {vpre})
 
 .control
 tran 1n 15u 0 5n

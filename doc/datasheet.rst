@@ -44,10 +44,14 @@ output capacitance         100 pF, on chip
 trim                       none
 =========================  ====================================================
 
-You must supply the reference. Every figure in this datasheet was simulated
-with VREF driven from an ideal 0.6 V source through 10 kOhm, and with VSNS
-joined to VOUT at the load. The output voltage is not trimmed, so its spread
-over corners and mismatch is the one given in the table.
+You must supply the reference. The regulator benches, which simulate the
+whole of Mbarel, drive VREF from an ideal 0.6 V source through 10 kOhm and
+join VSNS to VOUT at the load, as the table above asks. The block benches
+do not. In particular the ``nlc_*`` rows come from ``nlc_block``, which
+drives the NLC alone with an ideal 0.6 V VREF and a programmed VSNS, so
+they describe the block under those drives. The connections of every bench
+are given under `Bench conditions`_. The output voltage is not trimmed, so
+its spread over corners and mismatch is the one given in the table.
 
 Results
 -------
@@ -61,6 +65,85 @@ layouts, and the bias, pass device, divider and output capacitor from their
 schematics. Each row gives the worst figure over the typical, slow and fast
 corners and the mismatch samples, and rows whose figure comes from the
 Verilog-A model are marked "model" in the last column.
+
+Bench conditions
+----------------
+
+Every bench finds an operating point before its analysis. Where ngspice's
+Newton iteration, gmin stepping and source stepping all fail, it falls back
+without an error to a transient of 10 us from the sources' values at time
+zero and takes its end as the operating point. A node with a slow time
+constant can then still be moving, and ``.ic`` values are not kept, so no
+bench relies on ``.ic`` alone. ngspice notes such a run with "Transient op
+started", and so does every bench that asks for a power-up transient
+(``optran``) on purpose, which is why signoff's report marks almost every
+bench. A regulator bench prints its figures only when the bias core carries
+at least 0.5 uA and VOUT lies within 1.176 V to 1.224 V, so an operating
+point that leaves the regulator dead gives no figure rather than a passing
+one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 37 45
+
+   * - Bench
+     - VREF and VSNS
+     - Operating point
+   * - ``regulate``, ``iq``, ``disabled``
+     - VREF through 10 kOhm, VSNS joined to VOUT
+     - EN is low at time zero, so the operating point is that of the disabled
+       regulator, found by ngspice's own sequence and, where that fails, by
+       the fallback. The regulator then starts from enable at 0.1 us in the
+       transient.
+   * - ``startup``, ``startup_charged``
+     - VREF through 10 kOhm, VSNS joined to VOUT
+     - As ``regulate``, with VOUT held at 0 V, 0.6 V or 1.1 V through 1 Ohm
+       until 1 ns, so the starting level holds whichever way the operating
+       point is found.
+   * - ``load_step``, ``hold``
+     - VREF through 10 kOhm, VSNS joined to VOUT
+     - Power-up transient by ``optran`` (no Newton iteration or stepping,
+       12 us, sources ramped over 4 us) with EN low, then a start from
+       enable at 0.1 us in the transient.
+   * - ``loop_ac``, ``psr``
+     - VREF through 10 kOhm. VSNS is joined to VOUT, in ``loop_ac`` through
+       the 0 V source of the loop injection.
+     - Power-up transient by ``optran`` as above with EN high, so the
+       regulator starts inside it. The AC analysis linearises its end.
+   * - ``firing``
+     - As ``loop_ac``, with the NLC's own reference ``nlcofs`` away from
+       VREF
+     - As ``loop_ac``.
+   * - ``bias_start``
+     - VREF through 10 kOhm, VSNS joined to VOUT
+     - None. ``uic`` starts every node at 0 V, and the supply ramps up in
+       100 ns.
+   * - ``nlc_block``
+     - NLC alone. VREF from an ideal 0.6 V source, VSNS from a programmed
+       source through 100 Ohm, VFB from an offset program or the divider.
+     - ngspice's own sequence and the fallback, with EN low until 2 us. Each
+       rate run finds its own.
+   * - ``ea_fc_block``
+     - Amplifier with an ideal 1 uA bias, VREF through 10 kOhm, sense node
+       joined to VOUT through the 1 GH loop break
+     - ``.nodeset`` on the outputs, gates and amplifier nodes, then ``op``.
+   * - ``bias_bm_block``
+     - Bias block alone
+     - ``.ic`` at 0 V on every node, then ngspice's own sequence.
+   * - ``pass_pmos_block``
+     - Pass device alone
+     - DC sweeps of the gate, and a plain ``op`` at 1 mA.
+   * - ``model``
+     - Transistor runs through the decks of ``ea_fc_block``, ``nlc_block``,
+       ``bias_bm_block`` and ``load_step``
+     - As those benches. The model's own decks seed VOUT at 1.2 V and the
+       gate at its light-load level with ``.nodeset`` for the load step, and
+       use a plain ``op`` elsewhere.
+
+In ``signoff sim`` at tt (commit 66bae36, error amplifier and NLC
+extracted) ``iq`` and ``startup`` at 50 uA reached their operating point by
+the fallback, and ``regulate``, ``disabled`` and ``nlc_block`` by gmin
+stepping.
 
 Loop model
 ----------
@@ -77,8 +160,8 @@ Curves
 ------
 
 Every curve below is drawn by ``tools/plots.py`` (``make plots``) from the
-records of that same run at ee1f6eb, and the caption line of each picture
-names the folder that the records came from. In that run the error amplifier
+records of that same run, and the caption line of each picture names the
+bench, the corners, the netlists and the run with its commit. In that run the error amplifier
 and the NLC are simulated from their extracted layouts and the other blocks
 from their schematics. The corners are those of the table: tt at 1.8 V and 27 C, slow at
 1.6 V and -20 C, and fast at 3.0 V and 85 C.
@@ -103,9 +186,10 @@ fast corner and 50 uA.
 .. image:: plot_psr.png
    :width: 100%
 
-The supply rejection at 5 mA with a 240 Ohm load (solid) and with an ideal
-5 mA sink (dashed), from bench ``psr`` of ``signoff run signoff/mbarel.toml``
-at tt, slow and fast.
+The supply rejection at 5 mA with a 240 Ohm load (left) and with an ideal
+5 mA sink (right), from bench ``psr`` of ``signoff run signoff/mbarel.toml``
+at tt, slow and fast. The two loads give curves within a fraction of a dB of
+each other.
 It is about 32 dB at 100 kHz at every corner and falls to about 0 dB near
 10 MHz, where ripple on VIN reaches the output almost unattenuated.
 
@@ -114,9 +198,14 @@ It is about 32 dB at 100 kHz at every corner and falls to about 0 dB near
 
 The start-up from a discharged output at 50 uA and at 5 mA once EN rises at
 0.1 us, from bench ``startup`` of ``signoff run signoff/mbarel.toml`` at tt,
-slow and fast. From at most 3.4 us after EN rises the output stays within
-2 percent of its final value, and it overshoots most at the fast corner and
-50 uA.
+slow and fast. EN is dotted, on its own axis as a fraction of VIN. From at
+most 3.4 us after EN rises the output stays within 2 percent of its final
+value, and it overshoots most at the fast corner and 50 uA. Before the pass
+device conducts, the amplifier and the NLC's start current pull VG down
+from VIN, and Cc (5 pF) couples that fall into the output, so at the slow
+corner and 50 uA VOUT dips to about -24 mV near 2.2 us (``signoff sim
+signoff/mbarel.toml startup --corner slow`` at 66bae36). At 5 mA the
+240 Ohm load holds the dip to about -2 mV.
 
 .. image:: plot_nlc_transfer.png
    :width: 100%

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, and N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built. Every covering bench runs in ``signoff run signoff/mbarel.toml`` at the typical, slow and fast corners, and under mismatch where its row asks for it. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, and N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was broken by reading before any circuit existed, and again after each 
      - high
      - After the source branch fires on the 5 mA to 50 uA step, the charge left on VG moves VOUT across the opposite threshold through Cc. The branches then take turns and the output rings for microseconds.
      - Each branch is clamped by a replica of the pass device (source near 20 uA of pass current, sink near 8 mA), a keeper holds the pass current near 20 uA once armed, and the rate input of the opposite branch sees VOUT turn and opposes it. The class-AB threshold nodes never collapse, so a branch stops within a few nanoseconds of leaving its band.
-     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``); ``hold``; the loop model's burst record of steps that arrive before the last has settled (``make burst``, ``doc/burst.rst``, model figures, outside CI)
+     - ``load_step`` (overshoot, settling, and the fall followed by a rise 200 ns later, printed as ``pair_*``) and ``hold``, in ``signoff run``; the loop model's burst record of steps that arrive before the last has settled, in ``make burst`` outside CI (``doc/burst.rst``, model figures)
    * - R3
      - high
      - The divider's 100 kOhm with 0.35 to 0.5 pF on VFB puts a pole near 3 MHz, which takes 13 degrees at 0.75 MHz.
@@ -36,7 +36,7 @@ The plan was broken by reading before any circuit existed, and again after each 
      - medium
      - Voltage injection at the amplifier input misses the correction circuit's own path from the output and reads a few degrees high.
      - VSNS is a pin of its own, joined to VOUT at the load. The loop is broken between VOUT and VSNS and measured by Tian's method, so every feedback path lies inside the break.
-     - ``loop_ac``; ``tests/test_measure.py`` checks the loop-gain arithmetic on a known two-pole loop
+     - ``loop_ac``, in ``signoff run``; ``tests/test_measure.py``, which checks the loop-gain arithmetic on a known two-pole loop, in pytest (``make test``)
    * - R6
      - high
      - At enable the output is far below regulation, so a sink branch that senses DC conducts fully and drives VOUT through Cc to about 1.6 V.
@@ -56,7 +56,7 @@ The plan was broken by reading before any circuit existed, and again after each 
      - medium
      - With a failed operating point the bias stays at zero, and a dead regulator passes the supply-rejection and start-up rows.
      - Every bench prints its figure only when the bias core carries 0.5 uA or more and the output lies within 1.176 to 1.224 V. The AC benches find their operating point by a power-up transient (ngspice ``optran``), so the state they linearise is one the regulator reaches by starting, and print the bias current.
-     - every bench; ``tests/test_measure.py`` (a dead record prints nothing)
+     - every regulator bench, in ``signoff run``; ``tests/test_measure.py`` (a dead record prints nothing), in pytest (``make test``)
    * - R10
      - high
      - A wide pass device at ff, 85 C and 3.0 V leaks close to the light load inside the amplifier's swing, so the loop loses gain at 50 uA.
@@ -70,7 +70,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - S1
      - high
      - EN rises while VOUT is still at 1.1 V between bursts. The divider foot was open, so VFB starts at 1.1 V and decays for about 0.4 us. An NLC that arms at once sets its latch, VFB then drops below the band, and the sink branch gives its full current, so VOUT overshoots past 1.32 V. The start-up rows begin from a discharged output and do not show it.
-     - The latch cannot be set until the NLC bias is up and a hold of about 1.7 us (``nlc_block`` at typical) has passed, by which time VFB has settled to half of VOUT, and it sets only while the sink side is idle.
+     - The latch cannot be set until the NLC bias is up and a hold of 2.19 us (``hold_us`` of ``nlc_block`` at tt, extracted, ``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0`` at 66bae36) has passed, by which time VFB has settled to half of VOUT, and it sets only while the sink side is idle.
      - ``startup_charged`` from 0.6 V and 1.1 V, own rows ``startup_charged_time`` and ``startup_charged_peak`` at every corner (see R20)
    * - S2
      - high
@@ -140,17 +140,17 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R18
      - high
      - If the level path alone had to reach 300 uA at 1 mS, the pair's tail would be about 66 uA and iq would reach about 102 uA.
-     - The level path saturates near 3.7 uA times K (about 190 uA) and the rate path carries the peak. The tail is 8 uA and the NLC idles near 31 uA.
+     - The level path saturates at about 170 uA, read from ``cells/nlc.spice`` (the 8 uA tail less a threshold of 4.25 or 3.80 units, times the x10 mirror less its 4 uA bleed, times 5, ``doc/nlc.rst``), and the rate path carries the peak. The tail is 8 uA and the NLC idles near 31 uA.
      - ``iq`` and ``iq_mismatch``
    * - R19
      - high
      - A pair that needs 9 to 18 per volt of gm/I in the cold needs 0.12 to 0.24 V more gate-source voltage than the amplifier's weak-inversion pair, and no longer fits at ss, 1.6 V and -20 C. With the threshold mirrored from the bias, a 10 percent loss of tail moves both edges far out.
      - The pair stays in weak inversion at an 8 uA tail, and the tail and both thresholds are copies of the same ``IB`` units, so a change of ``IB`` moves neither edge.
-     - ``nlc_block`` band edges at slow; ``nlc_band_*_mismatch`` at tt and slow; crossings at slow and hot, 1.6 V (``doc/crossings.rst``)
+     - ``nlc_block`` band edges at slow and ``nlc_band_*_mismatch`` at tt and slow, in ``signoff run``; the crossings at slow and hot, 1.6 V, in ``make crossings`` outside CI (``doc/crossings.rst``)
    * - R20
      - medium
      - At ff and 3.0 V with VOUT at 1.1 V at enable, VFB starts at 1.1 V and falls through the band 0.35 to 0.44 us later. A latch that sets on any entry would release the sink onto an output that is 100 mV low.
-     - The latch sets only after the hold of about 1.7 us, and only while the sink side is idle, so VFB has to be inside the band, reached from below.
+     - The latch sets only after the hold of 2.19 us at tt (S1), and only while the sink side is idle, so VFB has to be inside the band, reached from below.
      - ``startup_charged`` from 1.1 V and 0.6 V at every corner (own rows)
    * - N1
      - high
@@ -170,7 +170,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - N4
      - medium
      - The estimated edge spread (about 8 mV one sigma with the amplifier's offset) puts 30 mV edges only about 3 sigma from zero, and 10 samples cannot show the tail.
-     - Holds: 20 samples at typical and slow (``signoff run signoff/mbarel.toml``, extracted) put one source edge at 40.2 mV, outside its row, and two samples at typical over 5 nA at rest, and the 200-sample run that the reading asks for is not made. Longer reference units (16u/4u) and a wider pair moved the slow corner's rest current to 69 nA in a run outside CI and were not kept (``doc/failures.rst``).
+     - Holds: 10 samples at each of typical and slow (``signoff run signoff/mbarel.toml``, extracted) put one source edge at 40.2 mV, outside its row, and two samples at typical over 5 nA at rest, and the 200-sample run that the reading asks for is not made. Longer reference units (16u/4u) and a wider pair moved the slow corner's rest current to 69 nA in a run outside CI and were not kept (``doc/failures.rst``).
      - ``nlc_band_*_mismatch``, ``nlc_rest_current_mismatch``
    * - N5
      - medium
@@ -180,13 +180,13 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - N6
      - low
      - A 60 nA source into 32 fF reaches a threshold-level trip in 0.23 to 0.64 us, not 1 us.
-     - Wrong for the circuit as built: the trip is a weak-pull-up inverter, and ``nlc_block`` measures a hold of about 1.7 us at typical.
+     - Wrong for the circuit as built: the trip is a weak-pull-up inverter, and ``nlc_block`` measures a hold of 2.19 us at tt on the extracted layout (S1), 1.66 us on the schematic.
      - ``nlc_block`` (``hold_us``, ``tarm_us``); ``startup_charged``
    * - N7
      - low
      - The replica stacks that bias the followers have little headroom at ss, 1.6 V and -20 C.
-     - Holds marginally: 0.19 V remains across the sink side's 0.2 uA sink and 0.21 V across the source side's 0.15 uA source (operating point of a test deck of the NLC alone at slow, schematic). The edges at slow stay within their rows.
-     - ``nlc_block`` at slow; crossings at slow and hot, 1.6 V
+     - Holds marginally: 0.19 V remains across the sink side's 0.2 uA sink and 0.21 V across the source side's 0.15 uA source (operating point of a test deck of the NLC alone at slow, schematic, which no target of the project reruns). The edges at slow stay within their rows.
+     - ``nlc_block`` at slow, in ``signoff run``; the crossings at slow and hot, 1.6 V, in ``make crossings`` outside CI
    * - N8
      - low
      - The undershoot misses the 90 mV stretch row.

@@ -647,3 +647,20 @@ VIN, and the model's output then rippled by about 16 mV at 50 uA, more than
 the 1 percent band, so the worst settling (26 us) measured the ripple, not a
 step. The record now uses 20 mV peak to peak, and ``doc/burst.rst`` gives the
 ripple at each load beside the settling.
+
+Charged start-up began discharged at tt
+---------------------------------------
+
+Fixed. ``startup_charged`` set its precharge with ``.ic``. At tt, in
+``signoff sim signoff/mbarel.toml startup_charged --corner tt`` at 66bae36
+(error amplifier and NLC extracted), Newton, gmin stepping and source
+stepping all failed and ngspice fell back to a transient operating point,
+which dropped the ``.ic`` values, so both runs started from 16 mV and gave
+the discharged start's 1.807 us.
+``startup`` lost its ``.ic`` in the same way and began at 16 mV instead of
+0 V. Both benches now hold VOUT at its starting level through 1 Ohm until
+1 ns, and that hold does not depend on how the operating point is found.
+The same command then gives 2.05 us (0.6 V) and 2.50 us (1.1 V) at tt with
+a peak of 1.241 V. At slow and fast, where the ``.ic`` had been kept, it
+gives 3.33 and 3.75 us at slow and 0.78 and 0.60 us at fast, and the slow
+3.749 us and the fast 0.5951 us are those of the sign-off run at ee1f6eb.

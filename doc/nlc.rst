@@ -62,8 +62,10 @@ Clamps and keeper
   amplifier's pull-up once armed.
 
 Arm latch and start current
-  The latch, cleared by ENB, is set once a hold of about 1.7 us from enable has
-  passed and the sink side of the pair is not beyond its edge. Until then
+  The latch, cleared by ENB, is set once a hold of 2.19 us from enable at tt
+  (``hold_us`` of ``nlc_block`` in ``signoff sim signoff/mbarel.toml nlc_block
+  --corner tt --samples 0`` at 66bae36, extracted) has passed and the sink
+  side of the pair is not beyond its edge. Until then
   ``zs`` is held at ground, and an 8 uA start current sinks from VG while the
   sink-side detector (half of the sink-side current against 2.6 units) shows
   VOUT more than about 60 mV below regulation. The source branch is live
@@ -112,7 +114,12 @@ hold from enable (us)               2.19      2.43      2.21
 ==================================  ========  ========  ========  ============================
 
 The peaks are those of a sweep to 120 mV past regulation, not the level
-path's saturation (about 3.7 uA times K, or near 180 uA). With 10 mismatch
+path's saturation. Read from ``cells/nlc.spice``, the level path saturates
+once the whole 8 uA tail is on one side. The sink's threshold node then
+carries 8 uA less its 4.25 uA threshold, 3.75 uA, and the source's its
+3.80 uA threshold. The x10 mirror less the 4 uA bleed and the x5 output
+device give 5 (37.5 - 4) = 168 uA for the sink and 5 (38 - 4) = 170 uA for
+the source, or about 170 uA for either branch. With 10 mismatch
 samples each at tt and at slow (extracted) the sink edge spreads from -38.0
 to -24.3 mV and the source edge from 27.5 to 40.2 mV. On the schematic, ``signoff run
 signoff/mbarel.toml`` at commit bcab2f8 gave edges of -32.7/+33.2 mV at tt

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Datasheet curves from the bench records"""
 
+import argparse
 import os
+import re
 import sys
 import textwrap
 
@@ -10,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import MultipleLocator  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -85,29 +88,41 @@ def netlists(paths):
     return f"{' and '.join(names)} extracted, the rest schematic"
 
 
-def folders_of(paths):
-    """The signoff folders that the records of one plot came from."""
+def run_of(folder):
+    """The signoff command that writes a folder: build/signoff/NAME or build/signoff/NAME.sim.BENCH."""
+    name = os.path.basename(os.path.normpath(folder))
+    single = re.fullmatch(r"(\w+)\.sim\.(\w+)", name)
+    if single:
+        return f"signoff sim signoff/{single.group(1)}.toml {single.group(2)}"
+    if re.fullmatch(r"\w+", name):
+        return f"signoff run signoff/{name}.toml"
+    return f"the signoff records in {folder}"
+
+
+def runs_of(paths):
+    """The signoff commands behind the records of one plot."""
     found = []
     for path in paths:
-        folder = path.split(os.sep + "spec" + os.sep)[0]
-        if folder not in found:
-            found.append(folder)
+        run = run_of(path.split(os.sep + "spec" + os.sep)[0])
+        if run not in found:
+            found.append(run)
     return ", ".join(found)
 
 
-def finish(figure, title, bench, corners, paths):
-    """Title, and a caption naming the bench, corners, netlists and record folders."""
+def finish(figure, title, bench, corners, paths, commit):
+    """Title, and a caption naming the bench, corners, netlists and the run with its commit."""
     figure.suptitle(title, fontsize=10)
-    words = f"tools/plots.py, {bench} at {', '.join(corners)}; {netlists(paths)}; records from {folders_of(paths)}"
+    words = (f"tools/plots.py, {bench} at {', '.join(corners)}; {netlists(paths)}; "
+             f"from {runs_of(paths)} at commit {commit}")
     lines = textwrap.wrap(words, 130)
     figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="0.35", ha="left", va="bottom")
     figure.tight_layout(rect=(0, 0.01 + 0.025 * len(lines), 1, 1))
 
 
-def load_step(records):
+def load_step(records, corners, commit):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     paths = []
-    for corner in CORNERS:
+    for corner in corners:
         table, path = records.table("load_step", corner, "load_step.txt", ["time", "v(vout)", "v(prog)"])
         paths.append(path)
         time, vout = table["time"], table["v(vout)"]
@@ -132,14 +147,14 @@ def load_step(records):
         axis.set_xlabel("time from the load edge (us)")
         axis.grid(True, lw=0.3)
     axes[0].legend(fontsize=8)
-    finish(figure, "Load step, bench load_step", "load_step", CORNERS, paths)
+    finish(figure, "Load step, bench load_step", "load_step", corners, paths, commit)
     return figure
 
 
-def loop_gain(records):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+def loop_gain(records, corners, commit):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(SIZE[0], 5.2), sharex=True)
     paths = []
-    for corner in CORNERS:
+    for corner in corners:
         for load, words in LOADS:
             run = f"{corner}_iload_{load}"
             columns = ["frequency"] + [f"{name}_{part}" for name in ("va1", "vb1", "i1") for part in ("re", "im")]
@@ -177,55 +192,73 @@ def loop_gain(records):
     magnitude.set_ylabel("gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
+
+    # label every 20 dB and every 90 degrees
+    bottom, top = magnitude.get_ylim()
+    magnitude.set_ylim(20 * np.floor(bottom / 20), 20 * np.ceil(top / 20))
+    magnitude.yaxis.set_major_locator(MultipleLocator(20))
+    phase.yaxis.set_major_locator(MultipleLocator(90))
     for axis in (magnitude, phase):
         axis.grid(True, which="major", lw=0.3)
-    magnitude.legend(fontsize=6, ncol=3, title="corner, load, phase margin", title_fontsize=6)
-    finish(figure, "Loop gain, bench loop_ac", "loop_ac", CORNERS, paths)
+        axis.tick_params(labelsize=8)
+    magnitude.legend(fontsize=6, ncol=3, title="corner, load, phase margin", title_fontsize=6, loc="lower left")
+    finish(figure, "Loop gain, bench loop_ac", "loop_ac", corners, paths, commit)
     return figure
 
 
-def supply_rejection(records, corners):
-    figure, axis = plt.subplots(figsize=SIZE)
+def supply_rejection(records, corners, commit):
+    # The two loads give curves within a fraction of a dB, so each has its own panel.
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     paths = []
     for corner in corners:
         table, path = records.table("psr", corner, "psr.txt", ["frequency", "psr_load", "psr_sink"])
         paths.append(path)
-        axis.semilogx(table["frequency"], table["psr_load"], "-", color=COLOURS[corner], lw=1,
-                      label=f"{corner}, 240 Ohm")
-        axis.semilogx(table["frequency"], table["psr_sink"], "--", color=COLOURS[corner], lw=1,
-                      label=f"{corner}, 5 mA sink")
+        for axis, column in zip(axes, ("psr_load", "psr_sink")):
+            axis.semilogx(table["frequency"], table[column], "-", color=COLOURS[corner], lw=1, label=corner)
 
-    axis.axvline(100e3, color="0.5", lw=0.5)
-    axis.text(110e3, 0.97, "100 kHz", transform=axis.get_xaxis_transform(), fontsize=7, color="0.4", va="top")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.grid(True, lw=0.3)
-    axis.legend(fontsize=7)
-    finish(figure, "Supply rejection at 5 mA, bench psr", "psr", corners, paths)
+    axes[0].set_title("240 Ohm load", fontsize=9)
+    axes[1].set_title("ideal 5 mA sink", fontsize=9)
+    axes[0].set_ylabel("supply rejection (dB)")
+    for axis in axes:
+        axis.axvline(100e3, color="0.5", lw=0.5)
+        axis.text(110e3, 0.97, "100 kHz", transform=axis.get_xaxis_transform(), fontsize=7, color="0.4", va="top")
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, lw=0.3)
+    axes[0].legend(fontsize=8)
+    finish(figure, "Supply rejection at 5 mA, bench psr", "psr", corners, paths, commit)
     return figure
 
 
-def startup(records):
+def startup(records, corners, commit):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     paths = []
     for axis, (load, words) in zip(axes, LOADS):
-        for corner in CORNERS:
+        for corner in corners:
             table, path = records.table("startup", f"{corner}_iload_{load}", "startup.txt", ["time", "v(vout)", "enable"])
             paths.append(path)
             window = table["time"] <= 6e-6
             axis.plot(1e6 * table["time"][window], table["v(vout)"][window], color=COLOURS[corner], lw=1, label=corner)
-        axis.plot(1e6 * table["time"][window], 1.3 * table["enable"][window], ":", color="0.4", lw=1,
-                  label="EN (scaled)")
+
+        # EN is recorded as a fraction of VIN, which differs by corner, so it has its own axis
+        enable = axis.twinx()
+        enable.plot(1e6 * table["time"][window], table["enable"][window], ":", color="0.4", lw=1)
+        enable.set_ylim(-0.1, 1.5)
+        enable.set_yticks([0, 0.5, 1])
+        enable.tick_params(labelsize=7, colors="0.4")
+        if axis is axes[-1]:
+            enable.set_ylabel("EN / VIN (dotted)", fontsize=8, color="0.4")
+        else:
+            enable.set_yticks([])
         axis.set_title(f"load {words}", fontsize=9)
         axis.set_xlabel("time (us)")
         axis.grid(True, lw=0.3)
     axes[0].set_ylabel("VOUT (V)")
-    axes[0].legend(fontsize=8, loc="lower right")
-    finish(figure, "Start-up from a discharged output, bench startup", "startup", CORNERS, paths)
+    axes[0].legend(fontsize=8, loc="center right")
+    finish(figure, "Start-up from a discharged output, bench startup", "startup", corners, paths, commit)
     return figure
 
 
-def nlc_transfer(records, corners):
+def nlc_transfer(records, corners, commit):
     figure, axis = plt.subplots(figsize=SIZE)
     paths = []
     for corner in corners:
@@ -243,23 +276,40 @@ def nlc_transfer(records, corners):
     axis.set_ylabel("current into VG (uA)")
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=8)
-    finish(figure, "NLC transfer, bench nlc_block, VFB swept at the 50 uA gate level", "nlc_block", corners, paths)
+    finish(figure, "NLC transfer, bench nlc_block, VFB swept at the 50 uA gate level", "nlc_block", corners, paths,
+           commit)
     return figure
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="Draw the datasheet's curves from signoff records.")
+    parser.add_argument("folders", nargs="+", metavar="FOLDER",
+                        help="signoff output folder, such as build/signoff/mbarel or build/signoff/mbarel.sim.psr; "
+                             "the first that holds a record wins")
+    parser.add_argument("--commit", required=True, help="commit of the run that wrote the records, for the captions")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS,
+                        help="corners to draw (default: %(default)s)")
+    parser.add_argument("--output", default=OUTPUT, help="folder for the PNGs (default: doc/)")
+    options = parser.parse_args()
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", options.commit):
+        parser.error(f"--commit {options.commit!r} is not a commit hash")
+    if not os.path.isdir(options.output):
+        parser.error(f"--output {options.output}: no such folder")
+    return options
+
+
 def main():
-    folders = sys.argv[1:]
-    if not folders or any(folder.startswith("-") for folder in folders):
-        raise SystemExit("usage: plots.py FOLDER [FOLDER ...], each a signoff output folder such as build/signoff/mbarel")
+    options = arguments()
+    folders, corners, commit = options.folders, options.corners, options.commit
     records = Records(folders)
 
     # draw every plot before writing any, so that a missing record leaves no mix of old and new
     plots = [
-        ("load step", "plot_load_step.png", lambda: load_step(records)),
-        ("loop gain", "plot_loop_gain.png", lambda: loop_gain(records)),
-        ("supply rejection", "plot_psr.png", lambda: supply_rejection(records, CORNERS)),
-        ("start-up", "plot_startup.png", lambda: startup(records)),
-        ("NLC transfer", "plot_nlc_transfer.png", lambda: nlc_transfer(records, CORNERS)),
+        ("load step", "plot_load_step.png", lambda: load_step(records, corners, commit)),
+        ("loop gain", "plot_loop_gain.png", lambda: loop_gain(records, corners, commit)),
+        ("supply rejection", "plot_psr.png", lambda: supply_rejection(records, corners, commit)),
+        ("start-up", "plot_startup.png", lambda: startup(records, corners, commit)),
+        ("NLC transfer", "plot_nlc_transfer.png", lambda: nlc_transfer(records, corners, commit)),
     ]
     figures = []
     for words, name, draw in plots:
@@ -269,7 +319,7 @@ def main():
     # write the PNGs without a software stamp, so that only a changed curve changes a file
     written = []
     for name, figure in figures:
-        path = os.path.join(OUTPUT, name)
+        path = os.path.join(options.output, name)
         figure.savefig(path, dpi=DPI, metadata={"Software": None})
         plt.close(figure)
         written.append(path)

@@ -5,8 +5,11 @@ Mbarel is an output-capacitorless low-dropout regulator on IHP SG13G2. It suppli
 ```
             VIN ─────┬──────────────┬──────────────┬──────────────┐
                      │              │              │              │ source, bulk
-  EN ──────────► bias_bm ── ENB ──► ea_fc ◄─ ENB ─ nlc       pass_pmos
-                 IB_EA ───────────► IB             IB ◄── IB_NLC  │
+  EN ──────────► bias_bm            ea_fc          nlc        pass_pmos
+                 ENB ─────────┬───► ENB            ENB ◄──┐       │
+                              └───────────────────────────┘       │
+                 IB_EA ───────────► IB             IB ◄─────┐     │
+                 IB_NLC ────────────────────────────────────┘     │
                                     VG ──────────► VG ──────────► gate
   VREF ──────────────────────────► INP   VREF ──► VREF            │ drain
                                     VOUT ◄── Cc ──────────────────┼──────► VOUT ── cout 100 pF
@@ -85,10 +88,18 @@ Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um to
 
 ## Use
 
-You need ngspice, OpenVAF, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for `make plots` and `make burst`), and `signoff`, the sign-off command that this project is judged by. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+You need the following:
+
+- ngspice and OpenVAF
+- the IHP SG13G2 PDK under `PDK_ROOT`
+- KLayout, whose `klayout` command draws the layouts (`make layout`), and a Python with KLayout's `klayout` module, named by `PYTHON_EXE` (default `python3`), for `make layout-image`
+- Python 3 (`PYTHON`, default `python3`) with NumPy and pytest, and with matplotlib for `make plots` and `make burst`
+- `signoff`, the sign-off command that this project is judged by
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
 ```
-make sim     # every bench at the typical corner, one table of figures
+make sim     # layout and model if missing, then eight regulator benches at tt, one table of figures with their units; fails if a bench prints no figure
 make test    # measurement tests, junction-area check of the cells, signoff run on each configuration, open items
 make layout  # the drawn error amplifier and correction circuit, build/gds/ea_fc.gds and build/gds/nlc.gds
 make crossings  # block and regulator benches at the crossings of the ranges, outside CI; writes doc/crossings.rst

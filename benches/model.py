@@ -254,15 +254,15 @@ def fit_nlc(params, figures, setting, vg_light):
     targets = dict(zip(names, fit.require(figures, names, "nlc_block")))
     start = {}
     for side in ("sink", "source"):
-        start[side + "_kcs"] = params[side + "_threshold"] / (targets[f"rate_{side}_vus"] * 1e6)
-        start[side + "_tau"] = 5e-9
+        start[side + "_kcs"] = 2 * params[side + "_threshold"] / (targets[f"rate_{side}_vus"] * 1e6)
+        start[side + "_tau"] = 10e-9
         start[side + "_cz"] = 165e-15
-        start[side + "_level_tau"] = 10e-9
+        start[side + "_level_tau"] = 30e-9
     # Stop at 3 percent, because the source branch comes to about 2 percent of its figures and no closer.
     values = fit.newton_blocks(lambda trial: nlc_runs({**params, **trial}, setting, vg_light), blocks, start,
                                targets, tolerance=0.03)
     # level_tau before tau, since both names end in _tau
-    ranges = [("_level_tau", 0.1e-9, 200e-9), ("_tau", 0.1e-9, 50e-9), ("_cz", 10e-15, 2e-12), ("_kcs", 0, 1e-9)]
+    ranges = [("_level_tau", 0.1e-9, 500e-9), ("_tau", 0.1e-9, 200e-9), ("_cz", 10e-15, 5e-12), ("_kcs", 0, 1e-9)]
     for name, value in values.items():
         low, high = next((low, high) for suffix, low, high in ranges if name.endswith(suffix))
         if not low < value < high:

@@ -190,12 +190,13 @@ def solve_increasing(function, target, low, high, tolerance=1e-6):
 
 
 def newton_blocks(evaluate, blocks, start, targets, tolerance=2e-3, limit=15, step=0.05):
-    """Positive values whose figures match targets, by damped Newton steps on logs
+    """Positive values whose figures match targets, by Levenberg-Marquardt steps on logs
 
     blocks pairs each list of parameter names with the list of figure names
     that they set, in equal numbers. The k-th parameter of every block is
     perturbed in the same run, so the blocks must act on their own figures
-    alone. evaluate(values) returns a dict of figures."""
+    alone. evaluate(values) returns a dict of figures. The fit fails unless
+    every figure comes within tolerance of its target."""
     def misses(figures):
         return [np.array([math.log(targets[n]) - math.log(figures[n]) for n in names]) for _, names in blocks]
 
@@ -204,6 +205,7 @@ def newton_blocks(evaluate, blocks, start, targets, tolerance=2e-3, limit=15, st
 
     values = dict(start)
     figures = evaluate(values)
+    damping = [1e-3] * len(blocks)
     for number in range(limit):
         miss = misses(figures)
         error = max(worst(m) for m in miss)
@@ -221,32 +223,31 @@ def newton_blocks(evaluate, blocks, start, targets, tolerance=2e-3, limit=15, st
             moved = evaluate(trial)
             for b, (_, names) in enumerate(blocks):
                 jacobians[b][:, k] = [(math.log(moved[n]) - math.log(figures[n])) / step for n in names]
-        changes = []
-        for (parameters, names), jacobian, block_miss in zip(blocks, jacobians, miss):
-            try:
-                change = np.linalg.solve(jacobian, block_miss)
-            except np.linalg.LinAlgError:
-                raise FitError(f"figures {', '.join(names)} do not depend on {', '.join(parameters)}")
-            changes.append(change * min(1.0, math.log(2) / max(np.abs(change).max(), 1e-12)))
 
-        # halve the step of each block whose figures got worse
-        scales = [1.0] * len(blocks)
-        for _ in range(4):
+        # raise the damping of each block whose squared miss grew, and try again
+        for _ in range(6):
             trial = dict(values)
-            for (parameters, _), change, scale in zip(blocks, changes, scales):
-                for name, delta in zip(parameters, change):
-                    trial[name] = values[name] * math.exp(scale * delta)
-            moved = evaluate(trial)
-            worse = [worst(new) > worst(old) for new, old in zip(misses(moved), miss)]
+            for (parameters, names), jacobian, block_miss, mu in zip(blocks, jacobians, miss, damping):
+                normal = jacobian.T @ jacobian
+                change = np.linalg.solve(normal + mu * np.diag(np.diag(normal) + 1e-12), jacobian.T @ block_miss)
+                change *= min(1.0, math.log(2) / max(np.abs(change).max(), 1e-12))
+                trial.update({name: values[name] * math.exp(delta) for name, delta in zip(parameters, change)})
+            try:
+                moved = evaluate(trial)
+                worse = [float(new @ new) > float(old @ old) for new, old in zip(misses(moved), miss)]
+            except FitError:
+                # a step that leaves a figure out is too long for every block
+                worse = [True] * len(blocks)
             if not any(worse):
                 break
-            scales = [scale / 2 if bad else scale for scale, bad in zip(scales, worse)]
+            damping = [mu * 8 if bad else mu for mu, bad in zip(damping, worse)]
         else:
             # keep the blocks that still got worse where they were
             for (parameters, _), bad in zip(blocks, worse):
                 if bad:
                     trial.update({name: values[name] for name in parameters})
             moved = evaluate(trial)
+        damping = [mu / 3 if not bad else mu for mu, bad in zip(damping, worse)]
         values, figures = trial, moved
     error = max(worst(m) for m in misses(figures))
     if error < tolerance:

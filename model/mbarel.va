@@ -184,7 +184,7 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
     excess = sink_max * tanh(excess / sink_max);
     vz = V(sink_gate);
     I(sink_gate) <+ sink_cz * ddt(vz) + sink_bleed * (1 - limexp(-vz / sink_bleed_knee)) - stage_rest - excess / sink_ratio;
-    I(sink_gate) <+ `FALL(sink_fall, sink_knee, ipass) / `FALL(sink_fall, sink_knee, rest_current)
+    I(sink_gate) <+ `FALL(sink_fall, sink_knee, ireplica) / `FALL(sink_fall, sink_knee, rest_current)
       * `GATE_CURRENT(vz, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
     I(vg, vss) <+ `GATE_CURRENT(vz, sink_out_is, sink_out_vth, sink_out_n);
 
@@ -199,7 +199,7 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
     vz = V(source_gate);
     I(source_gate) <+ source_cz * ddt(vz) + source_bleed * (1 - limexp(-vz / source_bleed_knee)) - stage_rest
       - excess / source_ratio;
-    I(source_gate) <+ `FALL(source_fall, source_knee, ipass) / `FALL(source_fall, source_knee, rest_current)
+    I(source_gate) <+ `FALL(source_fall, source_knee, ireplica) / `FALL(source_fall, source_knee, rest_current)
       * `GATE_CURRENT(vz, source_out_is, source_out_vth, source_out_n) / source_ratio;
     I(vin, vg) <+ `GATE_CURRENT(vz, source_out_is, source_out_vth, source_out_n);
 

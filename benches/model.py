@@ -181,8 +181,11 @@ def model_loop_gain(params, setting):
 def fit_amplifier(params, figures, setting):
     gain_light, ugf_light, ugf_heavy = fit.require(figures, ["gain_50u_db", "ugf_50u_mhz", "ugf_5m_mhz"], "ea_fc_block")
     target_gain = 10 ** (gain_light / 20)
+    program, edges = step_program()
+    measured = [rise_time(figures, load, edges, "ea_fc_block") for load, _, _ in STEP_LOADS]
 
-    def update(values):
+    # loop gain sets the tail and output resistance, the step the pole at both loads
+    def update(values, stepped=True):
         trial = {**params, **values}
         (gain, unity_light), (_, unity_heavy) = model_loop_gain(trial, setting)
         tail_light = values["ea_itail"] + values["ea_adapt"] * LIGHT
@@ -194,10 +197,91 @@ def fit_amplifier(params, figures, setting):
                      "ea_rout": values["ea_rout"] * target_gain / gain * tail_light / new_light}
         error = max(abs(unity_light / (ugf_light * 1e6) - 1), abs(unity_heavy / (ugf_heavy * 1e6) - 1),
                     abs(gain / target_gain - 1))
+        poles = [slew_pole(values, current) for _, _, current in STEP_LOADS]
+        if stepped:
+            model = model_step_currents(trial, setting, program, edges)
+            for k, (load, _, _) in enumerate(STEP_LOADS):
+                got = rise_time(model, load, edges, "model step")
+                poles[k] *= measured[k] / got
+                error = max(error, abs(got / measured[k] - 1))
+        following.update(slew_law(poles, following))
         return following, error
 
+    # Fit the small signal first with the transistors' poles, because the
+    # start's wider tail closes the loop within the step's first 20 ns.
     start = {"ea_itail": 3e-6, "ea_adapt": 0.006, "ea_rout": 1e8}
+    start.update(slew_law(measured, start))
+    start = fit.converge(lambda values: update(values, stepped=False), start)
     return fit.converge(update, start)
+
+
+# step copies of ea_fc_block and the delays in ns that it prints; the pole is fitted to the first three
+STEP_LOADS = (("50u", "24k", LIGHT), ("5m", "240", HEAVY))
+STEP_DELAYS = (5, 10, 20, 50, 100)
+STEP_FIT_DELAYS = (5, 10, 20)
+
+
+def rise_time(figures, load, edges, source):
+    records = fit.step_records(figures, load, edges, STEP_FIT_DELAYS, source)
+    tau, _ = fit.fit_rise(1e-9 * np.array(STEP_FIT_DELAYS), records)
+    return tau
+
+
+def slew_pole(values, current):
+    """Time constant of the amplifier's output pole at a pass current, as in model/mbarel.va"""
+    tail = values["ea_itail"] + values["ea_adapt"] * current
+    return values["ea_slew_tau"] * (values["ea_itail"] / tail) ** values["ea_slew_power"]
+
+
+def slew_law(poles, values):
+    """Time constant at itail and its power of the tail, through the poles at both loads"""
+    tails = [values["ea_itail"] + values["ea_adapt"] * current for _, _, current in STEP_LOADS]
+    if min(poles) <= 0 or tails[1] <= tails[0]:
+        raise fit.FitError(f"slew poles {poles} at tails {tails} cannot be fitted")
+    power = math.log(poles[0] / poles[1]) / math.log(tails[1] / tails[0])
+    return {"ea_slew_tau": poles[0] * (tails[0] / values["ea_itail"]) ** power, "ea_slew_power": power}
+
+
+def step_program():
+    """ea_fc_block's PWL at INN, and each edge's name, amplitude and time"""
+    with open(os.path.join(ROOT, "benches", "ea_fc_block.sp")) as handle:
+        lines = handle.read().splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith("VSTEP ")]
+    if len(starts) != 1:
+        raise SimulationError(f"benches/ea_fc_block.sp has {len(starts)} VSTEP sources")
+    text = lines[starts[0]]
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    match = re.search(r"PWL\(([^)]*)\)", text)
+    try:
+        values = [float(word[:-1]) * 1e-6 if word.endswith("u") else float(word) for word in match.group(1).split()]
+    except (AttributeError, ValueError):
+        raise SimulationError(f"benches/ea_fc_block.sp: VSTEP is no PWL of numbers: {text}") from None
+    points = list(zip(values[::2], values[1::2]))
+    edges = [(("fall" if level < 0 else "rise") + f"{1e3 * abs(level):.0f}", level, time)
+             for (time, before), (_, level) in zip(points, points[1:]) if before == 0 and level != 0]
+    if not edges:
+        raise SimulationError("benches/ea_fc_block.sp: VSTEP has no step")
+    return match.group(1), edges
+
+
+def model_step_currents(params, setting, program, edges):
+    """ea_fc_block's step at INN on the model, and its output current after each edge"""
+    body = ["VIN vin 0 {vdd}", "VREF vref 0 0.6", f"VSTEP step 0 PWL({program})"]
+    save = [f"tran 1n {edges[-1][2] + 1e-6:.6g} 0 1n"]
+    for load, resistor, _ in STEP_LOADS:
+        node = "l" + load
+        body += [f"ESTEP{node} inn{node} fb{node} step 0 1", f"NEA{node} vin 0 vref inn{node} vm{node} model_ea",
+                 f"VMG{node} vm{node} vg{node} 0", f"NPASS{node} vin vg{node} out{node} model_pass",
+                 f"NDIV{node} out{node} fb{node} 0 model_div", f"NCC{node} vg{node} out{node} model_cc",
+                 f"NCOUT{node} out{node} 0 model_cout", f"R{node} out{node} 0 {resistor}"]
+        save.append(f"let iout = 1e6 * i(vmg{node})")
+        save += [f"meas tran step_{load}_{edge}_{delay}ns_ua find iout at={start + 1e-9 * delay:.9g}"
+                 for edge, _, start in edges for delay in STEP_DELAYS]
+    folder = os.path.join(setting["SIGNOFF_DIR"], "model_fit")
+    return fit.parse_figures(simulate(folder, "step", model_deck("model amplifier step", params, setting, body, save)))
 
 
 def nlc_runs(params, setting, vg_light):

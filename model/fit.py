@@ -160,3 +160,46 @@ def converge(update, start, tolerance=2e-3, limit=40):
             return values
         values = following
     raise FitError(f"fit did not converge in {limit} steps (error {error:.3g})")
+
+
+def step_records(figures, load, edges, delays, source):
+    """Output current after each edge of a step run, signed so that it should rise from zero
+
+    Each edge starts with its name and amplitude, and the figures are named
+    step_LOAD_EDGE_DELAYns_ua, as benches/ea_fc_block.sp prints them."""
+    records = []
+    for edge, amplitude, *_ in edges:
+        names = [f"step_{load}_{edge}_{delay:g}ns_ua" for delay in delays]
+        records.append(math.copysign(1.0, amplitude) * np.array(require(figures, names, source)))
+    return np.array(records)
+
+
+def fit_rise(times, records, low=0.1e-9, high=1e-6):
+    """Shared time constant and each record's level of i = level*(1 - exp(-t/tau)), least squares"""
+    t = np.asarray(times, dtype=float)
+    y = np.atleast_2d(np.asarray(records, dtype=float))
+    if t.ndim != 1 or len(t) < 3 or y.shape[1] != len(t) or not np.all(np.isfinite(y)) or not np.all(np.diff(t) > 0):
+        raise FitError(f"rise record cannot be fitted ({y.shape[0]} records of {y.shape[1]} points, {len(t)} times)")
+    if t[0] <= 0:
+        raise FitError("rise record starts at or before its step")
+    scale = np.abs(y).max(axis=1, keepdims=True)
+    if np.any(scale == 0):
+        raise FitError("rise record has a record of zeros")
+
+    # each record's level by least squares at every time constant
+    def search(taus):
+        basis = 1 - np.exp(-t[None, :] / taus[:, None])
+        levels = (y @ basis.T) / (basis * basis).sum(axis=1)[None, :]
+        residual = (y[:, None, :] - levels[:, :, None] * basis[None, :, :]) / scale[:, :, None]
+        rms = np.sqrt((residual ** 2).mean(axis=(0, 2)))
+        k = int(np.argmin(rms))
+        return rms[k], taus[k], levels[:, k]
+
+    taus = np.geomspace(low, high, 401)
+    rms, tau, levels = search(taus)
+    edge = tau in (taus[0], taus[-1])
+    step = taus[1] / taus[0]
+    rms, tau, levels = search(np.geomspace(tau / step, tau * step, 201))
+    if edge or np.any(levels <= 0) or rms > 0.1:
+        raise FitError(f"rise did not converge (rms {rms:.3f} of each peak, tau {tau:.3g} s, levels {levels})")
+    return float(tau), levels

@@ -21,16 +21,19 @@
 module mbarel_ea(vin, vss, inp, inn, vg);
   inout vin, vss, inp, inn, vg;
   electrical vin, vss, inp, inn, vg;
+  electrical drive;
 
   parameter real itail = 3e-6 from (0:inf);
   parameter real adapt = 0.006 from [0:inf);
   parameter real slope = 1.3 from (0:inf);
   parameter real rout = 1e8 from (0:inf);
+  parameter real slew_tau = 0 from [0:inf);
+  parameter real slew_power = 0;
   parameter real pass_is = 1e-3 from (0:inf);
   parameter real pass_vth = 0.7;
   parameter real pass_n = 1.3 from (0:inf);
 
-  real tail, gm;
+  real tail, gm, target, tau;
 
   analog begin
     // tail grows with the pass current through its replica
@@ -43,7 +46,15 @@ module mbarel_ea(vin, vss, inp, inn, vg);
     // zero at rest. A resistor to VIN, or an offset that scales with the
     // load-dependent tail, would turn the tail's growth into a negative
     // conductance at VG.
-    I(vin, vg) <+ tail * tanh((V(inn, inp) - V(vg, vin) / (gm * rout)) / (2 * slope * $vt));
+    target = tail * tanh((V(inn, inp) - V(vg, vin) / (gm * rout)) / (2 * slope * $vt));
+
+    // The output current follows the pair's through one pole, which speeds
+    // up as the tail grows. The pole sits after the tanh, so a large step
+    // still gives at most the tail, only later.
+    tau = slew_tau * pow(itail / tail, slew_power);
+    I(drive) <+ V(drive) - `SCALE * target;
+    I(drive) <+ tau * ddt(V(drive));
+    I(vin, vg) <+ V(drive) / `SCALE;
   end
 endmodule
 

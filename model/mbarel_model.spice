@@ -18,6 +18,7 @@ NNLC VIN VSS VREF VFB VSNS VG model_nlc
 .ends mbarel_model_nlc
 
 .model model_ea mbarel_ea itail={ea_itail} adapt={ea_adapt} rout={ea_rout}
++ slew_tau={ea_slew_tau} slew_power={ea_slew_power}
 + pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}
 .model model_pass mbarel_pass pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}
 + cgs={pass_cgs} cgd={pass_cgd}

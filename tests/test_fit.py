@@ -159,3 +159,104 @@ def test_fall_swapped_sign_fails():
     currents = np.array([0.2e-3, 0.5e-3, 1e-3, 2e-3])
     with pytest.raises(fit.FitError):
         fit.fit_fall(currents, -fit.fall_law(currents, 3.0, 0.3e-3, 50e-6), 50e-6)
+
+
+RISE_TIMES = np.array([5e-9, 10e-9, 20e-9])
+
+
+def rise_records(tau, levels, times=RISE_TIMES):
+    return np.array([level * (1 - np.exp(-times / tau)) for level in levels])
+
+
+def test_rise_recovered():
+    tau, levels = fit.fit_rise(RISE_TIMES, rise_records(12e-9, [1.5, 3.0]))
+    assert tau == pytest.approx(12e-9, rel=2e-3)
+    assert levels == pytest.approx([1.5, 3.0], rel=2e-3)
+
+
+def test_rise_doubled_time_doubles_tau():
+    tau, _ = fit.fit_rise(2 * RISE_TIMES, rise_records(12e-9, [1.5, 3.0]))
+    assert tau == pytest.approx(24e-9, rel=2e-3)
+
+
+def test_rise_doubled_current_keeps_tau():
+    tau, levels = fit.fit_rise(RISE_TIMES, 2 * rise_records(12e-9, [1.5, 3.0]))
+    assert tau == pytest.approx(12e-9, rel=2e-3)
+    assert levels == pytest.approx([3.0, 6.0], rel=2e-3)
+
+
+def test_rise_swapped_sign_fails():
+    records = rise_records(12e-9, [1.5, 3.0])
+    records[1] *= -1
+    with pytest.raises(fit.FitError):
+        fit.fit_rise(RISE_TIMES, records)
+
+
+@pytest.mark.parametrize("records", [
+    np.ones((2, 3)),                                    # instant step, tau on the grid's lower edge
+    np.array([[1.0, 2.0, 4.0]]),                        # straight ramp, tau on the upper edge
+    np.array([[0.4, float("nan"), 1.2]]),               # missing point
+    np.array([[0.4, 0.7]]),                             # too few points
+    np.array([[0.4, 1.5, 0.2]]),                        # no rise law
+])
+def test_rise_unfit_record_fails(records):
+    with pytest.raises(fit.FitError):
+        fit.fit_rise(RISE_TIMES[:records.shape[1]], records)
+
+
+def step_text(load, edges, levels, tau):
+    lines = []
+    for (edge, amplitude), level in zip(edges, levels):
+        for delay in (5, 10, 20):
+            value = math.copysign(level, amplitude) * (1 - math.exp(-delay * 1e-9 / tau))
+            lines.append(f"step_{load}_{edge}_{delay}ns_ua   =  {value:.6e} at=  1.0e-05")
+    return "\n".join(lines) + "\n"
+
+
+def test_step_records_signed_by_amplitude():
+    edges = [("fall50", -0.05), ("rise50", 0.05)]
+    figures = fit.parse_figures(step_text("5m", edges, [2.0, 1.0], 6e-9))
+    records = fit.step_records(figures, "5m", edges, (5, 10, 20), "deck")
+    assert np.all(records > 0)
+    tau, levels = fit.fit_rise(RISE_TIMES, records)
+    assert tau == pytest.approx(6e-9, rel=2e-3)
+    assert levels == pytest.approx([2.0, 1.0], rel=2e-3)
+
+
+def test_step_records_with_wrong_direction_fail():
+    # the amplifier pushed VG the wrong way on the falling edge
+    edges = [("fall50", -0.05), ("rise50", 0.05)]
+    figures = fit.parse_figures(step_text("5m", [("fall50", 0.05), ("rise50", 0.05)], [2.0, 1.0], 6e-9))
+    with pytest.raises(fit.FitError):
+        fit.fit_rise(RISE_TIMES, fit.step_records(figures, "5m", edges, (5, 10, 20), "deck"))
+
+
+def test_step_records_missing_or_garbled_fail():
+    edges = [("fall50", -0.05), ("rise50", 0.05)]
+    text = step_text("5m", edges, [2.0, 1.0], 6e-9)
+    short = "\n".join(line for line in text.splitlines() if "rise50_10ns" not in line)
+    garbled = text.replace("step_5m_fall50_20ns_ua   =  ", "step_5m_fall50_20ns_ua   =  x")
+    for broken in (short, garbled, ""):
+        with pytest.raises(fit.FitError):
+            fit.step_records(fit.parse_figures(broken), "5m", edges, (5, 10, 20), "deck")
+
+
+def test_step_program_of_the_bench():
+    import model as bench
+
+    _, edges = bench.step_program()
+    assert [(name, amplitude) for name, amplitude, _ in edges] == [
+        ("fall50", -0.05), ("rise50", 0.05), ("fall100", -0.1), ("rise100", 0.1)]
+    assert [start for _, _, start in edges] == pytest.approx([4e-6, 10e-6, 16e-6, 22e-6])
+
+
+def test_slew_law_through_two_poles():
+    import model as bench
+
+    values = {"ea_itail": 2.5e-6, "ea_adapt": 0.003, "ea_slew_tau": 20e-9, "ea_slew_power": 0.6}
+    poles = [bench.slew_pole(values, current) for _, _, current in bench.STEP_LOADS]
+    law = bench.slew_law(poles, values)
+    assert law["ea_slew_tau"] == pytest.approx(20e-9, rel=1e-9)
+    assert law["ea_slew_power"] == pytest.approx(0.6, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        bench.slew_law([poles[0], -poles[1]], values)

@@ -228,6 +228,77 @@ dc loop gain, 5 mA (dB)     54.1     51.4     55.2
 The extracted netlist finds its operating point at every corner by itself, and
 the configuration adds no shunt resistance.
 
+Large-signal step
+-----------------
+
+The block bench also steps the amplifier's input, so that you can see how it
+slews and fit the loop model to it. Two more closed copies (50 uA and 5 mA)
+use the regulator's own divider and output capacitor (the units of
+``cells/fb_div.spice`` and ``cells/mbarel.spice``), the pass device and an
+ideal 1 uA bias. A voltage source in series with INN is held at 0 V for the
+operating point, then steps by −50, +50, −100 and +100 mV for 300 ns each,
+at 4, 10, 16 and 22 us within the bench's 40 us transient. Between steps the
+loop has 5.7 us to settle, and at tt the output is back within 1 uV of its
+rest level before every edge. 0 V sources in the amplifier's VG and VOUT pins
+measure its output current, which is their sum because the Miller capacitor
+is inside the cell. The bench prints it at 5, 10, 20, 50 and 100 ns after
+each edge as ``step_LOAD_EDGE_DELAYns_ua`` (for example
+``step_5m_fall100_20ns_ua``), positive into VG. A falling INN is the
+undershoot case, where the amplifier pulls VG down.
+
+At 50 uA the output moves little in the first 100 ns, so the current shows
+the amplifier alone. It rises with a time constant near 16 ns and levels off
+by about 50 ns. At 5 mA it rises
+faster, peaks near 20 ns and falls again as VFB follows the output.
+
+These figures come from the extracted amplifier, from ``signoff sim
+signoff/mbarel.toml ea_fc_block --corner CORNER --samples 0`` at each corner
+at commit 3e87589 (the tt figures from the same deck inside the model bench's
+run, which gives identical numbers). The output current in uA at tt is:
+
+=======  ========  ======  ======  ======  ======  ======
+Load     Step      5 ns    10 ns   20 ns   50 ns   100 ns
+=======  ========  ======  ======  ======  ======  ======
+50 uA    −50 mV     -0.43   -0.77   -1.18   -1.57   -1.67
+50 uA    +50 mV      0.39    0.67    1.14    1.61    1.62
+50 uA    −100 mV    -0.80   -1.31   -1.88   -2.42   -2.65
+50 uA    +100 mV     0.72    1.08    1.76    2.52    2.58
+5 mA     −50 mV     -5.98   -8.38   -9.63   -5.54   -0.63
+5 mA     +50 mV      5.57    9.27   10.59    4.35    0.97
+5 mA     −100 mV   -10.24  -13.14  -14.51  -12.49   -1.39
+5 mA     +100 mV     8.15   13.35   17.18   13.42    1.90
+=======  ========  ======  ======  ======  ======  ======
+
+The current 20 and 100 ns after each edge, in uA, at every corner:
+
+=======  ========  ======  ======  ======  ======  ======  ======
+Load     Step      tt              slow            fast
+                   20 ns   100 ns  20 ns   100 ns  20 ns   100 ns
+=======  ========  ======  ======  ======  ======  ======  ======
+50 uA    −50 mV     -1.18   -1.67   -1.38   -1.88   -0.97   -1.45
+50 uA    +50 mV      1.14    1.62    1.35    1.81    0.93    1.42
+50 uA    −100 mV    -1.88   -2.65   -2.03   -2.79   -1.66   -2.43
+50 uA    +100 mV     1.76    2.58    1.95    2.74    1.52    2.37
+5 mA     −50 mV     -9.63   -0.63  -10.66   -0.76   -8.52   -0.73
+5 mA     +50 mV     10.59    0.97   11.40    1.00    9.33    1.04
+5 mA     −100 mV   -14.51   -1.39  -15.65   -1.95  -13.51   -1.49
+5 mA     +100 mV    17.18    1.90   18.32    2.05   16.39    2.31
+=======  ========  ======  ======  ======  ======  ======  ======
+
+The time constant is the one that ``fit_rise`` of ``model/fit.py`` shares
+between the four steps of each load, on the points at 5, 10 and 20 ns:
+
+==============================  ======  ======  ======
+Rise time constant, 5 to 20 ns  tt      slow    fast
+==============================  ======  ======  ======
+50 uA (ns)                        16.1    14.2    18.4
+5 mA (ns)                          5.9     5.6     6.3
+==============================  ======  ======  ======
+
+The steps leave the bench's other figures as they were, except the disabled
+current at tt, which moves in its fourth digit (2.5574 to 2.5575 pA), and the
+wall time of ``signoff sim`` at tt grows from 41 s to 61 s.
+
 Open points
 -----------
 

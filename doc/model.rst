@@ -14,11 +14,17 @@ Equations
 
 Error amplifier (``mbarel_ea``)
   A weak-inversion pair whose tail grows with the pass current,
-  I_tail = itail + adapt·I_pass. The current into VG is
-  I_tail·tanh((V_FB − V_REF − (V_G − V_IN)/(g_m0·rout)) / (2·n·U_T)), with
-  g_m0 = itail/(2·n·U_T) and n = 1.3. The output resistance to VIN enters as
-  an input offset, so the whole output current passes the tanh and is zero
-  at rest.
+  I_tail = itail + adapt·I_pass. The pair's current is
+  I_pair = I_tail·tanh((V_FB − V_REF − (V_G − V_IN)/(g_m0·rout)) / (2·n·U_T)),
+  with g_m0 = itail/(2·n·U_T) and n = 1.3. The output resistance to VIN
+  enters as an input offset, so the whole output current passes the tanh and
+  is zero at rest.
+
+  The current into VG follows I_pair through one pole,
+  τ·dI_out/dt = I_pair − I_out, with τ = slew_tau·(itail/I_tail)^slew_power.
+  This is the amplifier's slew law. After a large step at its input the
+  output current rises towards at most I_tail with the time constant τ,
+  which shortens as the tail grows with the load.
 
 Pass device (``mbarel_pass``)
   The EKV law I = I_s·ln²(1 + exp((V_SG − V_th)/(2·n_p·U_T))), with constant
@@ -68,6 +74,13 @@ K·C_s and time constant         ``nlc_block``: rate that fires each branch at
 itail, adapt, rout              ``ea_fc_block``: loop gain at 50 uA, unity-gain
                                 frequency at 50 uA and 5 mA, matched on the
                                 model by fixed-point steps
+slew_tau, slew_power            ``ea_fc_block``: output current 5, 10 and 20 ns
+                                after steps of ±50 and ±100 mV at INN, at
+                                50 uA and 5 mA. A time constant shared by the
+                                four steps of each load is fitted on a grid,
+                                and the same step is run on the model and
+                                matched by fixed-point steps, together with
+                                itail, adapt and rout
 ==============================  ===============================================
 
 A fit that does not converge prints no figure, so its rows fail. The bench
@@ -76,18 +89,67 @@ then steps the model and the transistors (``benches/load_step.sp``) from
 and overshoot and the difference between the two undershoots. It leaves the
 fitted values in its run folder as ``params.spice``.
 
+Amplifier step
+--------------
+
+The slew law is fitted to the step of ``ea_fc_block`` (``doc/ea_fc.rst``).
+The bench runs the same PWL source, which it reads from that deck, in series
+with INN of two closed copies of the model at 24 kOhm and 240 Ohm, and reads
+the current through a 0 V source in the amplifier's VG pin at the same
+delays. On the transistors and on the model, ``fit_rise`` finds the time
+constant shared by the four steps of each load from the points at 5, 10 and
+20 ns. The bench scales each load's pole by the ratio of the two and solves
+slew_tau and slew_power through the poles at both loads, in the same
+fixed-point steps that match the loop gain. It first matches the loop gain
+alone with the transistors' poles, because the start values close the
+loop within the step's first 20 ns at 5 mA.
+
+=====================  ========  ========  ========
+Fitted                 tt        slow      fast
+=====================  ========  ========  ========
+slew_tau (ns)          14.4      12.9      16.2
+slew_power             0.427     0.426     0.436
+τ at 50 uA (ns)        14.1      12.6      15.8
+τ at 5 mA (ns)         6.3       5.9       6.8
+=====================  ========  ========  ========
+
+The output current in uA after each edge at tt, transistors (extracted
+amplifier) first and model second, is:
+
+=======  ========  =============  =============  =============
+Load     Step      5 ns           20 ns          100 ns
+=======  ========  =============  =============  =============
+50 uA    −50 mV     -0.43  -0.49   -1.18  -1.33   -1.67  -1.69
+50 uA    +50 mV      0.39   0.49    1.14   1.32    1.62   1.65
+50 uA    −100 mV    -0.80  -0.71   -1.88  -1.90   -2.65  -2.54
+50 uA    +100 mV     0.72   0.71    1.76   1.90    2.58   2.43
+5 mA     −50 mV     -5.98  -5.85   -9.63  -9.99   -0.63  -0.93
+5 mA     +50 mV      5.57   5.80   10.59   9.47    0.97   1.07
+5 mA     −100 mV   -10.24  -8.49  -14.51 -15.70   -1.39  -2.29
+5 mA     +100 mV     8.15   8.41   17.18  14.42    1.90   3.08
+=======  ========  =============  =============  =============
+
+These figures come from ``signoff sim signoff/mbarel.toml model --corner
+CORNER --samples 0`` at commit 3e87589, from its run folder's
+``ea_fc_block`` and ``model_fit/step`` logs. The model's current lies within
+26 percent of the transistors' at 5 ns and within 18 percent at 20 ns at
+both loads. At 5 mA it is up to 65 percent higher at 100 ns, where the loop
+has closed and the current has fallen to a tenth of its peak.
+
 Agreement
 ---------
 
-On the 50 uA to 5 mA step the model undershoots by 85.9 mV at tt against the
+On the 50 uA to 5 mA step the model undershoots by 87.1 mV at tt against the
 transistors' 125.9 mV (error amplifier and correction circuit extracted), so
-it is 31.8 percent optimistic against the specification's 20 percent, and
+it is 30.8 percent optimistic against the specification's 20 percent, and
 the row ``model_agreement`` stays open (``signoff/pending``). At fast it
-gives 98.9 mV, 20.6 percent below the transistors, and at slow 76.0 mV.
-These figures come from ``signoff sim signoff/mbarel.toml model --corner
-CORNER --samples 0`` at each corner, and ``signoff run signoff/mbarel.toml``
-at commit ee1f6eb gave the same. The model's own rows, undershoot and
-overshoot of at most 150 mV, hold at every corner.
+gives 100.2 mV, 19.5 percent below the transistors' 124.5 mV, and at slow
+77.1 mV against 120.3 mV. These figures come from ``signoff sim
+signoff/mbarel.toml model --corner CORNER --samples 0`` at each corner at
+commit 3e87589. Without the amplifier's output pole, ``signoff run
+signoff/mbarel.toml`` at commit ee1f6eb gave 85.9 mV at tt, 98.9 mV at fast
+and 76.0 mV at slow. The model's own rows, undershoot and overshoot of at
+most 150 mV, hold at every corner.
 
 The transistors' sink branch turns on late and then fast. On the t² law of
 ``nlc_block`` it drives 10 uA at 27.9 ns and 100 uA at 31.0 ns at tt
@@ -96,7 +158,7 @@ regulator it drives 0.6 uA 20 ns into the ramp and 24.5 uA at 30 ns
 (extracted, a probed run described in ``doc/failures.rst``). The
 model's branch, with linear gain past its threshold, starts earlier and
 softer, so the model recovers sooner. ``doc/failures.rst`` gives the three
-attempts.
+attempts on the correction circuit and the amplifier's output pole.
 
 Burst record
 ------------

@@ -18,10 +18,7 @@ NNLC VIN VSS VREF VFB VSNS VG model_nlc
 .ends mbarel_model_nlc
 
 .model model_ea mbarel_ea itail={ea_itail} adapt={ea_adapt} rout={ea_rout}
-+ sink_out_is={sink_out_is} sink_out_vth={sink_out_vth} sink_out_n={sink_out_n} sink_ratio={sink_ratio}
-+ sink_bleed={sink_bleed} sink_bleed_knee={sink_bleed_knee} sink_rest={sink_rest} sink_cz={sink_cz}
-+ source_out_is={source_out_is} source_out_vth={source_out_vth} source_out_n={source_out_n} source_ratio={source_ratio}
-+ source_bleed={source_bleed} source_bleed_knee={source_bleed_knee} source_rest={source_rest} source_cz={source_cz}
++ slew_tau={ea_slew_tau} slew_power={ea_slew_power}
 + pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}
 .model model_pass mbarel_pass pass_is={pass_is} pass_vth={pass_vth} pass_n={pass_n}
 + cgs={pass_cgs} cgd={pass_cgd}

@@ -22,8 +22,11 @@ MEASURE_FAILURE = re.compile(r"^\s*Error: measure\s+\w+\s+when\(WHEN\) : out of 
 # load program of benches/load_step.sp: the rising and the falling step
 STEP_PROGRAM = "0 50u 10u 50u 10.2u 5m 20u 5m 20.2u 50u 30u 50u"
 LIGHT, HEAVY = 50e-6, 5e-3
-# pass currents of the gain-against-load run, below the sink's clamp
+# pass currents of benches/nlc_load.sp, below the sink's clamp, as its figures name them
 LOAD_POINTS = (0.2e-3, 0.5e-3, 1e-3, 2e-3)
+LOAD_NAMES = {50e-6: "50u", 0.2e-3: "200u", 0.5e-3: "500u", 1e-3: "1m", 2e-3: "2m"}
+# rising transfer sweep of benches/nlc_block.sp, VFB from 260 mV below VREF to 260 mV above
+SWEEP = (37e-6, 89e-6)
 
 
 class SimulationError(Exception):
@@ -77,63 +80,26 @@ def run_block(bench, setting):
 
 def capacitors(setting):
     """Output and Miller capacitors at the corner, from the units that the cells draw"""
-    lines = []
-    for path, pattern, node in (("cells/mbarel.spice", r"^XCOUT\d+ VOUT VSS (cap_cmim .*)$", "cout"),
-                                ("cells/ea_fc.spice", r"^XCC VG VOUT (cap_cmim [^$]*)", "cc")):
-        with open(os.path.join(ROOT, path)) as handle:
-            units = [m.group(1).strip() for m in map(lambda line: re.match(pattern, line), handle) if m]
-        if not units:
-            raise SimulationError(f"{path} has no {node} capacitor")
-        lines += [f"X{node}{k} {node} 0 {unit}" for k, unit in enumerate(units)]
-    deck = "\n".join([
-        "capacitors", f".include {setting['SIGNOFF_HEADER']}",
-        "VCOUT cout 0 dc 0 ac 1", "VCC cc 0 dc 0 ac 1", *lines,
-        ".control", "ac lin 1 1meg 1meg",
-        "let c = abs(imag(i(vcout))) / (2 * pi * 1e6) * 1e12", 'echo "cout_pf = $&c"',
-        "let c = abs(imag(i(vcc))) / (2 * pi * 1e6) * 1e12", 'echo "cc_pf = $&c"',
-        ".endc", ".end", ""])
-    figures = fit.parse_figures(simulate(os.path.join(setting["SIGNOFF_DIR"], "capacitors"), "capacitors", deck))
+    _, figures = run_block("capacitors", setting)
     cout, cc = fit.require(figures, ["cout_pf", "cc_pf"], "capacitors")
     return cout * 1e-12, cc * 1e-12
 
 
 def divider(setting):
-    deck = "\n".join([
-        "divider", f".include {setting['SIGNOFF_HEADER']}", f".include {setting['SIGNOFF_NETLIST']}",
-        "VS sns 0 dc 1.2 ac 1", "VEN en 0 {vdd}", "XDIV sns fb 0 en fb_div",
-        ".control", "op",
-        "let r = 1.2 / abs(i(vs))", 'echo "resistance = $&r"',
-        "let ratio = v(fb) / 1.2", 'echo "ratio = $&ratio"',
-        "ac lin 1 1meg 1meg",
-        "let h = real(v(fb))", 'echo "response_re = $&h"',
-        "let h = imag(v(fb))", 'echo "response_im = $&h"',
-        ".endc", ".end", ""])
-    figures = fit.parse_figures(simulate(os.path.join(setting["SIGNOFF_DIR"], "divider"), "divider", deck))
+    """Divider with both input pairs' gate load on VFB"""
+    _, figures = run_block("fb_div_block", setting)
     resistance, ratio, real, imaginary = fit.require(
-        figures, ["resistance", "ratio", "response_re", "response_im"], "divider")
-    return fit.fit_divider(resistance, ratio, 1e6, complex(real, imaginary)), ratio
+        figures, ["resistance_kohm", "ratio", "response_re", "response_im"], "fb_div_block")
+    return fit.fit_divider(1e3 * resistance, ratio, 1e6, complex(real, imaginary)), ratio
 
 
-def nlc_gain_against_load(setting, gates):
+def nlc_gain_against_load(setting):
     """Sink and source currents of the correction circuit with VG held at each pass current"""
-    body = ["VIN vin 0 {vdd}", "VREF vref 0 0.6", "VSNS vsns 0 1.2",
-            "VOFS ofs 0 pwl(0 0 6u 0 7u -0.05 9u -0.05 10u 0.05 12u 0.05)",
-            "BFB vfbs 0 V = v(vref) + v(ofs)", "RFB vfbs vfb 1k",
-            "VENB enb 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)"]
-    save = ["tran 5n 12u 0 5n"]
-    for k, gate in enumerate(gates):
-        body += [f"IIB{k} ib{k} 0 pwl(0 0 2u 0 2.2u 1u)", f"VG{k} vg{k} 0 {gate:.6g}", f"VM{k} vg{k} vgn{k} 0",
-                 f"X{k} vin 0 vref vfb vsns vgn{k} ib{k} enb nlc"]
-        save += [f"meas tran sink{k} avg i(vm{k}) from=8.5u to=8.9u",
-                 f"meas tran source{k} avg i(vm{k}) from=11.5u to=11.9u"]
-    deck = "\n".join(["nlc gain against load", f".include {setting['SIGNOFF_HEADER']}",
-                       f".include {setting['SIGNOFF_NETLIST']}", *body, ".control", *save, ".endc", ".end", ""])
-    print("model: correction circuit's gain against load", flush=True)
-    folder = os.path.join(setting["SIGNOFF_DIR"], "nlc_load")
-    figures = fit.parse_figures(simulate(folder, "nlc_load", deck))
-    sink = fit.require(figures, [f"sink{k}" for k in range(len(gates))], "nlc_load")
-    source = fit.require(figures, [f"source{k}" for k in range(len(gates))], "nlc_load")
-    return np.array(sink), -np.array(source)
+    _, figures = run_block("nlc_load", setting)
+    names = [LOAD_NAMES[current] for current in (LIGHT, *LOAD_POINTS)]
+    sink = fit.require(figures, [f"sink_{name}_ua" for name in names], "nlc_load")
+    source = fit.require(figures, [f"source_{name}_ua" for name in names], "nlc_load")
+    return 1e-6 * np.array(sink), 1e-6 * np.array(source)
 
 
 def model_deck(title, params, setting, body, save):
@@ -307,17 +273,14 @@ def main():
     # correction circuit: level from the transfer sweep, rate and delay from its timing runs
     folder, nlc_figures = run_block("nlc_block", setting)
     table = measure.read_table(os.path.join(folder, "nlc_transfer.txt"))
-    sweep = (table["time"] > 15e-6) & (table["time"] < 27e-6)
+    sweep = (table["time"] > SWEEP[0]) & (table["time"] < SWEEP[1])
     error, current = table["d"][sweep] / params["div_beta"], table["inet"][sweep]
     for side, sign in (("sink", -1), ("source", 1)):
         level, width, threshold = fit.fit_level(sign * error, sign * current)
         params.update({side + "_level": level, side + "_width": width, side + "_threshold": threshold})
 
     # correction circuit's gain against pass current, from VG held at each level
-    gates = [setting["vdd"] - fit.solve_increasing(
-        lambda v: fit.pass_current(v, params["pass_is"], params["pass_vth"], params["pass_n"], vt),
-        current, 0.0, setting["vdd"]) for current in (LIGHT, *LOAD_POINTS)]
-    sink, source = nlc_gain_against_load(setting, gates)
+    sink, source = nlc_gain_against_load(setting)
     for side, current in (("sink", sink), ("source", source)):
         params[side + "_fall"], params[side + "_knee"] = fit.fit_fall(LOAD_POINTS, current[1:] / current[0], LIGHT)
 

@@ -5,9 +5,12 @@ VIN vin 0 {vdd}
 VNLC vin vin_nlc 0
 VREF vref 0 0.6
 
-* VFB: offset program for the transfer sweep, or the divider in the rate runs
+* VFB: offset program for the transfer sweep, or the divider in the rate runs.
+* The band edges and peaks are read from 9 to 33 us, within 60 mV of VREF.
+* From 37 us VFB sweeps from 260 mV below VREF to 260 mV above at the same
+* 10 mV/us, far enough for both branches to saturate, for the model's level fit.
 VOFS ofs 0 pwl(0 -0.04 4u -0.04 4.5u 0 6u 0 6.1u -0.01 7u -0.01 7.1u 0.01 8u 0.01 8.1u 0
-+ 9u 0 15u -0.06 27u 0.06 33u 0)
++ 9u 0 15u -0.06 27u 0.06 33u 0 37u -0.26 89u 0.26)
 VLAW law 0 0
 BFB vfbs 0 V = (1 - v(law)) * (v(vref) + v(ofs)) + v(law) * v(vdiv)
 RFB vfbs vfb 1k
@@ -53,7 +56,7 @@ XDUT vin_nlc 0 vref vfb vsns vg_nlc ib enb nlc
 .option method=gear reltol=1e-4
 .control
 echo "nlc_block: enable, arm, rest current within the amplifier offset, transfer sweep"
-tran 2n 33u 0 10n
+tran 2n 89u 0 10n
 let inet = -i(vgs)
 let d = v(vfb) - v(vref)
 let inlc = i(vnlc)

@@ -62,9 +62,11 @@ def fit_pass(vsg, current, vt, low=5e-6, high=10e-3):
 
     slopes, thresholds = np.arange(0.9, 3.0, 0.02), np.arange(-0.2, 1.4, 0.005)
     rms, slope, vth, offset = search(slopes, thresholds)
-    edge = slope in (slopes[0], slopes[-1]) or vth in (thresholds[0], thresholds[-1])
-    rms, slope, vth, offset = search(np.linspace(slope - 0.06, slope + 0.06, 61),
-                                     np.linspace(vth - 0.015, vth + 0.015, 61))
+    edge = on_edge(slope, slopes) or on_edge(vth, thresholds)
+    fine_slopes = np.linspace(slope - 0.06, slope + 0.06, 61)
+    fine_thresholds = np.linspace(vth - 0.015, vth + 0.015, 61)
+    rms, slope, vth, offset = search(fine_slopes, fine_thresholds)
+    edge = edge or on_edge(slope, fine_slopes) or on_edge(vth, fine_thresholds)
     if edge or rms > 0.05:
         raise FitError(f"pass device law did not converge (rms log error {rms:.3f}, slope {slope:.2f}, vth {vth:.3f})")
     return math.exp(offset), vth, slope
@@ -92,7 +94,7 @@ def fit_level(error, current, floor=5e-6):
         if best is None or rms < best[0]:
             best = (rms, width, solution)
     rms, width, (level, threshold) = best
-    if width == widths[0] or level <= 0 or threshold <= 0 or rms > 0.05 * y.max():
+    if on_edge(width, widths) or level <= 0 or threshold <= 0 or rms > 0.05 * y.max():
         raise FitError(f"level fit did not converge (rms {rms:.3g} A, width {width:.3g} V)")
     return float(level), float(width), float(threshold)
 
@@ -118,7 +120,7 @@ def fit_fall(current, ratio, rest):
         if best is None or rms[k] < best[0]:
             best = (rms[k], falls[k], knee)
     rms, fall, knee = best
-    if fall == falls[-1] or (fall > 0 and knee in (knees[0], knees[-1])) or rms > 0.1:
+    if on_edge(fall, falls) or on_edge(knee, knees) or rms > 0.1:
         raise FitError(f"gain against load did not converge (rms log error {rms:.3f}, fall {fall:g}, knee {knee:g})")
     return float(fall), float(knee)
 
@@ -160,3 +162,8 @@ def converge(update, start, tolerance=2e-3, limit=40):
             return values
         values = following
     raise FitError(f"fit did not converge in {limit} steps (error {error:.3g})")
+
+
+def on_edge(value, grid):
+    """True where a grid search stopped at the grid's first or last point"""
+    return bool(value == grid[0] or value == grid[-1])

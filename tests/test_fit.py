@@ -159,3 +159,47 @@ def test_fall_swapped_sign_fails():
     currents = np.array([0.2e-3, 0.5e-3, 1e-3, 2e-3])
     with pytest.raises(fit.FitError):
         fit.fit_fall(currents, -fit.fall_law(currents, 3.0, 0.3e-3, 50e-6), 50e-6)
+
+
+def test_on_edge():
+    grid = np.linspace(0.0, 1.0, 11)
+    assert fit.on_edge(grid[0], grid) and fit.on_edge(grid[-1], grid)
+    assert not fit.on_edge(grid[5], grid)
+
+
+def test_level_unsaturated_record_fails(cases):
+    # a linear source branch is fitted best by the widest tanh of the grid
+    table = measure.read_table(os.path.join(cases, "transfer_unsaturated.txt"))
+    error = table["d"] / 0.5
+    with pytest.raises(fit.FitError, match="width 5 V"):
+        fit.fit_level(error, table["inet"])
+    level, width, _ = fit.fit_level(-error, -table["inet"])
+    assert (level, width) == (pytest.approx(model_cases.SINK["level"], rel=0.05),
+                              pytest.approx(model_cases.SINK["width"], rel=0.05))
+
+
+def test_pass_law_past_the_grid_fails(cases):
+    table = measure.read_table(os.path.join(cases, "pass_steep.txt"))
+    vt = fit.thermal_voltage(model_cases.STEEP["temp"])
+    with pytest.raises(fit.FitError, match="slope 3.04"):
+        fit.fit_pass(table["vsg"], table["i(VD2)"], vt)
+
+
+def test_fall_record_recovered(cases):
+    table = measure.read_table(os.path.join(cases, "fall_known.txt"))
+    fall, knee = fit.fit_fall(table["current"], table["ratio"], model_cases.FALL["rest"])
+    assert fall == pytest.approx(model_cases.FALL["fall"], rel=0.02)
+    assert knee == pytest.approx(model_cases.FALL["knee"], rel=0.05)
+
+
+def test_fall_past_the_grid_fails(cases):
+    table = measure.read_table(os.path.join(cases, "fall_steep.txt"))
+    with pytest.raises(fit.FitError, match="fall 20"):
+        fit.fit_fall(table["current"], table["ratio"], model_cases.FALL["rest"])
+
+
+def test_gain_rising_with_load_fails(cases):
+    # the law cannot rise, so the best fall is the grid's lower edge
+    table = measure.read_table(os.path.join(cases, "fall_known.txt"))
+    with pytest.raises(fit.FitError, match="fall 0"):
+        fit.fit_fall(table["current"], 1 / table["ratio"], model_cases.FALL["rest"])

@@ -13,6 +13,14 @@ import fit  # noqa: E402
 PASS = {"scale": 2.7e-4, "vth": 0.46, "slope": 1.36, "temp": 85.0}
 SINK = {"level": 3.0e-4, "width": 0.40, "threshold": 2.9e-5}
 SOURCE = {"level": 2.0e-4, "width": 0.25, "threshold": 2.4e-5}
+# a source branch that rises linearly past its threshold, as at tt over the first 60 mV sweep
+UNSATURATED = {"gain": 6.75e-4, "threshold": 2.4e-5}
+# pass slope beyond the fit's grid of 0.9 to 3.0
+STEEP = {**PASS, "slope": 3.1}
+# gain against pass current, and one that falls further than the fit's grid of 0 to 20
+FALL = {"fall": 3.0, "knee": 0.3e-3, "rest": 50e-6}
+FALL_STEEP = {**FALL, "fall": 40.0}
+LOADS = (0.2e-3, 0.5e-3, 1e-3, 2e-3)
 
 
 def write(folder, name, columns, garble=None):
@@ -38,21 +46,39 @@ def pass_case(folder):
     write(folder, "pass_known.txt", columns)
     write(folder, "pass_double.txt", {**columns, "i(VD2)": 2 * current})
     write(folder, "pass_garbled.txt", columns, garble=700)
+    steep = fit.pass_current(vsg, STEEP["scale"], STEEP["vth"], STEEP["slope"], vt)
+    write(folder, "pass_steep.txt", {**columns, "i(VD2)": steep})
 
 
 def transfer_case(folder):
-    # VFB from -60 to +60 mV past VREF, current into VG positive for the source
-    time = np.linspace(15e-6, 27e-6, 1201)
-    offset = np.linspace(-0.06, 0.06, 1201)
+    # VFB from -260 to +260 mV past VREF, current into VG positive for the source
+    time = np.linspace(37e-6, 89e-6, 2601)
+    offset = np.linspace(-0.26, 0.26, 2601)
     error = offset / 0.5
     sink = np.maximum(0, SINK["level"] * np.tanh(-error / SINK["width"]) - SINK["threshold"])
     source = np.maximum(0, SOURCE["level"] * np.tanh(error / SOURCE["width"]) - SOURCE["threshold"])
     write(folder, "transfer_known.txt", {"time": time, "d": offset, "inet": source - sink})
 
+    # the first sweep's 60 mV, which never shows the source saturate
+    time = np.linspace(15e-6, 27e-6, 1201)
+    offset = np.linspace(-0.06, 0.06, 1201)
+    error = offset / 0.5
+    sink = np.maximum(0, SINK["level"] * np.tanh(-error / SINK["width"]) - SINK["threshold"])
+    source = np.maximum(0, UNSATURATED["gain"] * error - UNSATURATED["threshold"])
+    write(folder, "transfer_unsaturated.txt", {"time": time, "d": offset, "inet": source - sink})
+
+
+def fall_case(folder):
+    currents = np.array(LOADS)
+    for name, law in (("fall_known.txt", FALL), ("fall_steep.txt", FALL_STEEP)):
+        ratio = fit.fall_law(currents, law["fall"], law["knee"], law["rest"])
+        write(folder, name, {"current": currents, "ratio": ratio})
+
 
 def main(folder):
     pass_case(folder)
     transfer_case(folder)
+    fall_case(folder)
 
 
 if __name__ == "__main__":

@@ -62,9 +62,11 @@ def fit_pass(vsg, current, vt, low=5e-6, high=10e-3):
 
     slopes, thresholds = np.arange(0.9, 3.0, 0.02), np.arange(-0.2, 1.4, 0.005)
     rms, slope, vth, offset = search(slopes, thresholds)
-    edge = slope in (slopes[0], slopes[-1]) or vth in (thresholds[0], thresholds[-1])
-    rms, slope, vth, offset = search(np.linspace(slope - 0.06, slope + 0.06, 61),
-                                     np.linspace(vth - 0.015, vth + 0.015, 61))
+    edge = on_edge(slope, slopes) or on_edge(vth, thresholds)
+    fine_slopes = np.linspace(slope - 0.06, slope + 0.06, 61)
+    fine_thresholds = np.linspace(vth - 0.015, vth + 0.015, 61)
+    rms, slope, vth, offset = search(fine_slopes, fine_thresholds)
+    edge = edge or on_edge(slope, fine_slopes) or on_edge(vth, fine_thresholds)
     if edge or rms > 0.05:
         raise FitError(f"pass device law did not converge (rms log error {rms:.3f}, slope {slope:.2f}, vth {vth:.3f})")
     return math.exp(offset), vth, slope
@@ -92,7 +94,7 @@ def fit_level(error, current, floor=5e-6):
         if best is None or rms < best[0]:
             best = (rms, width, solution)
     rms, width, (level, threshold) = best
-    if width == widths[0] or level <= 0 or threshold <= 0 or rms > 0.05 * y.max():
+    if on_edge(width, widths) or level <= 0 or threshold <= 0 or rms > 0.05 * y.max():
         raise FitError(f"level fit did not converge (rms {rms:.3g} A, width {width:.3g} V)")
     return float(level), float(width), float(threshold)
 
@@ -118,7 +120,7 @@ def fit_fall(current, ratio, rest):
         if best is None or rms[k] < best[0]:
             best = (rms[k], falls[k], knee)
     rms, fall, knee = best
-    if fall == falls[-1] or (fall > 0 and knee in (knees[0], knees[-1])) or rms > 0.1:
+    if on_edge(fall, falls) or on_edge(knee, knees) or rms > 0.1:
         raise FitError(f"gain against load did not converge (rms log error {rms:.3f}, fall {fall:g}, knee {knee:g})")
     return float(fall), float(knee)
 
@@ -153,7 +155,7 @@ def fit_gate(gate, force, out, vt, low=10e-9, high=400e-6):
         if best is None or rms < best[0]:
             best = (rms, knee, solution)
     rms, knee, (inverse, bleed, rest) = best
-    if knee in (knees[0], knees[-1]) or not 0.01 < inverse < 1 or bleed <= 0 or rest <= 0 \
+    if on_edge(knee, knees) or not 0.01 < inverse < 1 or bleed <= 0 or rest <= 0 \
             or rms > 0.02 * np.abs(force).max():
         raise FitError(f"gate law did not converge (rms {rms:.3g} A, ratio {1 / inverse:.3g}, "
                        f"bleed {bleed:.3g} A, knee {knee:.3g} V)")
@@ -301,9 +303,13 @@ def fit_rise(times, records, low=0.1e-9, high=1e-6):
 
     taus = np.geomspace(low, high, 401)
     rms, tau, levels = search(taus)
-    edge = tau in (taus[0], taus[-1])
+    edge = on_edge(tau, taus)
     step = taus[1] / taus[0]
-    rms, tau, levels = search(np.geomspace(tau / step, tau * step, 201))
-    if edge or np.any(levels <= 0) or rms > 0.1:
+    fine = np.geomspace(tau / step, tau * step, 201)
+    rms, tau, levels = search(fine)
+    if edge or on_edge(tau, fine) or np.any(levels <= 0) or rms > 0.1:
         raise FitError(f"rise did not converge (rms {rms:.3f} of each peak, tau {tau:.3g} s, levels {levels})")
     return float(tau), levels
+def on_edge(value, grid):
+    """True where a grid search stopped at the grid's first or last point"""
+    return bool(value == grid[0] or value == grid[-1])

@@ -626,8 +626,10 @@ Pass device law not fitted at the slow corner
 Fixed. The EKV fit refined its coarse grid by one step on each side, and at
 the slow corner the best point of the fine grid fell on its edge, which the
 fit took for a failure although the log error was 0.9 percent. The fine grid
-now spans three coarse steps each way, and only the coarse grid's edge
-counts as a failure (``model/fit.py``).
+now spans three coarse steps each way (``model/fit.py``), so a best point on
+its edge marks a fit that is off by more than the coarse step, and that is
+refused as well (see "Level fit of the source branch on the edge of its
+grid").
 
 First sense-capacitor fault broke the block bench
 -------------------------------------------------
@@ -647,3 +649,66 @@ VIN, and the model's output then rippled by about 16 mV at 50 uA, more than
 the 1 percent band, so the worst settling (26 us) measured the ripple, not a
 step. The record now uses 20 mV peak to peak, and ``doc/burst.rst`` gives the
 ripple at each load beside the settling.
+
+Level fit of the source branch on the edge of its grid
+------------------------------------------------------
+
+Fixed. At tt the model bench fitted the source branch's level current with
+a width of 5 V and a level of 3.38 mA, the widest tanh of the grid in
+``fit_level``, and accepted it, because only the lower edge of the grid was
+checked. At fast both branches landed there. Cause: the transfer sweep of
+``nlc_block`` reached only 60 mV either side of VREF, where the source
+current still rose in a straight line (57 uA at +60 mV at tt), so the
+record held no saturation and the best tanh was a straight line. Fix: from
+37 us the bench sweeps VFB from 260 mV below VREF to 260 mV above at the
+same 10 mV/us, and both branches level off (150 and 137 uA at tt). The band
+edges, peaks, rest current and times are read before 33 us as before and
+came out unchanged at tt, slow and fast. Every grid fit of ``model/fit.py``
+now refuses a best point on either edge of its grid.
+
+The level fits below come from ``signoff sim signoff/mbarel.toml nlc_block
+--corner CORNER --samples 0`` at commit 66bae36 (first sweep) and from
+``signoff sim signoff/mbarel.toml model --corner CORNER --samples 0`` at
+commit 44442d4 (wide sweep), error amplifier and correction circuit
+extracted. The first sweep's fits were made with ``fit_level`` on its 15 to
+27 us window.
+
+======  ======  ====================================  ====================================
+corner  branch  first sweep, level / width / thresh.  wide sweep, level / width / thresh.
+======  ======  ====================================  ====================================
+tt      sink    366.5 uA / 0.454 V / 28.9 uA          193.7 uA / 0.196 V / 39.0 uA
+tt      source  on the 5 V edge                       176.9 uA / 0.203 V / 36.1 uA
+slow    sink    257.3 uA / 0.303 V / 29.0 uA          180.0 uA / 0.172 V / 39.4 uA
+slow    source  375.4 uA / 0.492 V / 24.3 uA          173.4 uA / 0.174 V / 36.9 uA
+fast    sink    on the 5 V edge                       231.0 uA / 0.210 V / 41.7 uA
+fast    source  on the 5 V edge                       177.9 uA / 0.241 V / 35.8 uA
+======  ======  ====================================  ====================================
+
+Divider fitted without the input pairs' gate load
+-------------------------------------------------
+
+Fixed. The model's divider was fitted to ``fb_div`` alone, so its
+capacitance at VFB left out the gate load of the two input pairs on VFB
+(the amplifier's INN and the correction circuit's VFB input), and the
+model's VFB followed a fast VOUT edge more closely than the transistors'
+did. Fix: ``fb_div_block`` enables both blocks on VFB, biased from 1 uA
+sinks, with VG held at its 50 uA level and VOUT at 1.2 V, and the fitted
+capacitance at VFB rose by about 0.17 pF at every corner. The model's
+VFB/VSNS at 1 MHz now follows the regulator's:
+
+======  ========  ========  ====================  ====================  ====================
+corner  C_fb      C_fb      VFB/VSNS, ``fb_div``  VFB/VSNS, both pairs  VFB/VSNS, regulator
+        alone     loaded    alone
+======  ========  ========  ====================  ====================  ====================
+tt      0.326 pF  0.501 pF  0.603 at 11.1 deg     0.569 at 7.3 deg      0.568 at 7.4 deg
+slow    0.332 pF  0.508 pF  0.631 at 11.6 deg     0.593 at 8.1 deg      0.592 at 8.2 deg
+fast    0.319 pF  0.493 pF  0.575 at 10.1 deg     0.547 at 6.1 deg      0.545 at 6.1 deg
+======  ========  ========  ====================  ====================  ====================
+
+The loaded figures come from ``signoff sim signoff/mbarel.toml model
+--corner CORNER --samples 0`` at commit 44442d4 (bench ``fb_div_block``,
+error amplifier and correction circuit extracted). The divider alone and
+the regulator were each run once in ngspice on the header and netlist of
+those runs, not kept: the divider alone as the model bench ran it before,
+and the regulator as the circuit of ``benches/loop_ac.sp`` at 50 uA with
+VFB read at 1 MHz after its operating point.

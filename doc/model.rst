@@ -57,11 +57,16 @@ parameter                       taken from
 I_s, V_th, n_p                  ``pass_pmos_block``: I against V_SG at 1.2 V
                                 out, least squares on log current, 5 uA to 10 mA
 gate capacitances               ``pass_pmos_block``: AC at 1 mA
-divider, C_out, Cc              a DC and a 1 MHz AC run of ``fb_div``, and the
-                                kit's cap_cmim units of the cells at the corner
-level, width, threshold         ``nlc_block`` transfer sweep, each side past 5 uA
-K against pass current          the correction circuit with VG held at 50 uA,
-                                0.2, 0.5, 1 and 2 mA and VOUT 100 mV off
+divider                         ``fb_div_block``: a DC and a 1 MHz AC run of
+                                ``fb_div`` with both input pairs on VFB
+C_out, Cc                       ``capacitors``: the kit's cap_cmim units of the
+                                cells, AC at 1 MHz
+level, width, threshold         ``nlc_block``: VFB swept from 260 mV below
+                                VREF to 260 mV above at 10 mV/us, each side
+                                past 5 uA
+K against pass current          ``nlc_load``: the correction circuit with VG
+                                held where the pass device carries 50 uA, 0.2,
+                                0.5, 1 and 2 mA into 1.2 V, VOUT 100 mV off
 K·C_s and time constant         ``nlc_block``: rate that fires each branch at
                                 rest and time to 100 uA on the t² law, matched
                                 on the model by fixed-point steps
@@ -70,8 +75,18 @@ itail, adapt, rout              ``ea_fc_block``: loop gain at 50 uA, unity-gain
                                 model by fixed-point steps
 ==============================  ===============================================
 
-A fit that does not converge prints no figure, so its rows fail. The bench
-then steps the model and the transistors (``benches/load_step.sp``) from
+Every block bench is a plain deck in ``benches/`` with its own ``[[bench]]``
+entry, so you can run any of them by hand, for example ``signoff sim
+signoff/mbarel.toml fb_div_block --corner tt --samples 0``. In
+``fb_div_block`` the error amplifier and the correction circuit are enabled
+and biased from 1 uA sinks, with VG held at its 50 uA level and VOUT at
+1.2 V, so the fitted capacitance at VFB carries the gate load of both input
+pairs. ``capacitors.sp`` copies the capacitor units of ``cells/mbarel.spice``
+and ``cells/ea_fc.spice``, and ``tests/test_decks.py`` fails when the copy
+no longer matches the cells.
+
+A fit that does not converge, or whose best point lies on an edge of its
+search grid, prints no figure, so its rows fail. The bench then steps the model and the transistors (``benches/load_step.sp``) from
 50 uA to 5 mA and back with 200 ns edges and prints the model's undershoot
 and overshoot and the difference between the two undershoots. It leaves the
 fitted values in its run folder as ``params.spice``.
@@ -86,8 +101,10 @@ the row ``model_agreement`` stays open (``signoff/pending``). At fast it
 gives 98.9 mV, 20.6 percent below the transistors, and at slow 76.0 mV.
 These figures come from ``signoff sim signoff/mbarel.toml model --corner
 CORNER --samples 0`` at each corner, and ``signoff run signoff/mbarel.toml``
-at commit ee1f6eb gave the same. The model's own rows, undershoot and
-overshoot of at most 150 mV, hold at every corner.
+at commit ee1f6eb gave the same. With the loaded divider and the wide
+transfer sweep of commit 44442d4 the same command gives 89.8 mV at tt (28.7
+percent), 79.5 mV at slow and 102.1 mV at fast (18.0 percent). The model's
+own rows, undershoot and overshoot of at most 150 mV, hold at every corner.
 
 The transistors' sink branch turns on late and then fast. On the t² law of
 ``nlc_block`` it drives 10 uA at 27.9 ns and 100 uA at 31.0 ns at tt

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, and N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built, and M1 to M6 from a comparison of the loop model with the extracted transistors, made on the model bench's header and netlist. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,33 @@ The plan was broken by reading before any circuit existed, and again after each 
      - The undershoot misses the 90 mV stretch row.
      - Holds: the stretch row is printed unmet and gates nothing.
      - ``undershoot_stretch``
+   * - M1
+     - high
+     - Each model branch was a linear gain after a chain of poles. On the load step at tt it started about 10 ns before the transistors' branch and peaked low, so the model undershot by 85.9 mV against 125.9 mV, 31.8 percent apart. The transistors' output gate rests at 48 mV and climbs 0.55 V on the small difference of the gain stage's current and the bleed before the output device conducts, and the level path takes 83 ns to 10 uA on a 40 mV step of VFB.
+     - Each branch keeps its output gate as a node, charged against the bleed and read through the output device's law, and its level current passes a pole. The device law and the bleed come from ``nlc_gate``, the rest level, the rate at rest, the two times on the t² law and the step of VFB from ``nlc_block``. The model undershoots by 125.8 mV at tt (``doc/model.rst``).
+     - ``model`` (``model_agreement`` at tt, ``model_undershoot`` and ``model_overshoot`` at every corner)
+   * - M2
+     - medium
+     - With both correction branches off the model's amplifier delivered two to five times the transistors' current while it slewed (5.0 against 1.9 uA 50 ns into the load step at tt), so the later dips of a step and the burst record were too small.
+     - The amplifier's output current follows its pair through a pole whose time constant falls with the tail, fitted to steps of 50 and 100 mV at INN at 50 uA and 5 mA in ``ea_fc_block``.
+     - ``ea_fc_block`` (``step_*`` figures); ``model``
+   * - M3
+     - medium
+     - The divider fit left out the gate capacitance of both input pairs on VFB, so the model's VFB followed VOUT at high frequency with 0.727 of it against the transistors' 0.689.
+     - ``fb_div_block`` runs the divider with the amplifier and the correction circuit biased on VFB, and the fitted capacitance at VFB carries their gate load.
+     - ``fb_div_block``; ``model``
+   * - M4
+     - medium
+     - ``fit_level`` checked only the lower edge of its width grid, and at tt the source branch landed on the upper edge (width 5 V, level 3.38 mA), a degenerate fit that was accepted.
+     - ``nlc_block`` sweeps VFB 260 mV either side of VREF, so both branches saturate, and every grid fit refuses a result on any edge of its grid.
+     - ``tests/test_fit.py`` (cases in ``tests/cases/`` on the upper edges), pytest in ``make test``; ``model``
+   * - M5
+     - medium
+     - The planted fault ``nlc_sense_cap_small`` was caught at slow only because the model could no longer be fitted and printed nothing, not by a figure that moved.
+     - The model fitted to the weakened branch undershoots by 193.5 mV at tt and 176.9 mV at slow, over its own row of 150 mV, with the patch unchanged.
+     - the fault run of ``signoff run signoff/mbarel.toml`` (``model_undershoot``)
+   * - M6
+     - low
+     - The model bench wrote its divider, capacitor and gain-against-load decks inline, so a designer could not run them by hand.
+     - They are plain decks in ``benches/`` (``fb_div_block``, ``capacitors``, ``nlc_load``), each with its own ``[[bench]]``, and ``tests/test_decks.py`` fails when the capacitor deck's units drift from the cells.
+     - ``signoff sim signoff/mbarel.toml BENCH``; ``tests/test_decks.py``

@@ -568,14 +568,15 @@ at every corner.
 Loop model undershoot against the transistors
 ---------------------------------------------
 
-Open (``signoff/pending``). The specification asks the model's undershoot
-to lie within 20 percent of the transistors' at typical. Every figure below
-is a model figure at tt against a transistor undershoot of 125.9 mV (error
-amplifier and correction circuit extracted). Attempts 1 and 2 and the model
-as kept were run with ``signoff sim signoff/mbarel.toml model --corner tt
---samples 0``. The variants of attempt 3 were run with a scratch script, not
-kept, that took the block benches' figures of such a run, refitted the
-model's rate gain and time constant and stepped the model.
+Fixed. The specification asks the model's undershoot to lie within 20
+percent of the transistors' at typical. Every figure below is a model figure
+at tt against a transistor undershoot of 125.9 mV (error amplifier and
+correction circuit extracted). Attempts 1 and 2 and the model kept after
+them were run with ``signoff sim signoff/mbarel.toml model --corner tt
+--samples 0``. The variants of attempt 3 and of attempts 4 and 5 were run
+with a scratch script, not kept, that took the block benches' records of
+such a run at commit 24fa7ef, refitted the correction circuit and stepped
+the model.
 
 1. Each branch as a sense pole for the rate and one gain pole, both of the
    fitted time constant, and K falling with pass current by an assumed
@@ -597,16 +598,43 @@ model's rate gain and time constant and stepped the model.
    31.03 ns at tt, ``nlc_block``), which a branch of linear gain cannot do
    on that input. None of these was kept.
 
-A record of both steps with the current into VG shows the cause. It came
-from one ngspice run of ``benches/load_step.sp`` at tt with a 0 V source in
-series with the NLC's VG pin, on the header and netlist of the model bench
-(extracted, not kept in the project), beside the model with attempt 2's
-fit. In the regulator the transistors' sink branch drives 0.6 uA 20 ns into the ramp
-and 24.5 uA at 30 ns, then turns off within 20 ns although VOUT is still
-50 mV low. The model's branch starts earlier and softer. The transistors'
-onset is an expansive, slewing one that no linear branch fitted to the block
-bench's figures reproduces, and fitting the model to the regulator's own
-step would leave nothing to compare.
+4. The output gate of each branch as a node of its own, charged by the gain
+   stage from its rest level against the bleed and discharged by the output
+   device's diode, with the device law and the bleed from the new deck
+   ``nlc_gate`` and the rest level from ``nlc_block``, and K·C_s, the sense
+   pole and the gate's capacitance fitted to the rate at rest and the times
+   to 10 and 100 uA. The fit did not converge (worst figure 18 percent). The
+   model's branch reached 10 uA at 19 ns on the t² law against 27.9 ns, yet
+   needed 1.74 V/us on the rate ramp against 1.15 V/us, and no sense pole
+   delays one without the other. Cause: on the t² law most of the drive is
+   the level current, and the transistors' level path is slow. A 40 mV step
+   of VFB with VSNS still takes 83 ns to 10 uA (``t10_step_sink_ns`` of
+   ``nlc_block``, new), because the pair's long diode loads carry a large
+   gate load on a 4 uA bias.
+5. A pole on each level current, fitted to that step as a fourth figure.
+   Plain Newton steps then oscillated on the source branch at 2 to 3
+   percent. Levenberg-Marquardt steps, with each branch's damping raised
+   when its misses grow, converge at every corner, and the model
+   undershot by 132.0 mV, 4.8 percent.
+6. With the amplifier's slew law, the divider's gate load and the wide
+   transfer sweep added (commits 3e87589 and 44442d4), ``signoff sim
+   signoff/mbarel.toml model --corner tt --samples 0 --out
+   build/signoff/model_tt`` at commit 8446553 gives 125.8 mV, 0.1 percent,
+   and 113.6 mV against 120.3 mV at slow and 135.2 mV against 124.5 mV at
+   fast. This is the model that the bench runs (``doc/model.rst``).
+
+The first three attempts failed for the reason that a record of the step
+with the current into VG shows. It came from one ngspice run of
+``benches/load_step.sp`` at tt on the header and netlist of the model bench
+(extracted, not kept in the project), with 0 V sources in series with the
+NLC's VG pin and with the drains of its sink output device, run again at
+commit 96aa07a. 20 ns into the ramp the pin passes 0.64 uA into VG, not out
+of it, and the output device 0.23 uA. Both are capacitive currents of the
+gates and drains on VG while the output gate climbs, so the figure of
+0.6 uA that this note first gave was the pin's capacitive current and not
+the branch. The output device conducts from about 25 ns and sinks 32.8 uA
+at 30 ns and 96.8 uA at 35 ns. The model's branch of linear gain started
+earlier and softer, which the model with its gate as a node no longer does.
 
 Loop model's loop gain scattered at the fast corner
 ---------------------------------------------------
@@ -692,7 +720,7 @@ percent at tt.
 Slew pole left the model's undershoot where it was
 --------------------------------------------------
 
-Open, recorded under ``model_agreement``. With the output pole fitted to the
+Kept. With the output pole fitted to the
 step of ``ea_fc_block``, ``signoff sim signoff/mbarel.toml model --corner tt
 --samples 0`` at commit 3e87589 gave a model undershoot of 87.1 mV against
 the transistors' 125.9 mV (30.8 percent), against 85.9 mV (31.8 percent)
@@ -705,8 +733,10 @@ tt with the correction circuit left out of the deck (not kept), the
 amplifier drove −5.1 uA 50 ns into the rise without the pole and −3.6 uA
 with it. The transistors' −1.9 uA at that time comes from a probed run of
 ``benches/load_step.sp`` with both correction branches off, not rerun
-here. The rest of that gap is therefore not the amplifier's slewing on a
-step at its input.
+here. The rest of that gap was not the amplifier's slewing on a step at its
+input but the correction circuit's onset (``Loop model undershoot against
+the transistors``, attempts 4 to 6). The slew law is kept, because with it
+the model follows the amplifier's step and the later dips of a load step.
 Level fit of the source branch on the edge of its grid
 ------------------------------------------------------
 
@@ -769,3 +799,30 @@ the regulator were each run once in ngspice on the header and netlist of
 those runs, not kept: the divider alone as the model bench ran it before,
 and the regulator as the circuit of ``benches/loop_ac.sp`` at 50 uA with
 VFB read at 1 MHz after its operating point.
+
+Sense-capacitor fault stalled the model's sink branch
+-----------------------------------------------------
+
+Fixed. With the planted fault ``nlc_sense_cap_small`` applied to a copy,
+the model with its output gate as a node could not be fitted at tt. Its sink
+branch leveled off near 85 uA on the t² law and never reached 100 uA,
+because K fell with the pass current at once, while VG fell by 60 mV in the
+first 35 ns. In the circuit the split diode follows the pass current through
+the replica ``XMRG`` and its node ``kd``, which are biased at a fraction of a
+microampere and lag. The fall of K now reads the pass current through the
+same 50 ns lag as the clamps. The fit also starts from a stronger, slower
+branch (twice the K·C_s of the static threshold, a 30 ns level pole) and
+halves any step that leaves a figure out. In ``signoff sim
+signoff/mbarel.toml model --corner tt --samples 0`` on the patched copy at
+commit 96aa07a the model then undershoots by 193.5 mV against 224.7 mV on
+the transistors, over the model's own row of 150 mV.
+
+Sense pole outside the fit's range at the fast corner
+-----------------------------------------------------
+
+Fixed. The branch fit refused its result at fast, where the sink's sense
+pole came to 53.6 ns against a bound of 50 ns that had been set by hand.
+The pole carries the slow threshold node as well as the sense node, so the
+bounds are now 200 ns for the sense pole, 500 ns for the level pole and
+5 pF for the gate, wide enough for every corner and still a guard against a
+fit that runs away.

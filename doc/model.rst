@@ -35,19 +35,40 @@ Divider and capacitors (``mbarel_div``, ``mbarel_cap``)
   the Miller capacitor from VG to VOUT and the output capacitor.
 
 Correction circuit (``mbarel_nlc``)
-  Each branch sums a level current, level·tanh(±e/width) of the output error
-  e = (V_FB − V_REF)/β, and a rate current K·C_s·dV_SNS/dt that passes one
-  sense pole, against its threshold. The excess passes two gain-stage poles,
-  which charge with the branch's time constant and release in 2 ns, and is
-  limited to 400 uA. K falls with the pass current as
-  1/(1 + fall·I_pass/(I_pass + knee)), normalised to 1 at 50 uA. The sink
-  branch stops near 8 mA of pass current and the source branch near 20 uA,
-  and a 10 uA keeper holds the pass current near that floor. The clamps see
-  the pass current through a 50 ns lag, as their replicas drive nodes biased
-  at a few microamps.
+  Each branch keeps the gate of its output device as a node of its own,
+  because the transistors' branch turns on late and then fast, which a
+  branch of linear gain cannot follow. For the sink branch, with z the
+  voltage of ``zs`` above VSS:
 
-The output limit, the clamp currents, the keeper, the release and the lag
-are taken from the schematic's sizing and are not fitted.
+  * the level current I_L follows level·tanh(−e/width) of the output error
+    e = (V_FB − V_REF)/β through one pole, τ_L·dI_L/dt = level·tanh(−e/width)
+    − I_L, because the pair's long diode loads are slow;
+  * the rate current I_R follows −K·C_s·dV_SNS/dt through the sense pole,
+    τ_s·dI_R/dt = −K·C_s·dV_SNS/dt − I_R;
+  * the drive D = I_L + I_R − threshold + shift is referred to the output
+    current, and the excess x = (D + √(D² + 0.1 uA²))/2 is limited to
+    400 uA and cut above the sink clamp's pass current;
+  * the gain stage rests at I_0 = bleed·(1 − exp(−z_0/v_b)) + I_out(z_0)/m,
+    the current that holds the gate at its rest level z_0, and adds x/m,
+    where m is the ratio of the output device to its diode;
+  * the gate obeys C_z·dz/dt = I_0 + x/m − bleed·(1 − exp(−z/v_b)) −
+    F·I_out(z)/m;
+  * the output device draws I_out(z) = I_z·ln²(1 + exp((z − V_tz)/(2·n_z·U_T)))
+    from VG.
+
+  The bleed saturates, so the stage must make up shift = m·(bleed − I_0)
+  before the output device conducts. The threshold fitted to the transfer
+  sweep is that of the output current, so the shift is added back into D,
+  and in DC the branch delivers (level·tanh(−e/width) − threshold)/F. F is
+  the fall of the branch's gain with the pass current,
+  (1 + fall·I_p/(I_p + knee))/(1 + fall·I_rest/(I_rest + knee)) with
+  I_rest = 50 uA, where I_p is the pass current seen through the replicas'
+  50 ns lag. The source branch has the same equations with its gate ``yr``
+  counted down from VIN, drives VG from VIN, and stops near 20 uA of pass
+  current, where a 10 uA keeper holds the pass current.
+
+The output limit, the clamp currents, the keeper and the replicas' lag are
+taken from the schematic's sizing and are not fitted.
 
 Fit
 ---
@@ -73,9 +94,21 @@ level, width, threshold         ``nlc_block``: VFB swept from 260 mV below
 K against pass current          ``nlc_load``: the correction circuit with VG
                                 held where the pass device carries 50 uA, 0.2,
                                 0.5, 1 and 2 mA into 1.2 V, VOUT 100 mV off
-K·C_s and time constant         ``nlc_block``: rate that fires each branch at
-                                rest and time to 100 uA on the t² law, matched
-                                on the model by fixed-point steps
+I_z, V_tz, n_z, m, bleed, v_b   ``nlc_gate``: each output gate forced from 0 to
+                                0.9 V in 20 us with the branch at rest, EKV
+                                law on the output current from 10 nA to
+                                400 uA, and least squares for 1/m, the bleed
+                                and the stage's rest current on the forcing
+                                current, at each v_b of a grid
+z_0                             ``nlc_block``: gate at rest (``zs_rest_mv``,
+                                ``yr_rest_mv``)
+K·C_s, τ_s, C_z, τ_L            ``nlc_block``: rate that fires each branch at
+                                rest on an exponential ramp of VSNS, times to
+                                10 and 100 uA on the t² law, and time to 10 uA
+                                on a 40 mV step of VFB with VSNS still; the
+                                same four runs on the model, matched by
+                                Levenberg-Marquardt steps on the logs to 3
+                                percent of each figure
 itail, adapt, rout              ``ea_fc_block``: loop gain at 50 uA, unity-gain
                                 frequency at 50 uA and 5 mA, matched on the
                                 model by fixed-point steps
@@ -98,8 +131,33 @@ pairs. ``capacitors.sp`` copies the capacitor units of ``cells/mbarel.spice``
 and ``cells/ea_fc.spice``, and ``tests/test_decks.py`` fails when the copy
 no longer matches the cells.
 
+The correction circuit's branches were fitted to these values, from
+``signoff sim signoff/mbarel.toml model --corner CORNER --samples 0 --out
+build/signoff/model_CORNER`` at commit 8446553 (extracted error amplifier and
+correction circuit):
+
+==========================  =======  =======  =======  =======  =======  =======
+Fitted                      sink                       source
+--------------------------  -------------------------  -------------------------
+corner                      tt       slow     fast     tt       slow     fast
+==========================  =======  =======  =======  =======  =======  =======
+z_0 (mV)                    48.2     42.4     64.7     31.9     26.4     48.3
+V_tz (V)                    0.616    0.705    0.501    0.589    0.691    0.465
+m                           5.20     4.78     6.21     4.53     4.18     4.66
+bleed (uA)                  3.89     3.84     4.13     4.13     4.09     4.86
+K·C_s (pF)                  77.6     77.2     112.6    69.7     79.2     55.3
+τ_s (ns)                    58.8     55.4     87.8     32.0     34.1     20.5
+C_z (fF)                    180      168      164      379      353      588
+τ_L (ns)                    54.5     52.4     62.2     28.5     28.6     26.6
+==========================  =======  =======  =======  =======  =======  =======
+
+K·C_s and τ_s are larger than the sense capacitor and its cascode alone
+would give, because they also carry the slow threshold node (``ws``,
+``wr``), which the model does not hold as a node.
+
 A fit that does not converge, or whose best point lies on an edge of its
-search grid, prints no figure, so its rows fail. The bench then steps the model and the transistors (``benches/load_step.sp``) from
+search grid, prints no figure, so its rows fail. The bench then steps the
+model and the transistors (``benches/load_step.sp``) from
 50 uA to 5 mA and back with 200 ns edges and prints the model's undershoot
 and overshoot and the difference between the two undershoots. It leaves the
 fitted values in its run folder as ``params.spice``.
@@ -154,56 +212,79 @@ has closed and the current has fallen to a tenth of its peak.
 Agreement
 ---------
 
-On the 50 uA to 5 mA step the model undershoots by 87.1 mV at tt against the
-transistors' 125.9 mV (error amplifier and correction circuit extracted), so
-it is 30.8 percent optimistic against the specification's 20 percent, and
-the row ``model_agreement`` stays open (``signoff/pending``). At fast it
-gives 100.2 mV, 19.5 percent below the transistors' 124.5 mV, and at slow
-77.1 mV against 120.3 mV. These figures come from ``signoff sim
-signoff/mbarel.toml model --corner CORNER --samples 0`` at each corner at
-commit 3e87589. Without the amplifier's output pole, ``signoff run
-signoff/mbarel.toml`` at commit ee1f6eb gave 85.9 mV at tt, 98.9 mV at fast
-and 76.0 mV at slow. The model's own rows, undershoot and overshoot of at
-most 150 mV, hold at every corner.
-gives 98.9 mV, 20.6 percent below the transistors, and at slow 76.0 mV.
-These figures come from ``signoff sim signoff/mbarel.toml model --corner
-CORNER --samples 0`` at each corner, and ``signoff run signoff/mbarel.toml``
-at commit ee1f6eb gave the same. With the loaded divider and the wide
-transfer sweep of commit 44442d4 the same command gives 89.8 mV at tt (28.7
-percent), 79.5 mV at slow and 102.1 mV at fast (18.0 percent). The model's
-own rows, undershoot and overshoot of at most 150 mV, hold at every corner.
+On the 50 uA to 5 mA step the model and the transistors (error amplifier and
+correction circuit extracted) undershoot by:
 
-The transistors' sink branch turns on late and then fast. On the t² law of
-``nlc_block`` it drives 10 uA at 27.9 ns and 100 uA at 31.0 ns at tt
-(extracted, ``signoff run signoff/mbarel.toml`` at ee1f6eb), and in the
-regulator it drives 0.6 uA 20 ns into the ramp and 24.5 uA at 30 ns
-(extracted, a probed run described in ``doc/failures.rst``). The
-model's branch, with linear gain past its threshold, starts earlier and
-softer, so the model recovers sooner. ``doc/failures.rst`` gives the three
-attempts on the correction circuit and the amplifier's output pole.
+======  =====================  ==========================  ==============
+corner  model undershoot (mV)  transistor undershoot (mV)  error (percent)
+======  =====================  ==========================  ==============
+tt      125.8                  125.9                       0.1
+slow    113.6                  120.3                       5.6
+fast    135.2                  124.5                       8.6
+======  =====================  ==========================  ==============
+
+These figures come from ``signoff sim signoff/mbarel.toml model --corner
+CORNER --samples 0 --out build/signoff/model_CORNER`` at commit 8446553. The
+row ``model_agreement`` binds at tt only, against 20 percent. The model
+overshoots by 82.0, 70.2 and 94.6 mV at tt, slow and fast in the same runs,
+within the model's own row of 150 mV.
+
+A probed run of the transistors' step at tt shows what the model follows.
+It was one ngspice run of ``benches/load_step.sp`` to 10.1 us, on the header
+and netlist of the model bench (extracted), with 0 V sources in series with
+the correction circuit's VG pin and with the drains of its sink output
+device, and is not kept in the project. 20 ns into the ramp the pin passes
+0.64 uA into VG and the output device 0.23 uA, both of them capacitive
+currents of the gates and drains on VG while ``zs`` climbs. The output device
+conducts from about 25 ns: it sinks 32.8 uA at 30 ns, 96.8 uA at 35 ns and
+86.6 uA at 40 ns. Before the output gate was a node of the model, its branch
+started about 10 ns early and peaked low, and the model undershot by
+85.9 mV (``doc/failures.rst``).
 
 Burst record
 ------------
 
 ``make burst`` fits the model at tt and runs 1.2 ms of load steps on it
-(``doc/burst.rst``). Its worst undershoot, 131.9 mV, comes from a rise that
-arrives 0.5 us after a fall, while the output still sags from the fall. That
-sequence was run once on the transistors at tt as well, outside CI, with
-``benches/load_step.sp``'s load program changed to a rise at 10 us, a fall at
-20 us and a rise at 20.5 us, on the header and netlist of the model bench
-(error amplifier and correction circuit extracted). The transistors
-undershot by 101.7 mV, to 1.078 V, against the model's 131.9 mV, to
-1.029 V, so on this sequence the model is pessimistic.
+(``doc/burst.rst``). Its worst undershoot, 227.1 mV at 124.63 us, comes from
+a rise that arrives 0.61 us after a fall, while the output still rings from
+the fall. The deviation is taken from the output just before the step, which
+the ringing has carried to 1.234 V, and the output falls to 1.006 V.
+
+That sequence was run once more outside CI, on the model and on the
+transistors at tt, without the burst's supply ripple: a rise at 10 us, a
+fall at 11.05 us and a rise at 11.66 us, all with 200 ns edges. The
+transistors ran in ``benches/load_step.sp`` with that load program, on the
+header and netlist of the model bench (error amplifier and correction
+circuit extracted), and the model ran in the model bench's step deck with
+the parameters of ``make burst``, both at commit 96aa07a.
+
+=====================================  ===========  ============
+figure of the rise at 11.66 us         model        transistors
+=====================================  ===========  ============
+output just before the step            1.234 V      1.180 V
+lowest output after the step           1.006 V      1.083 V
+deviation, as ``doc/burst.rst`` reads  227.1 mV     96.9 mV
+=====================================  ===========  ============
+
+On this sequence the model is pessimistic. After the fall the model's output
+comes back above 1.2 V within 0.5 us while the transistors' stays near
+1.18 V, and the model's sink branch then meets the rise from an output above
+its source edge. The previous model (commit 66bae36) gave 131.9 mV on its
+own worst sequence, a rise 0.5 us after a fall, against 101.7 mV on the
+transistors. The single steps agree within 9 percent at every corner, so the
+burst record is a bound on the recovery between close steps rather than an
+estimate of it.
 
 Planted fault
 -------------
 
 The planted fault ``tests/faults/nlc_sense_cap_small.patch`` draws the sink
-branch's sense capacitor at a quarter of its area. In a copy with the patch
-applied, ``signoff sim signoff/mbarel.toml model --corner tt --samples 0``
-gave a model undershoot of 137.9 mV against 224.7 mV on the transistors
-(error amplifier and correction circuit extracted), and
-at the slow corner the model's sink branch no longer reached 100 uA on the
-t² law, so the fit did not converge and the bench printed no undershoot. The
-row ``model_undershoot`` therefore fails at slow, and ``signoff run`` counts
-the fault as caught there.
+branch's sense capacitor at a quarter of its area, in ``cells/nlc.spice`` and
+in ``layout/nlc.py``. The block benches see a weaker rate path (the sink
+fires at rest at 4.24 V/us against 1.15 V/us, and reaches 100 uA on the t²
+law at 47.7 ns against 31.0 ns), and the model fitted to them undershoots by
+193.5 mV at tt against 224.7 mV on the transistors, and by 176.9 mV at slow
+against 213.0 mV, both over the model's own row of 150 mV. These figures
+come from ``signoff sim signoff/mbarel.toml model --corner CORNER --samples
+0`` on a copy with the patch applied, at commit 96aa07a. ``signoff run`` reruns ``model_undershoot`` at every corner on such
+a copy and counts the fault as caught by that printed figure.

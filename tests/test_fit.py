@@ -128,6 +128,12 @@ def test_gate_law_with_no_bleed_knee_in_range_fails(cases):
         fit.fit_gate(gate, sharp, out, fit.thermal_voltage(known["temp"]))
 
 
+def test_gate_law_with_a_bleed_that_never_saturates_fails(cases):
+    gate, force, out = gate_record(cases, "gate_soft.txt")
+    with pytest.raises(fit.FitError, match="knee 0.5 V"):
+        fit.fit_gate(gate, force, out, fit.thermal_voltage(model_cases.GATE["temp"]))
+
+
 def test_newton_blocks_recovers_two_blocks():
     # figures of each block are products and quotients of its own values
     def evaluate(values):

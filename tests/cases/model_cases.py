@@ -87,6 +87,10 @@ def gate_case(folder):
     write(folder, "gate_known.txt", columns)
     write(folder, "gate_garbled.txt", columns, garble=450)
 
+    # a bleed still linear at 0.9 V, whose knee lies above the fit's grid
+    soft = fit.gate_discharge(gate, out, GATE["ratio"], GATE["bleed"], 20.0) - GATE["rest"]
+    write(folder, "gate_soft.txt", {**columns, "sink_force": soft})
+
 
 def main(folder):
     pass_case(folder)

@@ -82,9 +82,9 @@ Every block is at transistor level, with junction areas, and every row of the sp
 
 The figures in this section come from the `signoff run signoff/mbarel.toml` of the table above, with the two drawn blocks extracted. Undershoot and overshoot stay at or below 129.7 mV over the corners and with mismatch at tt and slow. The correction circuit's own rows on the source band edge under mismatch (40.2 mV in one of 20 samples), on the rest current under mismatch (two of 10 samples) and on the time to 100 uA (30 to 33 ns against 20 ns) are not met, and neither is the own row `phase_margin_firing`, which measures the loop while a branch conducts (2.9 to 11.4 degrees at 50 uA with the sink conducting); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts.
 
-The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. At tt it undershoots by 85.9 mV against the transistors' 125.9 mV, 31.8 percent apart against the specification's 20 percent, so `model_agreement` stays open after three recorded attempts; its own undershoot and overshoot rows hold at every corner. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
+The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In `signoff sim signoff/mbarel.toml model --corner CORNER --samples 0` at commit 8446553 the model undershoots by 125.8 mV at tt against the transistors' 125.9 mV (0.1 percent, against the specification's 20 percent), by 113.6 against 120.3 mV at slow and by 135.2 against 124.5 mV at fast. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
 
-Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low`; the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row at the slow corner, where the model can no longer be fitted to the weakened branch and prints no undershoot (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
+Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low`; the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row, where the model fitted to the weakened branch undershoots by 193.5 mV at tt and 176.9 mV at slow (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
 
 ## Use
 
@@ -110,7 +110,7 @@ make plots   # the datasheet's curves and results table from the records of buil
 
 `make layout-image` redraws `doc/ea_fc_layout.png` and `doc/nlc_layout.png` from the GDS. `signoff run signoff/ea_fc.toml` and `signoff run signoff/nlc.toml` check each drawn block alone (DRC, LVS, extraction and its block bench).
 
-`make blocks CORNER=slow` runs the block benches (`ea_fc_block`, `nlc_block`, `bias_bm_block`) at one corner. `signoff sim signoff/mbarel.toml BENCH --corner tt` runs one bench at one corner. The bench `model` fits the loop model to the block benches at its corner, steps model and transistors, and leaves the fitted parameters in its run folder (`params.spice`); `doc/model.rst` describes it.
+`make blocks CORNER=slow` runs the block benches (`ea_fc_block`, `nlc_block`, `bias_bm_block`) at one corner. `signoff sim signoff/mbarel.toml BENCH --corner tt` runs one bench at one corner. The bench `model` fits the loop model to the block benches at its corner (`pass_pmos_block`, `fb_div_block`, `capacitors`, `nlc_block`, `nlc_load`, `nlc_gate`, `ea_fc_block`), each of which you can also run alone, steps model and transistors, and leaves the fitted parameters in its run folder (`params.spice`); `doc/model.rst` describes it.
 
 ## Layout of the repository
 

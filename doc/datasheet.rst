@@ -133,9 +133,24 @@ one.
    * - ``pass_pmos_block``
      - Pass device alone
      - DC sweeps of the gate, and a plain ``op`` at 1 mA.
+   * - ``nlc_gate``
+     - NLC alone, at rest, with VREF and VFB from ideal 0.6 V sources and
+       VSNS at 1.2 V. Each output gate is forced by a source once armed.
+     - ngspice's own sequence and the fallback, with EN low until 2 us.
+   * - ``nlc_load``
+     - NLC alone, five copies with VG held at five pass currents
+     - As ``nlc_gate``.
+   * - ``fb_div_block``
+     - Divider driven at VSNS, with the amplifier and the NLC biased on VFB
+       and VOUT held at 1.2 V
+     - A DC sweep of a pass-device copy for the gate level, then ``op``.
+   * - ``capacitors``
+     - The capacitor units of the cells alone
+     - ``op`` of a deck with no active device.
    * - ``model``
-     - Transistor runs through the decks of ``ea_fc_block``, ``nlc_block``,
-       ``bias_bm_block`` and ``load_step``
+     - Transistor runs through the decks of ``pass_pmos_block``,
+       ``fb_div_block``, ``capacitors``, ``nlc_block``, ``nlc_load``,
+       ``nlc_gate``, ``ea_fc_block`` and ``load_step``
      - As those benches. The model's own decks seed VOUT at 1.2 V and the
        gate at its light-load level with ``.nodeset`` for the load step, and
        use a plain ``op`` elsewhere.
@@ -151,10 +166,11 @@ Loop model
 A continuous Verilog-A model of the loop and the NLC (``model/mbarel.va``) is
 fitted at each corner to the block benches and stepped beside the
 transistors. You can use it for records that are too long for the
-transistors, such as a burst of load steps (``doc/burst.rst``). At tt it is
-optimistic: its undershoot is 32 percent below the extracted
-transistors', outside the specification's 20 percent, in the run of the
-table (``doc/model.rst``).
+transistors, such as a burst of load steps (``doc/burst.rst``). Its
+undershoot on the 50 uA to 5 mA step lies within 0.1 percent of the
+extracted transistors' at tt, and within 5.6 and 8.6 percent at slow and
+fast (``doc/model.rst``). On two steps that arrive 0.6 us apart it is
+pessimistic, so treat the burst record as a bound.
 
 Curves
 ------

@@ -113,6 +113,26 @@ idle supply current (uA)            31.6      31.1      35.1      30 uA
 hold from enable (us)               2.19      2.43      2.21
 ==================================  ========  ========  ========  ============================
 
+The loop model reads further figures of the same bench, and of ``nlc_gate``,
+which forces each output gate with the branch at rest and records the output
+device's law and the bleed (``doc/model.rst``). From ``signoff sim
+signoff/mbarel.toml model --corner CORNER --samples 0`` at commit 8446553
+(extracted):
+
+==================================  ========  ========  ========
+figure                              tt        slow      fast
+==================================  ========  ========  ========
+output gate at rest, zs (mV)        48.2      42.4      64.7
+output gate at rest, VIN - yr (mV)  31.9      26.4      48.3
+time to 10 uA, sink/source (ns)     27.9/27.7 27.5/27.1 27.2/27.8
+time to 10 uA on a 40 mV step of    83.0/79.0 78.9/71.7 82.0/93.5
+VFB, VSNS still, sink/source (ns)
+==================================  ========  ========  ========
+
+The level path is slow. A step of VFB takes about 80 ns to bring either
+branch to 10 uA, because the pair's long diode loads carry a large gate load
+on a 4 uA bias, so on the load step the rate path carries the onset.
+
 The peaks are those of a sweep to 120 mV past regulation, not the level
 path's saturation. Read from ``cells/nlc.spice``, the level path saturates
 once the whole 8 uA tail is on one side. The sink's threshold node then

@@ -627,8 +627,9 @@ The first three attempts failed for the reason that a record of the step
 with the current into VG shows. It came from one ngspice run of
 ``benches/load_step.sp`` at tt on the header and netlist of the model bench
 (extracted, not kept in the project), with 0 V sources in series with the
-NLC's VG pin and with the drains of its sink output device, run again at
-commit 96aa07a. 20 ns into the ramp the pin passes 0.64 uA into VG, not out
+NLC's VG pin and with the drains of its sink output device, made during the
+work on commit 82b4010 (the cells and layouts are those of commit 66bae36).
+20 ns into the ramp the pin passes 0.64 uA into VG, not out
 of it, and the output device 0.23 uA. Both are capacitive currents of the
 gates and drains on VG while the output gate climbs, so the figure of
 0.6 uA that this note first gave was the pin's capacitive current and not

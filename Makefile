@@ -50,11 +50,15 @@ export KLAYOUT_PATH
 
 layout: build/gds/ea_fc.gds build/gds/nlc.gds
 
+# Give each layout run a temporary folder of its own, because the kit's PCell
+# library writes fixed file names there and two runs at once collide.
 build/gds/ea_fc.gds: layout/ea_fc.py layout/drawing.py
-	klayout -zz -r layout/ea_fc.py
+	@mkdir -p build/tmp/ea_fc
+	TMPDIR=$(CURDIR)/build/tmp/ea_fc klayout -zz -r layout/ea_fc.py
 
 build/gds/nlc.gds: layout/nlc.py layout/drawing.py
-	klayout -zz -r layout/nlc.py
+	@mkdir -p build/tmp/nlc
+	TMPDIR=$(CURDIR)/build/tmp/nlc klayout -zz -r layout/nlc.py
 
 layout-image: build/gds/ea_fc.gds build/gds/nlc.gds
 	$(PYTHON_EXE) layout/image.py build/gds/ea_fc.gds ea_fc doc/ea_fc_layout.png

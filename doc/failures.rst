@@ -827,3 +827,15 @@ The pole carries the slow threshold node as well as the sense node, so the
 bounds are now 200 ns for the sense pole, 500 ns for the level pole and
 5 pF for the gate, wide enough for every corner and still a guard against a
 fit that runs away.
+
+Planted faults' layout runs collided
+------------------------------------
+
+Fixed. In a run of ``.ci/run`` on a clean clone at commit ebfae89, signoff
+built the two planted circuit faults at once, each with ``make -B
+build/gds/nlc.gds`` in its own copy of the tree, and the build of
+``nlc_sink_threshold_wide`` stopped with "No such file or directory:
+/tmp/via_stack_code_pre.py". The kit's PCell library writes each PCell's
+preprocessed code under that fixed name in the temporary folder and removes
+it after loading, so one run removed the other's file. The Makefile now gives
+each layout run its own temporary folder under ``build/tmp``.

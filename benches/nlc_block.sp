@@ -166,7 +166,7 @@ echo "nlc_block: level steps from rest"
 alter vlaw dc = 0
 alter vsign dc = 1
 alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 10u 0 10.002u -0.04 ]
-tran 0.1n 10.1u 9.9u 1n
+tran 0.1n 10.5u 9.9u 1n
 let inet = -i(vgs)
 meas tran tks10 when inet=-10e-6 fall=1 from=10u
 if $started = 1
@@ -174,7 +174,7 @@ if $started = 1
   echo "t10_step_sink_ns = $&v"
 end
 alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0 10u 0 10.002u 0.04 ]
-tran 0.1n 10.1u 9.9u 1n
+tran 0.1n 10.5u 9.9u 1n
 let inet = -i(vgs)
 meas tran tkr10 when inet=10e-6 rise=1 from=10u
 if $started = 1

@@ -839,3 +839,17 @@ build/gds/nlc.gds`` in its own copy of the tree, and the build of
 preprocessed code under that fixed name in the temporary folder and removes
 it after loading, so one run removed the other's file. The Makefile now gives
 each layout run its own temporary folder under ``build/tmp``.
+
+Level-step measure of nlc_block found nothing under a fault
+-----------------------------------------------------------
+
+Fixed. The 40 mV steps of VFB that the model reads were first run for
+100 ns. In the second run of ``.ci/run`` on a clean clone at commit 4e179e4
+the planted fault ``nlc_sink_threshold_wide``, whose sink edge lies at
+-48.2 mV, did not bring the sink to 10 uA within that window, the measure
+found nothing, and signoff counted the fault as caught because two of three
+runs of ``nlc_block`` gave no value, rather than by the moved band edge. Each
+step now runs for 600 ns. ``signoff sim signoff/mbarel.toml nlc_block
+--corner tt --samples 0`` on a patched copy then gives 104.8 ns for the
+sink and -48.2 mV for the sink edge, outside ``nlc_band_low``, and on the
+product it gives the same 83.0 and 79.0 ns as before.

@@ -59,7 +59,7 @@ Results
 .. include:: datasheet_table.rst
 
 The table is generated from the report of ``signoff run signoff/mbarel.toml``
-at commit ee1f6eb.
+at commit cf6bab5, the run of ``.ci/run`` on a clean clone.
 In that run the error amplifier and the NLC are simulated from their extracted
 layouts, and the bias, pass device, divider and output capacitor from their
 schematics. Each row gives the worst figure over the typical, slow and fast

@@ -286,5 +286,7 @@ law at 47.7 ns against 31.0 ns), and the model fitted to them undershoots by
 193.5 mV at tt against 224.7 mV on the transistors, and by 176.9 mV at slow
 against 213.0 mV, both over the model's own row of 150 mV. These figures
 come from ``signoff sim signoff/mbarel.toml model --corner CORNER --samples
-0`` on a copy with the patch applied, at commit 96aa07a. ``signoff run`` reruns ``model_undershoot`` at every corner on such
+0`` on a copy with the patch applied, at commit 96aa07a. In the fault run of
+``signoff run signoff/mbarel.toml`` in ``.ci/run`` at commit cf6bab5 the
+model undershoots by 176.9 to 219.3 mV over tt, slow and fast. ``signoff run`` reruns ``model_undershoot`` at every corner on such
 a copy and counts the fault as caught by that printed figure.

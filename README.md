@@ -29,7 +29,7 @@ Mbarel is an output-capacitorless low-dropout regulator on IHP SG13G2. It suppli
 
 ## Results
 
-The table below gives, for every row, the worst figure over the typical, slow and fast corners and the mismatch samples, with the corner or sample where it occurs, in signoff's own words. It is written by `tools/results_table.py` from `build/signoff/mbarel/report.json` of `signoff run signoff/mbarel.toml`, the run that CI makes. In that run the error amplifier and the correction circuit are simulated from their extracted layouts (wiring capacitance, no wire resistance), and the bias, divider, pass device and output capacitor from their schematics; signoff's own notes call each row's figure "on the schematic" because the regulator's top level is not drawn.
+The table below gives, for every row, the worst figure over the typical, slow and fast corners and the mismatch samples, with the corner or sample where it occurs, in signoff's own words. It is written by `tools/results_table.py` from `build/signoff/mbarel/report.json` of `signoff run signoff/mbarel.toml`, the run that CI makes, here the run of `.ci/run` on a clean clone at commit cf6bab5. In that run the error amplifier and the correction circuit are simulated from their extracted layouts (wiring capacitance, no wire resistance), and the bias, divider, pass device and output capacitor from their schematics; signoff's own notes call each row's figure "on the schematic" because the regulator's top level is not drawn.
 
 | Row | Worst figure over the corners and mismatch, with its limit | Result |
 |---|---|---|
@@ -50,9 +50,9 @@ The table below gives, for every row, the worst figure over the typical, slow an
 | iq_mismatch | 49.5861 uA (at most 80) at tt sample 4; 10 values from 43.306 to 49.586 | pass |
 | disabled_current | 0.022302 uA (at most 2) at fast | pass |
 | psr_100k | 31.9207 dB (at least 30) at slow; 3 values from 31.921 to 32.693 | pass |
-| model_agreement | 31.76 % (at most 20) at tt | fail |
+| model_agreement | 0.08361 % (at most 20) at tt | pass |
 | startup_charged_time | 3.749 us (at most 5) at slow vpre=1.1; 6 values from 0.5951 to 3.749 | pass |
-| startup_charged_peak | 1.234 V (at most 1.32) at fast vpre=0.6; 6 values from 1.199 to 1.234 | pass |
+| startup_charged_peak | 1.241 V (at most 1.32) at tt vpre=1.1; 6 values from 1.199 to 1.241 | pass |
 | nlc_band_low | -34.5913 mV (at least -40, at most -20) at tt; 3 values from -34.591 to -31.451 | pass |
 | nlc_band_high | 38.9605 mV (at least 20, at most 40) at fast; 3 values from 31.741 to 38.961 | pass |
 | nlc_band_low_mismatch | -38.0199 mV (at least -40, at most -20) at tt sample 4; 20 values from -38.02 to -24.305 | pass |
@@ -67,8 +67,8 @@ The table below gives, for every row, the worst figure over the typical, slow an
 | settle_after_fall_mismatch | 1.059 us (at most 2) at tt sample 7; 10 values from 0.3983 to 1.059 | pass |
 | hold_ripple | 0.05933 mV (at most 2) at fast iload=5e-05; 18 values from 0.0004815 to 0.05933 | pass |
 | hold_ripple_mismatch | 0.007204 mV (at most 2) at tt iload=0.0002 sample 8; 20 values from 0.0002939 to 0.007204 | pass |
-| model_undershoot | 98.88 mV (at most 150) at fast; 3 values from 76.03 to 98.88 | pass |
-| model_overshoot | 105.6 mV (at most 150) at fast; 3 values from 78.14 to 105.6 | pass |
+| model_undershoot | 135.2 mV (at most 150) at fast; 3 values from 113.6 to 135.2 | pass |
+| model_overshoot | 94.63 mV (at most 150) at fast; 3 values from 70.21 to 94.63 | pass |
 
 Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from its extracted layout.
 
@@ -82,9 +82,9 @@ Every block is at transistor level, with junction areas, and every row of the sp
 
 The figures in this section come from the `signoff run signoff/mbarel.toml` of the table above, with the two drawn blocks extracted. Undershoot and overshoot stay at or below 129.7 mV over the corners and with mismatch at tt and slow. The correction circuit's own rows on the source band edge under mismatch (40.2 mV in one of 20 samples), on the rest current under mismatch (two of 10 samples) and on the time to 100 uA (30 to 33 ns against 20 ns) are not met, and neither is the own row `phase_margin_firing`, which measures the loop while a branch conducts (2.9 to 11.4 degrees at 50 uA with the sink conducting); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts.
 
-The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In `signoff sim signoff/mbarel.toml model --corner CORNER --samples 0` at commit 8446553 the model undershoots by 125.8 mV at tt against the transistors' 125.9 mV (0.1 percent, against the specification's 20 percent), by 113.6 against 120.3 mV at slow and by 135.2 against 124.5 mV at fast. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
+The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In `signoff sim signoff/mbarel.toml model --corner CORNER --samples 0` at commit 8446553 the model undershoots by 125.8 mV at tt against the transistors' 125.9 mV (0.1 percent, against the specification's 20 percent), by 113.6 against 120.3 mV at slow and by 135.2 against 124.5 mV at fast, the same figures as in the CI run of the table above. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
 
-Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low`; the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row, where the model fitted to the weakened branch undershoots by 193.5 mV at tt and 176.9 mV at slow (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
+Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low` (-48.2 mV at tt); the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row, where the model fitted to the weakened branch undershoots by 176.9 to 219.3 mV over the corners in the CI run of the table above (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
 
 ## Use
 

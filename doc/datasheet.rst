@@ -169,7 +169,7 @@ transistors. You can use it for records that are too long for the
 transistors, such as a burst of load steps (``doc/burst.rst``). Its
 undershoot on the 50 uA to 5 mA step lies within 0.1 percent of the
 extracted transistors' at tt, and within 5.6 and 8.6 percent at slow and
-fast (``doc/model.rst``). On two steps that arrive 0.6 us apart it is
+fast, in the run of the table above (``doc/model.rst``). On two steps that arrive 0.6 us apart it is
 pessimistic, so treat the burst record as a bound.
 
 Curves

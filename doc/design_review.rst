@@ -195,7 +195,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - M1
      - high
      - Each model branch was a linear gain after a chain of poles. On the load step at tt it started about 10 ns before the transistors' branch and peaked low, so the model undershot by 85.9 mV against 125.9 mV, 31.8 percent apart. The transistors' output gate rests at 48 mV and climbs 0.55 V on the small difference of the gain stage's current and the bleed before the output device conducts, and the level path takes 83 ns to 10 uA on a 40 mV step of VFB.
-     - Each branch keeps its output gate as a node, charged against the bleed and read through the output device's law, and its level current passes a pole. The device law and the bleed come from ``nlc_gate``, the rest level, the rate at rest, the two times on the t² law and the step of VFB from ``nlc_block``. The model undershoots by 125.8 mV at tt (``doc/model.rst``).
+     - Each branch keeps its output gate as a node, charged against the bleed and read through the output device's law, and its level current passes a pole. The device law and the bleed come from ``nlc_gate``, the rest level, the rate at rest, the two times on the t² law and the step of VFB from ``nlc_block``. The model undershoots by 125.8 mV at tt against the extracted transistors' 125.9 mV in ``signoff run signoff/mbarel.toml`` of ``.ci/run`` at commit cf6bab5 (``doc/model.rst``).
      - ``model`` (``model_agreement`` at tt, ``model_undershoot`` and ``model_overshoot`` at every corner)
    * - M2
      - medium
@@ -215,7 +215,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - M5
      - medium
      - The planted fault ``nlc_sense_cap_small`` was caught at slow only because the model could no longer be fitted and printed nothing, not by a figure that moved.
-     - The model fitted to the weakened branch undershoots by 193.5 mV at tt and 176.9 mV at slow, over its own row of 150 mV, with the patch unchanged.
+     - The model fitted to the weakened branch undershoots by 176.9 to 219.3 mV over tt, slow and fast, over its own row of 150 mV, with the patch unchanged (model figures, fault run of ``signoff run signoff/mbarel.toml`` in ``.ci/run`` at commit cf6bab5).
      - the fault run of ``signoff run signoff/mbarel.toml`` (``model_undershoot``)
    * - M6
      - low

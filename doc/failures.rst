@@ -850,6 +850,8 @@ the planted fault ``nlc_sink_threshold_wide``, whose sink edge lies at
 found nothing, and signoff counted the fault as caught because two of three
 runs of ``nlc_block`` gave no value, rather than by the moved band edge. Each
 step now runs for 600 ns. ``signoff sim signoff/mbarel.toml nlc_block
---corner tt --samples 0`` on a patched copy then gives 104.8 ns for the
+--corner tt --samples 0`` with a 400 ns window on a patched copy of commit
+4e179e4 (extracted) gave 104.8 ns for the
 sink and -48.2 mV for the sink edge, outside ``nlc_band_low``, and on the
-product it gives the same 83.0 and 79.0 ns as before.
+product the same 83.0 and 79.0 ns as before. The fault run of ``.ci/run``
+at commit cf6bab5 then caught the fault by that edge.

@@ -309,7 +309,7 @@ def fit_nlc(params, figures, setting, vg_light):
         start[side + "_cz"] = 165e-15
         start[side + "_level_tau"] = 30e-9
     # Stop at 3 percent, because the source branch comes to about 2 percent of its figures and no closer.
-    values = fit.newton_blocks(lambda trial: nlc_runs({**params, **trial}, setting, vg_light), blocks, start,
+    values = fit.solve_blocks(lambda trial: nlc_runs({**params, **trial}, setting, vg_light), blocks, start,
                                targets, tolerance=0.03)
     # level_tau before tau, since both names end in _tau
     ranges = [("_level_tau", 0.1e-9, 500e-9), ("_tau", 0.1e-9, 200e-9), ("_cz", 10e-15, 5e-12), ("_kcs", 0, 1e-9)]
@@ -402,9 +402,12 @@ def main():
     for side, current in (("sink", sink), ("source", source)):
         params[side + "_fall"], params[side + "_knee"] = fit.fit_fall(LOAD_POINTS, current[1:] / current[0], LIGHT)
 
-    # amplifier from the loop gain of ea_fc_block
-    _, ea_figures = run_block("ea_fc_block", setting)
+    # output device law and bleed of each branch
     params.update(fit_gates(setting, nlc_figures))
+
+    # Fit the amplifier from ea_fc_block with the branches' rate paths off,
+    # so that its loop gain is its own.
+    _, ea_figures = run_block("ea_fc_block", setting)
     params.update({"ea_itail": 3e-6, "ea_adapt": 0.006, "ea_rout": 1e8, "sink_kcs": 0, "sink_tau": 5e-9,
                    "sink_cz": 165e-15, "sink_level_tau": 10e-9, "source_kcs": 0, "source_tau": 5e-9,
                    "source_cz": 165e-15, "source_level_tau": 10e-9})

@@ -191,7 +191,7 @@ def solve_increasing(function, target, low, high, tolerance=1e-6):
     return 0.5 * (low + high)
 
 
-def newton_blocks(evaluate, blocks, start, targets, tolerance=2e-3, limit=15, step=0.05):
+def solve_blocks(evaluate, blocks, start, targets, tolerance=2e-3, limit=15, step=0.05):
     """Positive values whose figures match targets, by Levenberg-Marquardt steps on logs
 
     blocks pairs each list of parameter names with the list of figure names

@@ -3,8 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// pass device law (EKV), shared by the pass device and its replicas
-`define PASS_CURRENT(vsg) (pass_is * pow(ln(1 + limexp(((vsg) - pass_vth) / (2 * pass_n * $vt))), 2))
+// EKV law of a MOS device on its gate drive, shared by the pass device, its
+// replicas and the correction branches' output devices
+`define EKV(v, scale, vth, slope) ((scale) * pow(ln(1 + limexp(((v) - (vth)) / (2 * (slope) * $vt))), 2))
+`define PASS_CURRENT(vsg) `EKV(vsg, pass_is, pass_vth, pass_n)
 
 // Internal state nodes carry currents as volts, 1 V per mA, so that a
 // microampere sits well above the simulator's voltage tolerance.
@@ -12,9 +14,6 @@
 
 // gain of a branch against pass current, as its split diode takes over
 `define FALL(fall, knee, current) (1 + (fall) * (current) / ((current) + (knee)))
-
-// output device of a branch, EKV law on its gate above its rail
-`define GATE_CURRENT(v, scale, vth, slope) ((scale) * pow(ln(1 + limexp(((v) - (vth)) / (2 * (slope) * $vt))), 2))
 
 module mbarel_ea(vin, vss, inp, inn, vg);
   inout vin, vss, inp, inn, vg;
@@ -187,7 +186,7 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
     // deficit, shift, before the output device conducts. The fitted
     // threshold is that of the output current, so the shift is added back.
     stage_rest = sink_bleed * (1 - limexp(-sink_rest / sink_bleed_knee))
-      + `GATE_CURRENT(sink_rest, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
+      + `EKV(sink_rest, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
     shift = sink_ratio * (sink_bleed - stage_rest);
     drive = (V(sink_level_out) + V(sink_rate)) / `SCALE - sink_threshold + shift;
     excess = 0.5 * (drive + sqrt(drive * drive + knee * knee));
@@ -196,12 +195,12 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
     vz = V(sink_gate);
     I(sink_gate) <+ sink_cz * ddt(vz) + sink_bleed * (1 - limexp(-vz / sink_bleed_knee)) - stage_rest - excess / sink_ratio;
     I(sink_gate) <+ `FALL(sink_fall, sink_knee, ireplica) / `FALL(sink_fall, sink_knee, rest_current)
-      * `GATE_CURRENT(vz, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
-    I(vg, vss) <+ `GATE_CURRENT(vz, sink_out_is, sink_out_vth, sink_out_n);
+      * `EKV(vz, sink_out_is, sink_out_vth, sink_out_n) / sink_ratio;
+    I(vg, vss) <+ `EKV(vz, sink_out_is, sink_out_vth, sink_out_n);
 
     // source branch, its gate counted down from VIN, off below its floor
     stage_rest = source_bleed * (1 - limexp(-source_rest / source_bleed_knee))
-      + `GATE_CURRENT(source_rest, source_out_is, source_out_vth, source_out_n) / source_ratio;
+      + `EKV(source_rest, source_out_is, source_out_vth, source_out_n) / source_ratio;
     shift = source_ratio * (source_bleed - stage_rest);
     drive = (V(source_level_out) + V(source_rate)) / `SCALE - source_threshold + shift;
     excess = 0.5 * (drive + sqrt(drive * drive + knee * knee));
@@ -211,8 +210,8 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
     I(source_gate) <+ source_cz * ddt(vz) + source_bleed * (1 - limexp(-vz / source_bleed_knee)) - stage_rest
       - excess / source_ratio;
     I(source_gate) <+ `FALL(source_fall, source_knee, ireplica) / `FALL(source_fall, source_knee, rest_current)
-      * `GATE_CURRENT(vz, source_out_is, source_out_vth, source_out_n) / source_ratio;
-    I(vin, vg) <+ `GATE_CURRENT(vz, source_out_is, source_out_vth, source_out_n);
+      * `EKV(vz, source_out_is, source_out_vth, source_out_n) / source_ratio;
+    I(vin, vg) <+ `EKV(vz, source_out_is, source_out_vth, source_out_n);
 
     // keeper holds the pass current near the source branch's floor
     I(vg, vss) <+ keeper * floor_share;

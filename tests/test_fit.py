@@ -134,14 +134,14 @@ def test_gate_law_with_a_bleed_that_never_saturates_fails(cases):
         fit.fit_gate(gate, force, out, fit.thermal_voltage(model_cases.GATE["temp"]))
 
 
-def test_newton_blocks_recovers_two_blocks():
+def test_solve_blocks_recovers_two_blocks():
     # figures of each block are products and quotients of its own values
     def evaluate(values):
         return {"p": values["a"] * values["b"], "q": values["a"] / values["b"] ** 2,
                 "r": values["c"] ** 2 * values["d"], "s": values["d"] / values["c"]}
 
     targets = {"p": 6.0, "q": 2.0 / 9.0, "r": 20.0, "s": 2.5}
-    values = fit.newton_blocks(evaluate, [(["a", "b"], ["p", "q"]), (["c", "d"], ["r", "s"])],
+    values = fit.solve_blocks(evaluate, [(["a", "b"], ["p", "q"]), (["c", "d"], ["r", "s"])],
                                {"a": 1.0, "b": 1.0, "c": 1.0, "d": 1.0}, targets, limit=40)
     assert values["a"] == pytest.approx(2.0, rel=5e-3)
     assert values["b"] == pytest.approx(3.0, rel=5e-3)
@@ -149,13 +149,13 @@ def test_newton_blocks_recovers_two_blocks():
     assert values["d"] == pytest.approx(5.0, rel=5e-3)
 
 
-def test_newton_blocks_unreachable_target_fails():
+def test_solve_blocks_unreachable_target_fails():
     # the figure stays within 1 to 2 whatever the value
     def evaluate(values):
         return {"p": 1 + values["a"] / (1 + values["a"])}
 
     with pytest.raises(fit.FitError):
-        fit.newton_blocks(evaluate, [(["a"], ["p"])], {"a": 1.0}, {"p": 3.0}, limit=10)
+        fit.solve_blocks(evaluate, [(["a"], ["p"])], {"a": 1.0}, {"p": 3.0}, limit=10)
 
 
 def divider_response(top, bottom, feedforward, shunt, frequency):

@@ -26,7 +26,61 @@ XCVCP VIN vcasp cap_cmim w=18u l=18u
 * shared input pair, weak inversion
 XMP1 a1 VFB tail tail sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 XMP2 a2 VREF tail tail sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XMT tail IB VIN VIN sg13_hv_pmos w=64u l=2u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ 8 units
+XMT tail IB VIN VIN sg13_hv_pmos w=61.76u l=2u ng=8 as=14.05p ad=11.73p ps=80.84u pd=64.8u $ 7.72 units: with the trim tail the loads still carry 8 units
+
+* Trim pair of the servo: it moves the pair's effective reference by steering
+* its small tail between the loads. vsv above VREF takes current out of a2 and
+* gives it to a1, so the loads balance at a higher VFB. At full steer the
+* reference has moved by the trim tail over the main pair's differential
+* transconductance, which bounds the servo's range.
+XMTT tailt IB VIN VIN sg13_hv_pmos w=2.24u l=2u as=0.7616p ad=0.7616p ps=5.16u pd=5.16u $ 0.28 unit: a range of about 8 mV of VOUT at tt and 11 at 85 C, within 12
+XMPT1 a1 VREF tailt tailt sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ weak inversion at the pair's current density, bulk at its own tail
+XMPT2 a2 vsv tailt tailt sg13_hv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMTTOFF tailt ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Servo: a weak-inversion nmos pair senses the loads' imbalance (a2 - a1)
+* and, through a pmos mirror and an nmos mirror, puts the difference of its
+* drain currents, at most its tail, into the servo capacitor at vsv. The
+* folded output keeps the pair's drains near VIN, so vsv may swing from VSS
+* to near VIN. With the trim pair this integrates the imbalance to
+* zero with a time constant of tens of microseconds.
+XCSV vsv VSS cap_cmim w=36.5u l=36.5u $ 2 pF: with the tail it sets the slew, so one load step moves the reference 1 mV of VFB or less
+XMSVA1 sp1 a1 sts VSS sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ 80 um2 against offset (1.1 mV of Vt each); weak inversion at 17 nA, near it with the boost
+XMSVA2 sp2 a2 sts VSS sg13_hv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMSVT sts vbn VSS VSS sg13_hv_nmos w=0.4u l=9.7u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ about 33 nA: with XCSV it sets the saturated slew of vsv, so one load step moves the reference 1 mV of VFB or less
+XMSVL1 sp1 sp1 VIN VIN sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 64 um2: each mirror adds its Vt mismatch to the offset; larger ones slowed the mirror poles enough to ring the slow loop
+XMSVL2 sp2 sp2 VIN VIN sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSVO2 vsv sp2 VIN VIN sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ sources the a2 side into vsv
+XMSVK VIN sp2 VIN VIN sg13_hv_pmos w=7.7u l=8u as=2.618p ad=2.618p ps=16.08u pd=16.08u $ gate charge on sp2 that cancels the charge sn1 gives up when the boost ends; without it the fast window's end moved vsv by 35 to 51 mV (1.4 to 2 mV of VFB)
+XMSVO1 sn1 sp1 VIN VIN sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSVN1 sn1 sn1 VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSVN2 vsv sn1 VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ sinks the a1 side from vsv
+
+* fast servo after arming: the timer's capacitor charges from a copied
+* fraction of the unit; until it reaches the NOR's low threshold, and only once
+* armed, fst adds a boost current to the sense pair's tail
+XMSVB sts vbn stb VSS sg13_hv_nmos w=9.6u l=2u as=3.264p ad=3.264p ps=19.88u pd=19.88u $ 4.8 units: a fast time constant near 0.5 us
+XMSVS stb fst VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFC tsv IB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/32 unit, as the hold timer
+XCF tsv VSS cap_cmim w=7.2u l=7.2u $ 78 fF: about 2 us to the NOR's threshold
+XMFR tsv armb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset until armed
+XMFP1 fsn tsv VIN VIN sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak, so the threshold sits near the nmos threshold at every supply
+XMFP2 fst armb fsn VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFN1 fst tsv VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against XMFP1
+XMFN2 fst armb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* preset: vsv at VREF while the arm latch is clear
+XMSVR1 vsv armb svr VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tens of kOhm at slow: vsv stays within 1 mV of VREF against the servo's 33 nA
+XMSVR2 svr en VREF VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens while disabled, so VREF feeds no current to the pull-down
+
+* the servo's nodes at a rail while disabled; tailt, tsv, fsn, fst and svr
+* are held by XMTTOFF, XMFR, XMFP1, XMFN2 and XMSVR1, since armb is high then
+XMSVOFF vsv ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSP1OFF sp1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSP2OFF sp2 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSN1OFF sn1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSTSOFF sts ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSTBOFF stb ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Diode loads and their copies are long nmos units (2u/8u, 0.3 V of
 * overdrive at 1 uA), so the level threshold matches to about 1 percent.
@@ -39,8 +93,8 @@ XMCC1 ws vcas s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 XCSS VSNS s1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMS1OFF s1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sink threshold at the diode node, 0.53 of the tail
-XMTHS ws IB VIN VIN sg13_hv_pmos w=34.0u l=2u ng=4 as=9.01p ad=6.46p ps=53.12u pd=35.52u $ 4.25 units
+* sink threshold at the diode node, 0.52 of the tail
+XMTHS ws IB VIN VIN sg13_hv_pmos w=33.36u l=2u ng=4 as=8.84p ad=6.338p ps=52.16u pd=34.88u $ 4.17 units
 XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, carries 0.2 uA to tens of uA
 XMKS ws vks VSS ws sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ takes the deficit, so ws never leaves its working level; own well
 
@@ -81,7 +135,7 @@ XMCKD ck ck VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * source branch input: threshold and rate at the cascode source, level copy at the diode
-XMTHR r1 IB VIN VIN sg13_hv_pmos w=30.4u l=2u ng=4 as=8.056p ad=5.776p ps=47.72u pd=31.92u $ 3.80 units, 0.475 of the tail
+XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.12u l=2u ng=4 as=8.247p ad=5.913p ps=48.8u pd=32.64u $ 3.89 units, 0.486 of the tail
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion

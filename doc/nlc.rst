@@ -12,7 +12,8 @@ or rising one. Everything is in ``cells/nlc.spice``.
 
 Level input
   A PMOS pair (80u/1u, bulk at the tail) compares VFB with VREF in weak
-  inversion on an 8 uA tail, a 1:8 copy of the 1 uA reference ``IB``. Its
+  inversion on a 7.72 uA tail, a copy of the 1 uA reference ``IB``; the
+  servo's trim pair (below) adds 0.28 uA, so the loads carry 8 uA. Its
   loads ``a1`` and ``a2`` are NMOS diodes of four 2u/8u units, at about
   0.3 V of overdrive, and two 1:1 copies of ``a1`` feed the branches. The
   VFB-side current moves about 19 nA per mV of VOUT at typical (21 at slow,
@@ -28,9 +29,9 @@ Rate input
   that node's own capacitance and move it instead.
 
 Threshold
-  The threshold is a PMOS copy of ``IB``: 4.25 units for the sink (it fires
-  once the VFB-side current passes about 0.53 of the tail) and 3.80 units for
-  the source. The tail and both thresholds come from the same 8u/2u units,
+  The threshold is a PMOS copy of ``IB``: 4.17 units for the sink (it fires
+  once the VFB-side current passes about 0.52 of the 8 units in the loads)
+  and 3.89 units for the source. The tail and both thresholds come from the same 8u/2u units,
   so a change of ``IB`` moves neither edge. The excess lands on a class-AB
   node (``ws``, ``wr``): a diode takes the surplus and a follower takes the
   deficit, their gates tied by a two-diode replica stack at 0.2 uA (sink) or
@@ -76,6 +77,109 @@ Disabled
   (the tail, ``s1``, ``r1``, the cascode sources, the split-diode nodes, the
   keeper and start-current stacks) has a small switch to its rail, so no
   simulator option is needed to find the first operating point.
+
+Servo
+-----
+
+The pair's operating point moves with the amplifier's offset and the load
+regulation, so a slow servo holds the pair's effective reference where the
+regulator actually sits, and the edges are measured from there.
+
+As built
+  ``XMP2`` stays on VREF. A trim pair (``XMPT1`` on VREF into ``a1``,
+  ``XMPT2`` on ``vsv`` into ``a2``, 6u/1u each) shares the loads on a tail of
+  0.28 units (``XMTT``), taken from the pair's 8 (``XMT`` is 7.72 units), so
+  raising ``vsv`` moves the reference up by at most 0.28 uA over the pair's
+  differential transconductance. A sense pair (``XMSVA1/2``, nmos 40u/2u on
+  ``a1`` and ``a2``, about 33 nA of tail from ``XMSVT``) drives ``vsv``
+  through pmos mirrors and one nmos mirror (8u/8u each), so that ``a2``
+  above ``a1`` raises ``vsv``; its drains stay near VIN and ``vsv`` (2 pF,
+  ``XCSV``) may swing from VSS to near VIN. The correction saturates at the
+  sense tail. While the arm latch is clear, ``XMSVR1/2`` tie ``vsv`` to VREF.
+  Once armed, a timer (``XMFC``, 1/32 unit into 78 fF, ``XCF``, and a NOR
+  with ``armb`` whose pmos is weak) holds ``fst`` high for about 2 us, and
+  ``XMSVB`` adds 4.8 units to the sense tail for that time. The end of that
+  boost lets the nmos mirror's gate fall about 0.2 V, and its charge would
+  pull ``vsv`` down by 35 to 51 mV (1.4 to 2 mV of VFB); the gate of
+  ``XMSVK`` on ``sp2`` returns an equal charge, and what is left is 1 to
+  2.5 mV of ``vsv``. While disabled every new node is held at a rail and the
+  block's disabled current is unchanged (``ioff_ua``).
+
+Sizes
+  The trim tail sets the range, which scales with absolute temperature: a
+  DC sweep of the trim law (schematic) gave 6.95 mV of VFB of full steer at
+  tt for 0.5 uA, so the brief's 0.5 uA would have allowed 14 mV of VOUT at
+  tt and 16 mV at 85 C. At 0.28 uA it is 8.3 mV at tt and 11.1 mV at fast.
+  The time constant and one step's move are tied: their product is the
+  sense pair's linear range referred to VFB, fixed by the pair and its
+  loads, 43 to 75 us mV of VOUT here. With the step held below 2 mV of
+  VOUT at the fast corner (1.77 mV) the slow time constant is 35 to 42 us,
+  not the 20 us aimed at, and the sense tail is 33 nA rather than 17 nA,
+  because the smaller trim tail lowers the trim gain. The thresholds were
+  re-centred to 4.17 and 3.89 units.
+
+Bench
+  ``nlc_block`` arms, lets the servo settle and then measures from 9 us.
+  Each edge is the 1 uA crossing on a ramp of VFB at 125 mV/us (25 mV in
+  0.2 us), VSNS still. The level path lags VFB by about 80 ns, so that
+  crossing lies about 20 mV of VOUT beyond the edge (``edge_lo_ramp_mv``,
+  ``edge_hi_ramp_mv``); each edge is crossed again at 62.5 mV/us from the
+  same history, and ``edge_lo_mv`` and ``edge_hi_mv`` are extrapolated to
+  zero rate, 2 e(62.5) - e(125). With the servo held still this came within
+  2 mV of a slow sweep at tt, slow and fast. The rest current is taken at
+  the settled point and 5 mV of VFB to either side, in windows under 1 us.
+  ``servo_fast_tau_us`` and the trim law's slope come from a run armed onto
+  VFB 1 mV high; ``servo_tau_us`` from a 1 mV step of VFB, three samples
+  5 us apart; ``servo_step_mv`` from 60 mV of VFB low for 1 us, through
+  ``vsv`` and the slope; ``servo_range_mv`` from an edge crossed right after
+  26 us of VFB 60 mV high or low. The transfer sweep records ``vsv``.
+
+Figures, from ``signoff sim`` of ``nlc_block`` at one corner each with a
+copy of ``signoff/mbarel.toml`` that simulates the NLC's schematic (the
+drawn cell lacks the servo), on the cells of the commit that added this
+section:
+
+====================================  ==========  ==========  ==========
+figure                                tt          slow        fast
+====================================  ==========  ==========  ==========
+band edge, sink (mV at VOUT)          -29.4       -29.3       -25.7
+band edge, source (mV at VOUT)        +29.7       +27.3       +32.4
+crossing at 125 mV/us, sink/source    -50.2/48.5  -49.9/45.9  -45.8/51.0
+rest current into VG (nA)             0.023       0.020       2.30
+slow time constant (us)               38.1        35.2        42.2
+fast time constant (us)               0.61        0.45        0.58
+fast window (us)                      1.87        2.12        1.92
+one step's move (mV at VOUT)          1.44        1.23        1.77
+range (mV at VOUT)                    8.3         7.3         11.1
+trim slope (mV of VFB per V)          40.2        42.0        40.0
+rate that fires sink/source (V/us)    0.86/0.86   0.89/0.82   0.70/0.86
+time to 100 uA, sink/source (ns)      27.2/26.8   26.4/25.5   27.0/28.8
+time to 10 uA on a 40 mV step (ns)    63.3/56.4   60.4/51.4   61.9/66.5
+====================================  ==========  ==========  ==========
+
+With 4 mismatch samples at tt the sink edge lay from -34.5 to -28.1 mV and
+the source edge from 23.6 to 33.4 mV, and the rest current stayed at or
+below 0.026 nA. In one of them the sense pair's offset was 5.2 mV at the
+loads (1.8 mV of VFB) and the NLC's own offsets used about 7 mV of the
+8.3 mV range, so its servo figures, read near the end of the trim law, are
+not meaningful. On the whole regulator at tt, with the NLC's schematic and
+the amplifier's extracted layout, ``load_step`` gave 100.7 mV of undershoot
+and 91.4 mV of overshoot (103.4 and 92.5 mV with the same configuration
+before the servo), ``iq`` 48.2 uA (47.7) and ``loop_ac`` 67.8 to 80.5
+degrees; ``settle_after_fall`` went from 0.38 to 0.65 us because the dip
+after the overshoot reaches 13.0 mV against the 12 mV band.
+
+Not met, or open
+  The slow time constant is about 38 us rather than 20 us (see Sizes). A
+  sustained overload winds ``vsv`` to a rail: after 100 us of VFB 100 mV low
+  at tt the reference sat at its limit, about 8 mV of VOUT low, and ``vsv``
+  climbed back at about 3 mV/us, so the reference stays at its limit for
+  over 100 us afterwards (within the 12 mV bound). A clamp of ``vsv`` a
+  little beyond the trim's steer would shorten this. The sense pair's
+  offset (about 2 mV at the loads, 0.7 mV of VFB, per sample) is as large
+  as the main pair's own. The drawn cell, ``layout/nlc.py`` and the
+  threshold fault's layout hunk do not have the servo yet, and the
+  extracted figures above predate it.
 
 Ports
 -----

@@ -27,8 +27,8 @@ SIZE = (6.4, 4.0)
 DPI = 100
 
 # window of the NLC record where VFB ramps from 60 mV below VREF to 60 mV above
-SWEEP_START = 15e-6
-SWEEP_STOP = 27e-6
+SWEEP_START = 57e-6
+SWEEP_STOP = 69e-6
 
 
 class PlotError(Exception):

@@ -3,6 +3,8 @@
 import os
 import re
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -21,13 +23,15 @@ def subckt_body(path, name):
     raise AssertionError(f"no subcircuit {name} in {path}")
 
 
-def test_firing_regulator_follows_the_product():
-    # firing.sp copies the regulator, because the correction circuit's reference
-    # and gate pin must be separate there; a change to the product must reach it
+@pytest.mark.parametrize("deck", ["benches/firing.sp", "benches/rest_vg.sp"])
+def test_split_regulator_follows_the_product(deck):
+    # firing.sp and rest_vg.sp copy the regulator, because the correction
+    # circuit's reference and gate pin must be separate there; a change to the
+    # product must reach them
     product = subckt_body("cells/mbarel.spice", "mbarel")
     expected = [line.replace("XNLC VIN VSS VREF VFB VSNS VG ", "XNLC VIN VSS VREFN VFB VSNS VGN ") for line in product]
     expected.insert(expected.index("XNLC VIN VSS VREFN VFB VSNS VGN IB_NLC ENB nlc") + 1, "VNLC VGN VG 0")
-    assert subckt_body("benches/firing.sp", "mbarel_split") == expected
+    assert subckt_body(deck, "mbarel_split") == expected
 
 
 def capacitor_units(path, pattern):

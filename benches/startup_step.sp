@@ -48,6 +48,7 @@ if within le 0 or armed le 0 or bias lt 0.5 or settled lt 1.176 or settled gt 1.
 end
 let lead = (within - armed) * 1e9
 echo "arm_lead_ns = $&lead"
+meas tran arm_vout_v find v(vout) when armlevel=0 rise=1
 set settled_v = $&settled
 set within_v = $&within
 

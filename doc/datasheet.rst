@@ -100,6 +100,16 @@ one.
      - As ``regulate``, with VOUT held at 0 V, 0.6 V or 1.1 V through 1 Ohm
        until 1 ns, so the starting level holds whichever way the operating
        point is found.
+   * - ``startup_step``
+     - VREF through 10 kOhm, VSNS joined to VOUT
+     - As ``startup`` from 0 V at 50 uA. A second run repeats the start with
+       the load step beginning at the moment the first run's VOUT reached
+       1.176 V.
+   * - ``rest_vg``
+     - VREF through 10 kOhm to both the amplifier and the NLC, VSNS joined
+       to VOUT, the NLC's gate current on its own pin as in ``firing``
+     - As ``regulate``, with ``settle`` (30 us) at each load before the
+       current is read.
    * - ``load_step``, ``hold``
      - VREF through 10 kOhm, VSNS joined to VOUT
      - Power-up transient by ``optran`` (no Newton iteration or stepping,

@@ -150,8 +150,8 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R20
      - medium
      - At ff and 3.0 V with VOUT at 1.1 V at enable, VFB starts at 1.1 V and falls through the band 0.35 to 0.44 us later. A latch that sets on any entry would release the sink onto an output that is 100 mV low.
-     - The latch sets only after the hold of 2.19 us at tt (S1), and only while the sink side is idle, so VFB has to be inside the band, reached from below.
-     - ``startup_charged`` from 1.1 V and 0.6 V at every corner (own rows)
+     - The latch sets on the way up, when a comparator of its own reads VFB near VREF after it and the sink-side detector have both read a low output, so VFB that falls through the band sets nothing. An output never seen low is armed once the hold of 2.19 us at tt (S1) has run out and the sink side is idle.
+     - ``startup_charged`` from 1.1 V and 0.6 V at every corner (own rows); ``startup_step`` (own row ``startup_step_undershoot``), which needs the latch armed before the output is up
    * - N1
      - high
      - Once a branch conducts at 5 mA, the rate path acts like a Miller capacitor of K Cs behind the 9 ns pole of the sense node. With 25 mS in the pass device the crossover lands between 87 and 274 MHz, where that pole alone leaves 14 to 25 degrees, and a 4 mV ripple at 40 MHz already exceeds the rate threshold.

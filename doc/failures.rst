@@ -855,3 +855,37 @@ step now runs for 600 ns. ``signoff sim signoff/mbarel.toml nlc_block
 sink and -48.2 mV for the sink edge, outside ``nlc_band_low``, and on the
 product the same 83.0 and 79.0 ns as before. The fault run of ``.ci/run``
 at commit cf6bab5 then caught the fault by that edge.
+
+Sink branch still held at a load step just after start-up
+----------------------------------------------------------
+
+Fixed. A 50 uA to 5 mA step with 200 ns edges that begins as soon as VOUT
+first reaches 1.176 V after enable (``startup_step``) undershot by 266.3 mV
+at the slow corner and 217.1 mV at tt, against 63.1 mV at fast, with the
+latch armed 521 ns, 379 ns and 350 ns after that moment (``signoff sim
+signoff/mbarel.toml startup_step --corner CORNER --samples 0`` at commit
+aa8508d, whose layout/nlc.py still draws the earlier circuit, so these are
+the earlier circuit, extracted). On the schematic of that circuit (a copy of
+signoff/mbarel.toml that simulates cells/nlc.spice of 09cdf6f, the same
+bench) the step gave 118.0 to 125.6 mV, but the latch still armed 2.6 ns
+after that moment at tt and 52.4 ns after it at fast.
+
+Cause: the latch was set once the hold had run out and the sink-side
+detector read idle, and both come late. The hold is longest at the slow
+corner, where ``IB`` is low and the capacitors are large (2.43 us from
+enable in ``nlc_block`` against 2.19 us at tt, extracted), and in the
+regulator it ran out after the output had come up about 3.1 us after enable.
+The detector reads the copies of the pair's load node, which lags VFB by
+tens of nanoseconds on a ramp of 1 to 4 V/us, and the detector node itself
+swings over most of the supply on a fraction of a microampere, so it went
+idle only once the output had come up. While the latch is clear the sink's
+output gate is held at ground, so the step met only the amplifier and the
+source branch.
+
+Fix: a comparator of its own on VFB against VREF sets the latch on the way
+up, once a second latch has recorded a low output from both detectors, and
+the hold with an idle sink only arms an output that was never seen low
+(``doc/nlc.rst``). On the schematic at aa8508d the latch now arms 149, 285
+and 48 ns before VOUT reaches 1.176 V at tt, slow and fast, and the step
+undershoots by 120.2, 120.5 and 74.8 mV. The extracted figures await the
+redrawn layout.

@@ -62,20 +62,41 @@ Clamps and keeper
   amplifier's pull-up once armed.
 
 Arm latch and start current
-  The latch, cleared by ENB, is set once a hold of 2.19 us from enable at tt
-  (``hold_us`` of ``nlc_block`` in ``signoff sim signoff/mbarel.toml nlc_block
-  --corner tt --samples 0`` at 66bae36, extracted) has passed and the sink
-  side of the pair is not beyond its edge. Until then
-  ``zs`` is held at ground, and an 8 uA start current sinks from VG while the
-  sink-side detector (half of the sink-side current against 2.6 units) shows
-  VOUT more than about 60 mV below regulation. The source branch is live
-  from enable, so its rate input brakes the start ramp near the top.
+  Until the latch is set, ``zs`` is held at ground, and an 8 uA start current
+  sinks from VG while the sink-side detector (half of the sink-side current
+  against 2.6 units) shows VOUT more than about 60 mV below regulation. The
+  source branch is live from enable, so its rate input brakes the start ramp
+  near the top. The latch is cleared by ENB.
+
+Arm detector
+  The latch is set on the way up by a comparator of its own, which compares
+  VFB with VREF on a 4 uA tail. Its VREF side is three times as wide as its
+  VFB side, so it reads the output as near well short of regulation and can
+  lead the start ramp, which reaches 4 V/us at the fast corner. A second
+  latch (``seen``) records that this comparator and the sink-side detector
+  have both read a low output since enable, and the arm latch is set when the
+  comparator next reads the output as near. VFB that falls through the band
+  from a partly charged output therefore sets nothing, because the output
+  has not yet been seen low. An output that is never seen low is armed, as
+  before, once the hold has run out and the sink-side detector reads idle.
+  The hold is 2.19 us from enable at tt (``hold_us`` of ``nlc_block`` in
+  ``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0`` at
+  66bae36, extracted). The comparator's tail is cut once armed, so it draws
+  nothing in regulation.
+
+  The comparator's output ``far`` rises slowly, on 0.5 uA. The ``seen``
+  latch takes it through a late inverter with a weak NMOS, and the set gate
+  through a wide NMOS, so the set gate reads ``far`` as high before ``seen``
+  can set. Otherwise both latches could set together while VFB falls
+  through the band. Keep the wiring of ``near`` and
+  ``far`` short, since its capacitance delays the arming at the fast corner.
 
 Disabled
   Every reference is pulled to its off rail, and every inner node of a stack
   (the tail, ``s1``, ``r1``, the cascode sources, the split-diode nodes, the
-  keeper and start-current stacks) has a small switch to its rail, so no
-  simulator option is needed to find the first operating point.
+  keeper and start-current stacks, the arm detector and the logic stacks)
+  has a small switch to its rail, so no simulator option is needed to find
+  the first operating point.
 
 Ports
 -----
@@ -153,6 +174,43 @@ or below 129.7 mV and 107.5 mV. With every branch idle, ``loop_ac`` gives
 after a 1 mA kick at every load from 50 uA to 5 mA. The schematic run at
 bcab2f8 gave an undershoot of 104.3 to 108.9 mV: the drawn wiring adds about
 16 mV.
+
+Arming
+~~~~~~
+
+The drawn layout (see Layout below) predates the arm detector, so these
+figures come from the schematic of the correction circuit. They were
+run with a copy of ``signoff/mbarel.toml`` from which the ``[[cell]]`` entry
+of nlc is left out, so that the amplifier stays extracted, as ``signoff sim
+COPY BENCH --corner CORNER --samples 0``. ``startup_step`` ran at commit
+aa8508d, the other benches at b00f171, whose circuit is the same.
+``startup_step`` powers the regulator up at 50 uA from a discharged output,
+then repeats the start with a 50 uA to 5 mA step in 200 ns that begins
+when VOUT first reaches 1.176 V.
+
+==========================================  =============  =============  =============
+figure                                      tt             slow           fast
+==========================================  =============  =============  =============
+armed before VOUT reaches 1.176 V (ns)      149            285            48
+VOUT when armed (V)                         1.006          1.020          1.027
+undershoot of the step at 1.176 V (mV)      120.2          120.5          74.8
+``startup`` time, 50 uA / 5 mA (us)         2.23 / 2.03    3.16 / 3.28    0.91 / 0.86
+``startup`` peak, 50 uA / 5 mA (V)          1.199 / 1.194  1.202 / 1.194  1.236 / 1.209
+``startup_charged`` time, 0.6 / 1.1 V (us)  1.68 / 1.53    2.76 / 2.88    0.60 / 0.59
+``startup_charged`` peak, 0.6 / 1.1 V (V)   1.199 / 1.199  1.199 / 1.199  1.205 / 1.231
+``rest_vg``, larger of 50 uA, 5 mA (nA)     0.064          0.046          not run
+==========================================  =============  =============  =============
+
+The detector sets the latch about 180 to 190 mV below regulation on the
+start ramp. There the sink's rate input, read from the rising output,
+offsets most of its level input, so the sink takes over from the start
+current rather than flooding the gate, and the start-up peaks stay at or
+below 1.236 V. ``iq`` at tt gives 47.7 uA,
+unchanged, since the detector is off once armed. Three mismatch samples of
+``rest_vg`` at tt gave 0.049 to 0.062 nA. The regulator's own operating
+point is reached by a power-up of 30 us (``settle`` at the top of
+``benches/rest_vg.sp``), and the current is averaged over the last 2 us of
+each load.
 
 Budgets not met
 ---------------

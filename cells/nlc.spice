@@ -141,12 +141,13 @@ XMHKN hd_n hold VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 * Arm detector: VFB against VREF. It trips on the way up well below
 * regulation, because the start ramp reaches 4 V/us at the fast corner, and
 * its tail is cut once armed.
-XMAT detect_switch IB VIN VIN sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 uA, for speed: it must lead the ramp by tens of ns through drawn wiring
-XMAS detect_tail arm detect_switch VIN sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAS detect_switch arm VIN VIN sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAT detect_tail IB detect_switch VIN sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 uA, for speed: it must lead the ramp by tens of ns through drawn wiring
 XMAF detect_diode VFB detect_tail detect_tail sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMAR near VREF detect_tail detect_tail sg13_hv_pmos w=12u l=1u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u $ three times XMAF: trips about 190 mV of VOUT below regulation
 XMAL1 detect_diode detect_diode VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAL2 near detect_diode VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMADOFF detect_diode ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMATOFF detect_tail ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMANOFF near ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMANARM near arm VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak: lets near down slowly once armed, so XMAR does not kick VREF

@@ -139,8 +139,8 @@ XMHKP hd_n hold VIN VIN sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1
 XMHKN hd_n hold VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Arm detector: VFB against VREF. It trips on the way up well below
-* regulation, because the start ramp reaches 4 V/us at the fast corner, and
-* its tail is cut once armed.
+* regulation, because the start ramp reaches 4 V/us at the fast corner. Once
+* armed its currents are cut and far is held low.
 XMAS detect_switch arm VIN VIN sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMAT detect_tail IB detect_switch VIN sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ 4 uA, for speed: it must lead the ramp by tens of ns through drawn wiring
 XMAF detect_diode VFB detect_tail detect_tail sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -152,8 +152,10 @@ XMATOFF detect_tail ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps
 XMANOFF near ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMANARM near arm VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak: lets near down slowly once armed, so XMAR does not kick VREF
 XMAFN far near VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAFP far IB VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.5 uA: near only reaches the detector's tail, not VIN
+XMAFS far_source arm VIN VIN sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAFP far IB far_source VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.5 uA: near only reaches the detector's tail, not VIN
 XMAFOFF far ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAFARM far arm VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds far low once armed, so that cutting the tail cannot pulse the set gate
 
 * far, delayed
 XMALP1 near_late far VIN VIN sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -885,7 +885,23 @@ source branch.
 Fix: a comparator of its own on VFB against VREF sets the latch on the way
 up, once a second latch has recorded a low output from both detectors, and
 the hold with an idle sink only arms an output that was never seen low
-(``doc/nlc.rst``). On the schematic at aa8508d the latch now arms 149, 285
-and 48 ns before VOUT reaches 1.176 V at tt, slow and fast, and the step
-undershoots by 120.2, 120.5 and 74.8 mV. The extracted figures await the
+(``doc/nlc.rst``). On the schematic at 6b2da33 the latch now arms 183, 300
+and 65 ns before VOUT reaches 1.176 V at tt, slow and fast, and the step
+undershoots by 121.4, 119.3 and 71.3 mV. The extracted figures await the
 redrawn layout.
+
+The first forms of the comparator each stopped one bench on "timestep too
+small" (``signoff sim`` with the schematic copy of the configuration). With
+a strong pull-down on near at arming, ``disabled`` stopped at fast just
+before the latch armed (commit d46cfbd). With its tail switch below the tail
+source the switch node sat between two devices that were both off while
+disabled, and its diode node was held only by its own leakage, so the
+disabled operating point of ``startup_charged`` from 1.1 V failed at tt
+(commit 599c527). With the tail cut at arming, far rose again within a few
+nanoseconds and sent a short pulse into the set gate while the latch was
+still settling, and ``iq`` at tt stopped at that moment (commit 292cdfc).
+The pull-down on near is now weak, the switch sits on the VIN side of the
+tail, the diode node has a switch of its own, and far is held low from
+arming while its pull-up is cut. At 6b2da33 ``startup``, ``startup_charged``
+and ``startup_step`` ran at tt, slow and fast, ``rest_vg`` at tt and slow,
+``iq`` at tt and ``disabled`` at fast, each without a stop.

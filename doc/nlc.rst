@@ -81,8 +81,10 @@ Arm detector
   before, once the hold has run out and the sink-side detector reads idle.
   The hold is 2.19 us from enable at tt (``hold_us`` of ``nlc_block`` in
   ``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0`` at
-  66bae36, extracted). The comparator's tail is cut once armed, so it draws
-  nothing in regulation.
+  66bae36, extracted). Once armed, the comparator's tail and the 0.5 uA
+  pull-up of its output ``far`` are cut and ``far`` is held low, so the
+  detector draws nothing in regulation and cannot pulse the set gate as it
+  turns off.
 
   The comparator's output ``far`` rises slowly, on 0.5 uA. The ``seen``
   latch takes it through a late inverter with a weak NMOS, and the set gate
@@ -179,38 +181,37 @@ Arming
 ~~~~~~
 
 The drawn layout (see Layout below) predates the arm detector, so these
-figures come from the schematic of the correction circuit. They were
-run with a copy of ``signoff/mbarel.toml`` from which the ``[[cell]]`` entry
-of nlc is left out, so that the amplifier stays extracted, as ``signoff sim
-COPY BENCH --corner CORNER --samples 0``. ``startup_step`` ran at commit
-aa8508d, the other benches at b00f171, whose circuit is the same.
+figures come from the schematic of the correction circuit. They were run at
+commit 6b2da33 with a copy of ``signoff/mbarel.toml`` from which the
+``[[cell]]`` entry of nlc is left out, so that the amplifier stays
+extracted, as ``signoff sim COPY BENCH --corner CORNER --samples 0``.
 ``startup_step`` powers the regulator up at 50 uA from a discharged output,
-then repeats the start with a 50 uA to 5 mA step in 200 ns that begins
-when VOUT first reaches 1.176 V.
+then repeats the start with a 50 uA to 5 mA step in 200 ns that begins when
+VOUT first reaches 1.176 V.
 
 ==========================================  =============  =============  =============
 figure                                      tt             slow           fast
 ==========================================  =============  =============  =============
-armed before VOUT reaches 1.176 V (ns)      149            285            48
-VOUT when armed (V)                         1.006          1.020          1.027
-undershoot of the step at 1.176 V (mV)      120.2          120.5          74.8
-``startup`` time, 50 uA / 5 mA (us)         2.23 / 2.03    3.16 / 3.28    0.91 / 0.86
-``startup`` peak, 50 uA / 5 mA (V)          1.199 / 1.194  1.202 / 1.194  1.236 / 1.209
-``startup_charged`` time, 0.6 / 1.1 V (us)  1.68 / 1.53    2.76 / 2.88    0.60 / 0.59
-``startup_charged`` peak, 0.6 / 1.1 V (V)   1.199 / 1.199  1.199 / 1.199  1.205 / 1.231
+armed before VOUT reaches 1.176 V (ns)      183            300            65
+VOUT when armed (V)                         1.016          1.029          1.036
+undershoot of the step at 1.176 V (mV)      121.4          119.3          71.3
+``startup`` time, 50 uA / 5 mA (us)         1.88 / 2.03    3.18 / 3.28    0.92 / 0.87
+``startup`` peak, 50 uA / 5 mA (V)          1.202 / 1.194  1.202 / 1.194  1.231 / 1.204
+``startup_charged`` time, 0.6 / 1.1 V (us)  1.71 / 1.54    2.73 / 2.54    0.62 / 0.53
+``startup_charged`` peak, 0.6 / 1.1 V (V)   1.199 / 1.199  1.199 / 1.199  1.203 / 1.218
 ``rest_vg``, larger of 50 uA, 5 mA (nA)     0.064          0.046          not run
 ==========================================  =============  =============  =============
 
-The detector sets the latch about 180 to 190 mV below regulation on the
+The detector sets the latch about 170 to 185 mV below regulation on the
 start ramp. There the sink's rate input, read from the rising output,
 offsets most of its level input, so the sink takes over from the start
 current rather than flooding the gate, and the start-up peaks stay at or
-below 1.236 V. ``iq`` at tt gives 47.7 uA,
-unchanged, since the detector is off once armed. Three mismatch samples of
-``rest_vg`` at tt gave 0.049 to 0.062 nA. The regulator's own operating
-point is reached by a power-up of 30 us (``settle`` at the top of
-``benches/rest_vg.sp``), and the current is averaged over the last 2 us of
-each load.
+below 1.231 V. ``iq`` at tt gives 47.7 uA, as before, since the detector is
+off once armed, and ``disabled`` at fast gives 0.023 uA. Three mismatch
+samples of ``rest_vg`` at tt gave 0.049 to 0.062 nA. ``rest_vg`` reaches the
+regulator's own operating point by a power-up of 30 us at each load
+(``settle`` at the top of ``benches/rest_vg.sp``), and averages the current
+over the last 2 us of each load.
 
 Budgets not met
 ---------------

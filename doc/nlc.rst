@@ -90,8 +90,8 @@ Arm detector
   latch takes it through a late inverter with a weak NMOS, and the set gate
   through a wide NMOS, so the set gate reads ``far`` as high before ``seen``
   can set. Otherwise both latches could set together while VFB falls
-  through the band. Keep the wiring of ``near`` and
-  ``far`` short, since its capacitance delays the arming at the fast corner.
+  through the band. Keep the wiring of ``near`` and ``far`` short, since
+  their capacitance delays the arming at the fast corner.
 
 Disabled
   Every reference is pulled to its off rail, and every inner node of a stack

@@ -855,3 +855,53 @@ step now runs for 600 ns. ``signoff sim signoff/mbarel.toml nlc_block
 sink and -48.2 mV for the sink edge, outside ``nlc_band_low``, and on the
 product the same 83.0 and 79.0 ns as before. The fault run of ``.ci/run``
 at commit cf6bab5 then caught the fault by that edge.
+
+Sink branch still held at a load step just after start-up
+----------------------------------------------------------
+
+Fixed. A 50 uA to 5 mA step with 200 ns edges that begins as soon as VOUT
+first reaches 1.176 V after enable (``startup_step``) undershot by 266.3 mV
+at the slow corner and 217.1 mV at tt, against 63.1 mV at fast, with the
+latch armed 521 ns, 379 ns and 350 ns after that moment (``signoff sim
+signoff/mbarel.toml startup_step --corner CORNER --samples 0`` at commit
+aa8508d, whose layout/nlc.py still draws the earlier circuit, so these are
+the earlier circuit, extracted). On the schematic of that circuit (a copy of
+signoff/mbarel.toml that simulates cells/nlc.spice of 09cdf6f, the same
+bench) the step gave 118.0 to 125.6 mV, but the latch still armed 2.6 ns
+after that moment at tt and 52.4 ns after it at fast.
+
+Cause: the latch was set once the hold had run out and the sink-side
+detector read idle, and both come late. The hold is longest at the slow
+corner, where ``IB`` is low and the capacitors are large (2.43 us from
+enable in ``nlc_block`` against 2.19 us at tt, extracted), and in the
+regulator it ran out after the output had come up about 3.1 us after enable.
+The detector reads the copies of the pair's load node, which lags VFB by
+tens of nanoseconds on a ramp of 1 to 4 V/us, and the detector node itself
+swings over most of the supply on a fraction of a microampere, so it went
+idle only once the output had come up. While the latch is clear the sink's
+output gate is held at ground, so the step met only the amplifier and the
+source branch.
+
+Fix: a comparator of its own on VFB against VREF sets the latch on the way
+up, once a second latch has recorded a low output from both detectors, and
+the hold with an idle sink only arms an output that was never seen low
+(``doc/nlc.rst``). On the schematic at 6b2da33 the latch now arms 183, 300
+and 65 ns before VOUT reaches 1.176 V at tt, slow and fast, and the step
+undershoots by 121.4, 119.3 and 71.3 mV. The extracted figures await the
+redrawn layout.
+
+The first forms of the comparator each stopped one bench on "timestep too
+small" (``signoff sim`` with the schematic copy of the configuration). With
+a strong pull-down on near at arming, ``disabled`` stopped at fast just
+before the latch armed (commit d46cfbd). With its tail switch below the tail
+source the switch node sat between two devices that were both off while
+disabled, and its diode node was held only by its own leakage, so the
+disabled operating point of ``startup_charged`` from 1.1 V failed at tt
+(commit 599c527). With the tail cut at arming, far rose again within a few
+nanoseconds and sent a short pulse into the set gate while the latch was
+still settling, and ``iq`` at tt stopped at that moment (commit 292cdfc).
+The pull-down on near is now weak, the switch sits on the VIN side of the
+tail, the diode node has a switch of its own, and far is held low from
+arming while its pull-up is cut. At 6b2da33 ``startup``, ``startup_charged``
+and ``startup_step`` ran at tt, slow and fast, ``rest_vg`` at tt and slow,
+``iq`` at tt and ``disabled`` at fast, each without a stop.

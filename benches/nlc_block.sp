@@ -8,14 +8,14 @@ VREF vref 0 0.6
 * VFB: offset program, or the divider in the rate runs. Each run arms
 * alike (VFB 40 mV low, then at VREF) and lets the servo settle until 9 us.
 * The main run then takes the lower edge on a fast ramp, the rest current at
-* VREF and 5 mV to either side (windows under 1 us, so that the servo
+* VREF and 10 mV to either side (windows under 1 us, so that the servo
 * hardly moves), one saturating imbalance of a load step's size (60 mV low
 * for 1 us) at 13 us and a 1 mV step within the servo's linear range at
 * 19 us. From 37 us VFB sweeps from 260 mV below VREF to 260 mV above at
 * 10 mV/us, far enough for both branches to saturate, for the model's level
 * fit; the servo moves during that sweep, so the record carries vsv.
-VOFS ofs 0 pwl(0 -0.04 4u -0.04 4.5u 0 9u 0 9.32u -0.04 9.4u -0.04 9.5u 0 9.6u 0 9.7u -0.005 10.5u -0.005
-+ 10.6u 0.005 11.5u 0.005 11.6u 0 13u 0 13.01u -0.06 14u -0.06 14.01u 0 19u 0 19.01u 0.001 33u 0.001
+VOFS ofs 0 pwl(0 -0.04 4u -0.04 4.5u 0 9u 0 9.32u -0.04 9.4u -0.04 9.5u 0 9.6u 0 9.7u -0.01 10.5u -0.01
++ 10.6u 0.01 11.5u 0.01 11.6u 0 13u 0 13.01u -0.06 14u -0.06 14.01u 0 19u 0 19.01u 0.001 33u 0.001
 + 37u -0.26 89u 0.26)
 VLAW law 0 0
 BFB vfbs 0 V = (1 - v(law)) * (v(vref) + v(ofs)) + v(law) * v(vdiv)

@@ -7,7 +7,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 JOBS ?= 4
 
-.PHONY: sim blocks test check-measure check-cells signoff pending crossings layout layout-image model burst plots clean
+.PHONY: sim blocks test check-measure check-cells signoff pending crossings layout layout-image model burst overload plots clean
 
 # every bench at the typical corner, one table
 sim: layout model
@@ -73,6 +73,13 @@ build/model/mbarel.osdi: model/mbarel.va
 
 # Long burst record on the model, fitted at tt, outside CI. The fit is kept
 # even where a model row misses, so signoff's exit code is not used here.
+# overload of 100 us at 5 mA and its release, at OVERLOAD_CORNERS
+OVERLOAD_CORNERS ?= tt slow
+overload: layout model
+	@for corner in $(OVERLOAD_CORNERS); do \
+	  signoff sim runs/overload.toml overload --corner $$corner --samples 0 --out build/signoff/overload.$$corner || exit 1; \
+	done
+
 burst: model
 	-signoff sim signoff/mbarel.toml model --corner tt --samples 0
 	$(PYTHON) model/burst.py build/signoff/mbarel.sim.model/spec/model/tt/params.spice

@@ -27,6 +27,9 @@ LOAD_POINTS = (0.2e-3, 0.5e-3, 1e-3, 2e-3)
 LOAD_NAMES = {50e-6: "50u", 0.2e-3: "200u", 0.5e-3: "500u", 1e-3: "1m", 2e-3: "2m"}
 # rising transfer sweep of benches/nlc_block.sp, VFB from 260 mV below VREF to 260 mV above
 SWEEP = (37e-6, 89e-6)
+# enable of benches/nlc_block.sp and the servo's step there, as output error and its length
+ENABLE = 2e-6
+SERVO_STEP = (0.12, 1e-6)
 
 
 class SimulationError(Exception):
@@ -390,9 +393,21 @@ def main():
 
     # correction circuit: level from the transfer sweep, rate and delay from its timing runs
     folder, nlc_figures = run_block("nlc_block", setting)
+    tau_us, fast_us, window_us, step_mv, range_mv, arm_us = fit.require(
+        nlc_figures, ["servo_tau_us", "servo_fast_tau_us", "servo_fast_us", "servo_step_mv", "servo_range_mv",
+                      "tarm_us"], "nlc_block")
+    params["servo_tau"], params["servo_width"], params["servo_range"] = fit.fit_servo(
+        tau_us * 1e-6, step_mv * 1e-3, range_mv * 1e-3, *SERVO_STEP)
+
+    # Take the servo's move out of the sweep, integrated from arming as the model's servo would
+    # follow the record, so that the level law is read against the reference the pair saw.
     table = measure.read_table(os.path.join(folder, "nlc_transfer.txt"))
+    armed = ENABLE + arm_us * 1e-6
+    raw = table["d"] / params["div_beta"]
+    trim = fit.servo_reference(table["time"], raw, params["servo_tau"], params["servo_width"], params["servo_range"],
+                               armed, fast_us * 1e-6, armed + window_us * 1e-6)
     sweep = (table["time"] > SWEEP[0]) & (table["time"] < SWEEP[1])
-    error, current = table["d"][sweep] / params["div_beta"], table["inet"][sweep]
+    error, current = (raw - trim)[sweep], table["inet"][sweep]
     for side, sign in (("sink", -1), ("source", 1)):
         level, width, threshold = fit.fit_level(sign * error, sign * current)
         params.update({side + "_level": level, side + "_width": width, side + "_threshold": threshold})

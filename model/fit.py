@@ -99,6 +99,38 @@ def fit_level(error, current, floor=5e-6):
     return float(level), float(width), float(threshold)
 
 
+def fit_servo(tau, step, reach, amplitude, duration):
+    """Time constant, saturation width and range of the NLC's servo, all errors referred to VOUT
+
+    step is the reference's move after an error of amplitude held for duration, which the
+    model's law gives as duration/tau * width * tanh(amplitude/width)."""
+    if tau <= 0 or reach <= 0 or step <= 0 or amplitude <= 0 or duration <= 0:
+        raise FitError(f"servo figures tau {tau:.3g} s, step {step:.3g} V, range {reach:.3g} V cannot be fitted")
+    target = step * tau / duration
+    if target >= amplitude:
+        raise FitError(f"servo step of {step:.3g} V in {duration:.3g} s is faster than its time constant allows")
+    width = solve_increasing(lambda w: w * math.tanh(amplitude / w), target, 1e-6, 1e3, tolerance=1e-9)
+    return tau, width, reach
+
+
+def servo_reference(time, error, tau, width, reach, start, fast_tau=None, fast_until=None):
+    """Reference move of the model's servo along a record of the output error, from rest at start
+
+    The state is integrated as in model/mbarel.va, with fast_tau in place of tau until fast_until."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    state, trim = 0.0, np.zeros_like(time)
+    for k in range(1, len(time)):
+        if time[k] <= start:
+            continue
+        constant = fast_tau if fast_until is not None and time[k] < fast_until else tau
+        step = time[k] - max(time[k - 1], start)
+        drive = width / reach * math.tanh((error[k - 1] - reach * math.tanh(state)) / width) - 1e-3 * state
+        state += step / constant * drive
+        trim[k] = reach * math.tanh(state)
+    return trim
+
+
 def fall_law(current, fall, knee, rest):
     """Gain of a branch against pass current, relative to rest, as in model/mbarel.va"""
     current = np.asarray(current, dtype=float)

@@ -100,13 +100,21 @@ endmodule
 // all referred to VG. The rate current passes the sense pole. The excess
 // drives the gain stage, which charges the output device's gate from its
 // rest level against the bleed and the diode, and the gate drives VG
-// through the output device's law. K falls with the pass current.
+// through the output device's law. K falls with the pass current. The
+// level currents read the output error against the servo's reference,
+// which follows VFB slowly, saturates beyond servo_width and stays within
+// servo_range of VREF.
 module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
   inout vin, vss, vref, vfb, vsns, vg;
   electrical vin, vss, vref, vfb, vsns, vg;
   electrical sink_level_out, sink_rate, sink_gate, source_level_out, source_rate, source_gate, replica;
+  electrical servo;
 
   parameter real beta = 0.5 from (0:1];
+
+  parameter real servo_tau = 20e-6 from (0:inf);
+  parameter real servo_width = 0.03 from (0:inf);
+  parameter real servo_range = 0.009 from (0:inf);
 
   parameter real sink_level = 100e-6 from (0:inf);
   parameter real sink_width = 0.05 from (0:inf);
@@ -155,13 +163,20 @@ module mbarel_nlc(vin, vss, vref, vfb, vsns, vg);
   parameter real pass_vth = 0.7;
   parameter real pass_n = 1.3 from (0:inf);
 
-  real error, ipass, ireplica, floor_share, drive, excess, stage_rest, shift, vz;
+  real error, trim, ipass, ireplica, floor_share, drive, excess, stage_rest, shift, vz;
 
   analog begin
-    // Output error referred to VOUT, and the pass current seen by the
-    // replicas. The clamps' replicas drive nodes biased at a few microamps,
-    // so they see the pass current late.
-    error = V(vfb, vref) / beta;
+    // Output error referred to VOUT against the servo's reference. The
+    // servo's state is the trim pair's drive, so the reference stops at
+    // servo_range while the state may wind on. A leak of a thousandth of
+    // the servo's rate gives the state a DC solution beyond the range.
+    trim = servo_range * tanh(V(servo));
+    error = V(vfb, vref) / beta - trim;
+    I(servo) <+ servo_tau * ddt(V(servo)) + 1e-3 * V(servo)
+      - servo_width / servo_range * tanh(error / servo_width);
+
+    // Pass current seen by the replicas. The clamps' replicas drive nodes
+    // biased at a few microamps, so they see the pass current late.
     ipass = `PASS_CURRENT(V(vin, vg));
     I(replica) <+ V(replica) - `SCALE * ipass;
     I(replica) <+ replica_tau * ddt(V(replica));

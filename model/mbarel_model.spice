@@ -26,6 +26,7 @@ NNLC VIN VSS VREF VFB VSNS VG model_nlc
 .model model_cc mbarel_cap c={ea_cc}
 .model model_cout mbarel_cap c={cout}
 .model model_nlc mbarel_nlc beta={div_beta}
++ servo_tau={servo_tau} servo_width={servo_width} servo_range={servo_range}
 + sink_level={sink_level} sink_width={sink_width} sink_threshold={sink_threshold}
 + sink_level_tau={sink_level_tau} sink_kcs={sink_kcs} sink_tau={sink_tau} sink_fall={sink_fall} sink_knee={sink_knee}
 + source_level={source_level} source_width={source_width} source_threshold={source_threshold}

@@ -376,3 +376,37 @@ def test_gain_rising_with_load_fails(cases):
     table = measure.read_table(os.path.join(cases, "fall_known.txt"))
     with pytest.raises(fit.FitError, match="fall 0"):
         fit.fit_fall(table["current"], 1 / table["ratio"], model_cases.FALL["rest"])
+
+
+def test_servo_width_recovered_from_its_step():
+    tau, width, amplitude, duration = 20e-6, 0.03, 0.12, 1e-6
+    step = duration / tau * width * math.tanh(amplitude / width)
+    assert fit.fit_servo(tau, step, 0.009, amplitude, duration) == pytest.approx((tau, width, 0.009), rel=1e-4)
+
+
+def test_servo_step_beyond_its_time_constant_refused():
+    with pytest.raises(fit.FitError):
+        fit.fit_servo(20e-6, 0.2, 0.009, 0.12, 20e-6)
+
+
+def test_servo_follows_small_error_with_its_time_constant():
+    time = np.linspace(0, 100e-6, 20001)
+    error = np.full_like(time, 2e-3)
+    trim = fit.servo_reference(time, error, 20e-6, 0.03, 0.009, start=0.0)
+    assert trim[np.searchsorted(time, 20e-6)] == pytest.approx(2e-3 * (1 - math.exp(-1)), rel=0.03)
+    assert trim[-1] == pytest.approx(2e-3, rel=0.02)
+
+
+def test_servo_stops_at_its_range():
+    time = np.linspace(0, 400e-6, 40001)
+    error = np.full_like(time, 0.03)
+    trim = fit.servo_reference(time, error, 20e-6, 0.03, 0.009, start=0.0)
+    assert trim.max() <= 0.009
+    assert trim[-1] > 0.0085
+
+
+def test_servo_fast_window_then_slow():
+    time = np.linspace(0, 4e-6, 4001)
+    error = np.full_like(time, 2e-3)
+    trim = fit.servo_reference(time, error, 20e-6, 0.03, 0.009, start=0.0, fast_tau=0.5e-6, fast_until=2e-6)
+    assert trim[np.searchsorted(time, 2e-6)] == pytest.approx(2e-3, rel=0.05)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built, and M1 to M6 from a comparison of the loop model with the extracted transistors, made on the model bench's header and netlist. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built, M1 to M6 from a comparison of the loop model with the extracted transistors, made on the model bench's header and netlist, R21 to R31 from the reading of the plan that gives the correction circuit a servo of its own and a faster onset, and V1 to V9 from a reading of the servo as it was to be built (a trim pair on the pair's loads), given only the specification and that plan. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,103 @@ The plan was broken by reading before any circuit existed, and again after each 
      - The model bench wrote its divider, capacitor and gain-against-load decks inline, so a designer could not run them by hand.
      - They are plain decks in ``benches/`` (``fb_div_block``, ``capacitors``, ``nlc_load``), each with its own ``[[bench]]``, and ``tests/test_decks.py`` fails when the capacitor deck's units drift from the cells.
      - ``signoff sim signoff/mbarel.toml BENCH``; ``tests/test_decks.py``
+   * - R21
+     - high
+     - An output gate that rests 0.3 V below the level of 100 uA cannot also leak 1 nA or less. Five decades of weak-inversion current take 0.33 to 0.5 V of gate over temperature, so a device parked that close leaks 60 to 100 nA at fast, 12 to 20 times the rest-current row.
+     - Not built. The gates still rest near ground (``zs_rest_mv`` 51.6 and ``yr_rest_mv`` 41.9 at tt, schematic), held down by the bleed, so they rest far below conduction rather than too close to it, and the climb to conduction stays in the time to 100 uA. A replica that holds each gate at 1 nA or less at fast is the planned fix.
+     - ``nlc_block`` (``rest_na``, ``t100_*_ns``); ``nlc_sink_time`` and ``nlc_source_time`` on the pending list
+   * - R22
+     - high
+     - A 3 ns sense node on 1 pF needs about 11 uA of weak-inversion current a node, so two such nodes and the tail overrun a 30 uA idle budget.
+     - Not built. The sense nodes keep their 4 uA cascodes and their 8.5 ns lag. The correction circuit idles at 32.1 uA with the servo and the arm detector, whose currents are cut once armed (``iq_nlc_ua`` of ``nlc_block`` at tt, schematic), under the 40 uA budget that leaves room for a gain-boosted cascode.
+     - ``iq`` and ``iq_mismatch``; ``nlc_block`` (``iq_nlc_ua``)
+   * - R23
+     - medium
+     - The excess at the threshold node grows only at Cs d²V/dt², about 0.33 uA/ns with the level current, so a node that swings 250 mV across 160 fF takes about 12 ns before the next stage moves.
+     - Not built. The threshold nodes still swing about 250 mV, and the onset is judged as the time to 100 uA on the step's law.
+     - ``nlc_block`` (``t100_*_ns``) at every corner
+   * - R24
+     - high
+     - With VREF as the correction circuit's reference, the amplifier's offset and load regulation (up to 11 mV of VOUT), the circuit's own spread (about 14 mV) and the drift of its edges use up more than a 20 mV margin, so in some samples a branch sits past its edge at rest and the loop cycles.
+     - The pair is balanced by a slow servo of its own. A trim pair on the pair's two loads, driven from a 2 pF capacitor, moves the balance point, and a sense pair on the loads charges the capacitor until the loads balance, so the amplifier's offset, the load regulation and the pair's offset drop out within the servo's range. Edges from the settled servo are -29.4/+29.7 mV at tt, -29.3/+27.3 at slow and -25.7/+32.4 at fast (schematic, ``signoff sim`` of ``nlc_block``), and the current into VG in the regulator at rest is 0.064 nA at tt and 0.046 nA at slow (schematic, ``rest_vg``).
+     - ``nlc_block`` edges at every corner, and with mismatch at tt, slow and fast; own rows ``nlc_rest_vg`` and ``nlc_rest_vg_mismatch``
+   * - R25
+     - low
+     - A model fitted only on the falling law gives the source branch no onset, and the amplifier's slew step was not a named source of the model.
+     - Holds as built: the model reads both laws of ``nlc_block`` and the steps of ``ea_fc_block`` (``doc/model.rst``).
+     - ``model``
+   * - R26
+     - high
+     - A servo preset to VREF returns a sample with large offsets to the state past an edge at every enable, and removes it only as exp(-t/tau), so a radio that steps its load soon after waking meets a cycling loop.
+     - For about 2 us after arming a timer adds a boost to the sense pair's tail, so the servo runs with 0.45 to 0.61 us (``servo_fast_tau_us``) for 1.87 to 2.12 us (``servo_fast_us``) before slowing to 35 to 42 us (schematic, ``nlc_block`` at tt, slow and fast).
+     - ``nlc_block`` (servo figures); own row ``startup_step_undershoot`` at every corner; ``startup_charged``
+   * - R27
+     - medium
+     - An overload held for 100 us drags an unbounded reference down with VFB, so that afterwards the source edge sits below 1.2 V and VOUT recovers only at the servo's rate.
+     - The trim pair's tail bounds the reference's move at 7.3 to 11.1 mV of VOUT over the corners (``servo_range_mv``, schematic). The servo capacitor itself winds to a rail during the overload and returns at its slew rate, while the reference stays at its bound.
+     - ``make overload`` at tt and slow, outside CI (``doc/nlc.rst``)
+   * - R28
+     - medium
+     - The servo centres the band but does not set its width, and a step that moves the reference by 2 mV moves both edges by 4 mV of VOUT, while the fast corner had no mismatch run of the edges.
+     - One step of 60 mV of VFB for 1 us moves the reference by 1.23 to 1.77 mV of VOUT (``servo_step_mv``, schematic). The edge rows with mismatch run at tt, slow and fast.
+     - ``nlc_band_*_mismatch`` at every corner; ``make crossings`` outside CI
+   * - R29
+     - medium
+     - The servo follows any slow input, so a slow sweep finds no edge, no bench can hold a branch on at its operating point, and a model without the servo cannot show its drift in a long burst.
+     - Each edge is taken on fast ramps of VFB from the settled servo (125 and 62.5 mV/us, the crossing extrapolated to zero rate, because the level path lags about 80 ns). The model carries the servo, fitted from the servo's figures of ``nlc_block``, and the level law is fitted with the servo's move along the sweep taken out. ``firing`` can hold a branch on only with a forced offset beyond the servo's range, and its row stays pending.
+     - ``nlc_block``; ``model``; ``make burst``; ``phase_margin_firing`` on the pending list
+   * - R30
+     - low
+     - A 40 uA correction circuit leaves only 4 uA of the quiescent budget, and one bias core feeds every block.
+     - The iq rows are judged on the circuit, which draws 48.2 uA at tt with the servo (schematic ``iq``).
+     - ``iq`` and ``iq_mismatch``
+   * - R31
+     - high
+     - At the slow corner a 50 uA to 5 mA step started as soon as the output came within 1 percent after enable undershot by more than 400 mV, because the arm latch still held the sink branch.
+     - A comparator of VFB against VREF, sized to trip about 180 mV of VOUT below regulation on the way up, sets the latch once a second latch has seen the output low, and its currents are cut once armed. The latch now sets 65 to 300 ns before the output first comes within 2 percent, and the step there undershoots by 71.3 to 121.4 mV (schematic, ``startup_step`` at tt, slow and fast).
+     - own row ``startup_step_undershoot`` at every corner; ``startup``; ``startup_charged``
+   * - V1
+     - high
+     - A range of 7.6 to 10.7 mV of VOUT over temperature is below the 11 mV that the offsets can reach, so a sample with large offsets keeps the rest of them against its edges.
+     - Holds in part. The range must stay within 12 mV at the hottest corner, so the trim tail is 0.28 unit and the range is 7.3 mV at slow, 8.3 at tt and 11.1 at fast (schematic). A sample whose offsets exceed the range keeps the excess, and the rows on the current into VG in the regulator with mismatch judge it.
+     - ``nlc_rest_vg_mismatch`` at tt, slow and fast; ``nlc_band_*_mismatch``
+   * - V2
+     - high
+     - A load step inside the 2 us fast window moves the reference by most of its range, because the boosted servo slews about 40 times faster, and the move then decays with the slow time constant.
+     - Holds, not built differently. The move is bounded by the range (at most 11.1 mV of VOUT), and the boost is not yet cut while a branch is past its threshold. No bench measures the reference after such a step.
+     - ``startup_step`` (undershoot only)
+   * - V3
+     - high
+     - A latch that arms only when VFB enters the centred band from below never arms in a sample whose operating point lies beyond the band.
+     - Wrong for the circuit as built: the latch sets on the arm detector, which trips about 180 mV of VOUT below regulation on the way up, and on the hold with the sink idle for an output that was never seen low.
+     - ``startup``, ``startup_charged`` and ``startup_step`` at every corner
+   * - V4
+     - medium
+     - The servo capacitor is not clamped, so a long overload carries it to a rail and the reference stays at its bound until the capacitor has slewed back, for up to 250 us.
+     - Holds. A cascode at VREF on the capacitor's pmos source, tried on the schematic, moved the servo's offset by 1.3 mV and its fast time constant to 1.4 us and was not kept. The overload run records the settling after release.
+     - ``make overload`` outside CI (``doc/nlc.rst``)
+   * - V5
+     - medium
+     - A weak-inversion sense amplifier at tens of nanoamps adds about 2 mV of VOUT of offset a sample, half of the margin.
+     - The sense pair is 40u/2u with four fingers and the mirrors 8u/8u. In four samples at tt the edges lay within -34.5 to -28.1 mV and 23.6 to 33.4 mV (schematic).
+     - ``nlc_band_*_mismatch`` at every corner
+   * - V6
+     - low
+     - A main pair at 7.5 uA read against thresholds sized for 8 uA widens the edges.
+     - The thresholds were sized again against the 7.72 units of the main tail: 4.17 units for the sink and 3.89 units for the source.
+     - ``nlc_block`` edges
+   * - V7
+     - low
+     - The time constant scales with the sense current and temperature and could leave 5 to 50 us.
+     - The slow time constant is 35.2 to 42.2 us over the corners (schematic). It is kept near 40 us because the product of the time constant and the move of one step is fixed by the pair and its loads.
+     - ``nlc_block`` (``servo_tau_us``)
+   * - V8
+     - low
+     - Inside the fast window a 0.2 us ramp moves the reference by its range, and the model must carry the servo's bound and windup.
+     - The edges are taken from 9 us, after the window has closed. The model carries the bound (a tanh of an unbounded state) and the windup. Its fast window is not modelled, because the model starts from its operating point, and the level fit integrates the window along the record.
+     - ``nlc_block``; ``model``
+   * - V9
+     - low
+     - A servo capacitor preset to VREF while disabled floats if VREF goes away.
+     - The capacitor is held at VSS while disabled, and the preset's switch to VREF opens then, so VREF feeds no current.
+     - ``disabled``

@@ -14,7 +14,8 @@ import time
 import tomllib
 
 CONFIG = "crossings/mbarel_crossings.toml"
-BENCHES = ["load_step", "startup", "hold", "nlc_block", "ea_fc_block", "bias_bm_block", "pass_pmos_block"]
+BENCHES = ["load_step", "startup", "startup_step", "rest_vg", "hold", "nlc_block", "ea_fc_block", "bias_bm_block",
+           "pass_pmos_block"]
 WORKERS = 3
 OUT = "build/crossings"
 DOC = "doc/crossings.rst"

@@ -71,9 +71,9 @@ latch, that pulls VG down when the
 pass current falls below about 20 uA. Runs: the dev copies of
 ``load_step`` with each output ratio, and with each output removed.
 
-Some of the runs above were made by helpers and in sessions whose work trees
-were lost to restarts of the machine; their figures are quoted from the notes
-kept at the time and were not run again.
+Some of the runs above were made in work trees that were lost to restarts
+of the machine. Their figures are quoted from the notes kept at the time and
+were not run again.
 
 Limit cycles at 0.2 and 0.5 mA
 ------------------------------

@@ -131,7 +131,7 @@ As built
 Sizes
   The trim tail sets the range, which scales with absolute temperature: a
   DC sweep of the trim law (schematic) gave 6.95 mV of VFB of full steer at
-  tt for 0.5 uA, so the brief's 0.5 uA would have allowed 14 mV of VOUT at
+  tt for 0.5 uA, so a 0.5 uA trim tail would have allowed 14 mV of VOUT at
   tt and 16 mV at 85 C. At 0.28 uA it is 8.3 mV at tt and 11.1 mV at fast.
   The time constant and one step's move are tied: their product is the
   sense pair's linear range referred to VFB, fixed by the pair and its

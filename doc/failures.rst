@@ -905,3 +905,37 @@ tail, the diode node has a switch of its own, and far is held low from
 arming while its pull-up is cut. At 6b2da33 ``startup``, ``startup_charged``
 and ``startup_step`` ran at tt, slow and fast, ``rest_vg`` at tt and slow,
 ``iq`` at tt and ``disabled`` at fast, each without a stop.
+
+Rest current at fast once the servo held the pair
+-------------------------------------------------
+
+Missed, on the pending list. With the servo the thresholds were sized again
+for edges near 30 mV of VOUT, and at the fast corner the sink edge came to
+-25.7 mV. The own row ``nlc_rest_current`` reads the current into VG with
+VFB 10 mV to either side of the settled point, 20 mV of VOUT, which now
+lies only 5.7 mV inside that edge, and 27.1 nA flowed at fast against
+5 nA (``signoff sim signoff/mbarel.toml nlc_block --corner fast --samples 0
+--schematic`` at 5e729fe).
+
+Attempt: the sink threshold at 4.32 units in place of 4.17 moved the sink
+edge at fast to -35.0 mV and the rest current to 2.49 nA (same command on a
+copy of the cells). It was not kept, because 0.15 unit moves the sink edge
+by about 9 mV at every corner, which would put it near -38.7 mV at tt and
+leave no room for mismatch inside -40 mV, and a later sink edge costs
+undershoot. The in-regulator rows ``nlc_rest_vg`` and
+``nlc_rest_vg_mismatch`` read the current into VG at the regulator's own
+operating point.
+
+Clamp of the servo capacitor at VREF
+------------------------------------
+
+Not kept. A PMOS cascode with its gate at VREF on the source side of the
+servo's output was tried, so that a long overload could wind ``vsv`` no
+further than about 0.5 V above VREF. On the schematic at tt it moved the
+servo's own offset to -1.27 mV of VOUT and its fast time constant from 0.61
+to 1.41 us, and made the range lopsided (+9.8 and -6.7 mV), because the
+output's drain voltages no longer matched those of the mirror's diode
+(``signoff sim signoff/mbarel.toml nlc_block --corner tt --samples 0
+--schematic`` on a working copy of 54ed619). The servo capacitor still
+winds to a rail during a long overload, and the reference stays at its
+bound until it has slewed back (``doc/nlc.rst``).

@@ -10,11 +10,12 @@ OUTPUT = "build/gds/nlc.gds"
 
 # matched devices, as (w, l, ng) of cells/nlc.spice
 SIZES = {
-    "XMIB": (8, 2, 1), "XMBN": (8, 2, 1), "XMVC": (8, 2, 1), "XMT": (64, 2, 8),
-    "XMTHS": (34, 2, 4), "XMTHR": (30.4, 2, 4), "XMSAR": (20.8, 2, 2), "XMBZ": (16, 2, 2),
-    "XMRR0": (1.2, 2, 1),
-    "XMP1": (80, 1, 8), "XMP2": (80, 1, 8),
+    "XMIB": (8, 2, 1), "XMBN": (8, 2, 1), "XMVC": (8, 2, 1), "XMT": (61.76, 2, 8),
+    "XMTHS": (33.36, 2, 4), "XMTHR": (31.12, 2, 4), "XMSAR": (20.8, 2, 2), "XMBZ": (16, 2, 2),
+    "XMRR0": (1.2, 2, 1), "XMTT": (2.24, 2, 1), "XMAT": (32, 2, 4),
+    "XMP1": (80, 1, 8), "XMP2": (80, 1, 8), "XMPT1": (6, 1, 1), "XMPT2": (6, 1, 1),
     "XMD1": (8, 8, 4), "XMD2": (8, 8, 4), "XMC1": (8, 8, 4), "XMC2": (8, 8, 4), "XMSAC": (4, 8, 2),
+    "XMSVA1": (40, 2, 4), "XMSVA2": (40, 2, 4), "XMAF": (4, 1, 1), "XMAR": (12, 1, 3),
 }
 
 def unit(kind, name, gate, left, right):
@@ -41,16 +42,23 @@ units = {"T": unit("pmos", "XMT", "IB", "VIN", "tail"), "S": unit("pmos", "XMTHS
          "R": unit("pmos", "XMTHR", "IB", "VIN", "r1"), "A": unit("pmos", "XMSAR", "IB", "VIN", "sak"),
          "Z": unit("pmos", "XMBZ", "IB", "VIN", "vbz"), "I": unit("pmos", "XMIB", "IB", "VIN", "IB"),
          "N": unit("pmos", "XMBN", "IB", "VIN", "vbn"), "V": unit("pmos", "XMVC", "IB", "VIN", "vcas"),
-         "O": unit("pmos", "XMRR0", "IB", "VIN", "vkr"), "D": pmos(8, 2, "VIN", "VIN", "VIN"), "|": VIN_TIE}
+         "O": unit("pmos", "XMRR0", "IB", "VIN", "vkr"), "U": unit("pmos", "XMTT", "IB", "VIN", "tailt"),
+         "D": pmos(8, 2, "VIN", "VIN", "VIN"), "|": VIN_TIE}
 unit_owners = {"T": "XMT", "S": "XMTHS", "R": "XMTHR", "A": "XMSAR", "Z": "XMBZ", "I": "XMIB",
-               "N": "XMBN", "V": "XMVC", "O": "XMRR0"}
-UNITS = "|DTSRT|AINZ|TRSTD|", "|DTRST|ZVOA|TSRTD|"
+               "N": "XMBN", "V": "XMVC", "O": "XMRR0", "U": "XMTT"}
+UNITS = "|DTSRT|AIUNZ|TRSTD|", "|DTRST|ZVOA|TSRTD|"
 
 # Input pair in its own well on tail
 pair = {"A": unit("pmos", "XMP1", "VFB", "tail", "a1"), "B": unit("pmos", "XMP2", "VREF", "tail", "a2"),
         "D": unit("pmos", "XMP1", "tail", "tail", "tail"), "|": ("ntap", "tail")}
 pair_owners = {"A": "XMP1", "B": "XMP2"}
 PAIR_LOW, PAIR_HIGH = "|DABBA|ABBAD|", "|DBAAB|BAABD|"
+
+# Trim pair of the servo in its own well on tailt
+trim = {"P": unit("pmos", "XMPT1", "VREF", "tailt", "a1"), "Q": unit("pmos", "XMPT2", "vsv", "tailt", "a2"),
+        "D": unit("pmos", "XMPT1", "tailt", "tailt", "tailt"), "|": ("ntap", "tailt")}
+trim_owners = {"P": "XMPT1", "Q": "XMPT2"}
+TRIM = "|DPQD|"
 
 # Long nmos copies of a1 and a2
 copies = {"A": unit("nmos", "XMD1", "a1", "VSS", "a1"), "B": unit("nmos", "XMD2", "a2", "VSS", "a2"),
@@ -60,23 +68,69 @@ copies = {"A": unit("nmos", "XMD1", "a1", "VSS", "a1"), "B": unit("nmos", "XMD2"
 copy_owners = {"A": "XMD1", "B": "XMD2", "C": "XMC1", "E": "XMC2", "S": "XMSAC"}
 COPIES = "|DAB|D|ECD|", "|DCE|S|BAD|", "|DAB|S|ECD|", "|DCE|D|BAD|"
 
+# Servo's sense pair on a1 and a2, beside the copies
+sense = {"A": unit("nmos", "XMSVA1", "a1", "sts", "sp1"), "B": unit("nmos", "XMSVA2", "a2", "sts", "sp2"),
+         "D": unit("nmos", "XMSVA1", "VSS", "VSS", "VSS"), "|": VSS_TIE}
+sense_owners = {"A": "XMSVA1", "B": "XMSVA2"}
+SENSE = "|DABBA|ABBAD|"
+
+# Arm detector's pair in its own well on detect_tail
+detector = {"F": unit("pmos", "XMAF", "VFB", "detect_tail", "detect_diode"),
+            "R": unit("pmos", "XMAR", "VREF", "detect_tail", "near"), "|": ("ntap", "detect_tail")}
+detector_owners = {"F": "XMAF", "R": "XMAR"}
+DETECTOR = "|RFRR|"
+
 # Rows from the bottom. The bleed sources XMBZS and XMBYR are drawn as two
-# halves on either side of the diode that sets them.
+# halves on either side of the diode that sets them. The arm detector, its
+# set gate and the late inverters share the two rows above the logic and
+# start at the spines, so that near and far stay short, and the servo's timer
+# starts the two top rows, since tsv carries only 78 fF. The tracks of near
+# and far have an ENB or VSS track between them, because far's swing coupled
+# onto near adds to the Miller capacitance of XMAFN and delays the arming.
 ROWS = [
     ("enable", [
         VIN_TIE, pmos(1, 0.4, "ENB", "VIN", "en"), pmos(0.5, 0.4, "en", "VIN", "IB"),
         pmos(0.5, 0.4, "en", "VIN", "sak"), pmos(1, 0.4, "sak", "VIN", "sa"), pmos(1, 8, "IB", "VIN", "hold"),
-        pmos(0.5, 4, "hold", "VIN", "hd_n"), VIN_TIE, pmos(2, 0.4, "hd_n", "VIN", "set_p"),
-        pmos(2, 0.4, "sa", "set_p", "set"), pmos(2, 0.4, "ENB", "VIN", "q_p"), pmos(2, 0.4, "armb", "q_p", "arm"),
-        pmos(2, 0.4, "set", "VIN", "qb_p"), pmos(2, 0.4, "arm", "qb_p", "armb"), VIN_TIE],
-     ["hold", "IB", "ENB", "en", "sak", "sa", "armb", "set", "arm", "hd_n"],
-     ["VIN", "hold", "IB", "en", "sak", "sa", "hd_n", "set_p", "set", "q_p", "arm", "qb_p", "armb"]),
+        pmos(0.5, 4, "hold", "VIN", "hd_n"), VIN_TIE, pmos(2, 0.4, "ENB", "VIN", "q_p"),
+        pmos(0.5, 0.4, "arm", "VIN", "q_p"), pmos(2, 0.4, "armb", "q_p", "arm"),
+        pmos(2, 0.4, "set", "VIN", "qb_p"), pmos(2, 0.4, "arm", "qb_p", "armb"), VIN_TIE,
+        pmos(2, 0.4, "ENB", "VIN", "seen_p"), pmos(2, 0.4, "seenb", "seen_p", "seen"),
+        pmos(0.5, 0.4, "seen", "VIN", "seen_p"), pmos(2, 0.4, "seen", "VIN", "seenb_p"),
+        pmos(2, 0.4, "far_late", "seenb_p", "seenb"), pmos(2, 0.4, "sa", "seenb_p", "seenb"), VIN_TIE],
+     ["hold", "IB", "ENB", "en", "sak", "sa", "armb", "set", "arm", "far_late", "seenb", "seen"],
+     ["VIN", "hold", "IB", "en", "sak", "sa", "hd_n", "q_p", "arm", "qb_p", "armb", "seen_p", "seen", "seenb_p",
+      "seenb"]),
     ("logic", [
         VSS_TIE, nmos(0.5, 0.45, "sak", "VSS", "sa"), nmos(0.5, 0.45, "ENB", "VSS", "hold"),
-        nmos(2, 0.45, "hold", "VSS", "hd_n"), nmos(1, 0.45, "hd_n", "VSS", "set"), nmos(1, 0.45, "sa", "VSS", "set"),
-        VSS_TIE, nmos(1, 0.45, "ENB", "VSS", "arm"), nmos(1, 0.45, "armb", "VSS", "arm"),
-        nmos(1, 0.45, "set", "VSS", "armb"), nmos(1, 0.45, "arm", "VSS", "armb"), VSS_TIE],
-     ["hold", "ENB", "sak", "hd_n", "sa", "armb", "set", "arm"], ["VSS", "hold", "sa", "hd_n", "set", "arm", "armb"]),
+        nmos(2, 0.45, "hold", "VSS", "hd_n"), VSS_TIE, nmos(1, 0.45, "ENB", "VSS", "arm"),
+        nmos(1, 0.45, "armb", "VSS", "arm"), nmos(1, 0.45, "set", "VSS", "armb"), nmos(1, 0.45, "arm", "VSS", "armb"),
+        VSS_TIE, nmos(1, 0.45, "ENB", "VSS", "seen"), nmos(1, 0.45, "seenb", "VSS", "seen"),
+        nmos(1, 0.45, "seen", "VSS", "seenb"), nmos(1, 0.45, "far_late", "seenb", "seenb_n"),
+        nmos(1, 0.45, "sa", "VSS", "seenb_n"), nmos(0.5, 0.45, "ENB", "VSS", "seenb_n"), VSS_TIE],
+     ["hold", "ENB", "sak", "sa", "armb", "set", "arm", "far_late", "seenb", "seen"],
+     ["VSS", "hold", "sa", "hd_n", "arm", "armb", "seen", "seenb", "seenb_n"]),
+    ("detector loads", [
+        VSS_TIE, nmos(2, 0.45, "near", "VSS", "far"), nmos(2, 2, "detect_diode", "VSS", "near"),
+        nmos(0.5, 0.45, "ENB", "VSS", "near"), nmos(0.5, 4, "arm", "VSS", "near"),
+        nmos(2, 2, "detect_diode", "VSS", "detect_diode"), nmos(0.5, 0.45, "ENB", "VSS", "detect_diode"), VSS_TIE,
+        nmos(1, 0.45, "arm", "VSS", "far"), nmos(0.5, 0.45, "ENB", "VSS", "far"),
+        nmos(2, 0.45, "far", "set_n", "set"), nmos(1, 0.45, "seenb", "set_n", "set"),
+        nmos(1, 0.45, "hd_n", "VSS", "set_n"), nmos(1, 0.45, "sa", "VSS", "set_n"),
+        nmos(0.5, 2, "far", "VSS", "near_late"), nmos(0.5, 0.45, "near_late", "VSS", "far_late"), VSS_TIE,
+        nmos(0.5, 0.45, "ENB", "VSS", "detect_tail"), VSS_TIE],
+     ["near", "ENB", "far", "detect_diode", "arm", "seenb", "hd_n", "sa", "near_late"],
+     ["near", "VSS", "far", "detect_diode", "set", "set_n", "near_late", "far_late", "detect_tail"]),
+    ("detector", [
+        *repeat(DETECTOR, detector), SPLIT, VIN_TIE, pmos(4, 2, "IB", "far_source", "far"),
+        pmos(1, 0.4, "arm", "VIN", "far_source"), pmos(2, 0.4, "far", "VIN", "set_p1"),
+        pmos(2, 0.4, "seenb", "set_p1", "set"), pmos(2, 0.4, "far", "VIN", "near_late"), VIN_TIE,
+        pmos(2, 0.4, "sa", "VIN", "set_p2"), pmos(2, 0.4, "hd_n", "set_p2", "set"),
+        pmos(1, 0.4, "near_late", "VIN", "far_late"), VIN_TIE,
+        *fingers(4, unit("pmos", "XMAT", "IB", "detect_switch", "detect_tail")),
+        pmos(4, 0.4, "arm", "VIN", "detect_switch"), VIN_TIE],
+     ["VFB", "VREF", "far", "arm", "IB", "seenb", "sa", "hd_n", "near_late"],
+     ["near", "detect_tail", "detect_diode", "far", "VIN", "far_source", "set_p1", "set", "near_late", "set_p2",
+      "far_late", "detect_switch"]),
     ("output", [
         VSS_TIE, *fingers(4, nmos(10, 0.5, "zs", "VSS", "VG")), VSS_TIE,
         nmos(4, 0.5, "qc", "kv", "VG"), nmos(4, 0.45, "arm", "VSS", "kv"), nmos(0.5, 0.45, "ENB", "VSS", "kv"),
@@ -127,16 +181,35 @@ ROWS = [
         VIN_TIE]),
     *[(f"copies {n + 1}", repeat(pattern, copies), ["a1", "VSS", "a2"], ["s1", "VSS", "a1", "sak", "a2", "wr"])
       for n, pattern in enumerate(COPIES)],
-    ("pair low", repeat(PAIR_LOW, pair), ["VFB", "tail", "VREF"], ["a1", "tail", "a2"]),
+    ("sense", [
+        *repeat(SENSE, sense), nmos(0.4, 9.7, "vbn", "VSS", "sts"), VSS_TIE, nmos(9.6, 2, "vbn", "sts", "stb"),
+        nmos(1, 0.45, "fst", "stb", "VSS"), nmos(0.5, 0.45, "ENB", "VSS", "sts"), nmos(0.5, 0.45, "ENB", "VSS", "stb"),
+        nmos(0.5, 0.45, "ENB", "VSS", "tailt"), VSS_TIE],
+     ["a1", "VSS", "a2", "vbn", "fst", "ENB"], ["VSS", "sp1", "sts", "sp2", "stb", "tailt"]),
+    ("pair low", [*repeat(PAIR_LOW, pair), SPLIT, *repeat(TRIM, trim)],
+     ["VFB", "tail", "VREF", "vsv", "tailt"], ["a1", "tail", "a2", "tailt"]),
     ("pair high", repeat(PAIR_HIGH, pair), ["VFB", "tail", "VREF"], ["a1", "tail", "a2"]),
+    ("servo", [
+        VSS_TIE, nmos(0.5, 0.45, "armb", "VSS", "tsv"), nmos(2, 0.45, "tsv", "VSS", "fst"),
+        nmos(0.5, 0.45, "armb", "VSS", "fst"), nmos(0.5, 0.45, "ENB", "VSS", "sn1"), nmos(0.5, 0.45, "ENB", "VSS", "vsv"),
+        nmos(1, 0.45, "armb", "svr", "vsv"), nmos(1, 0.45, "en", "VREF", "svr"), VSS_TIE,
+        nmos(8, 8, "sn1", "VSS", "sn1"), nmos(8, 8, "sn1", "VSS", "vsv"), VSS_TIE]),
+    ("servo mirrors", [
+        VIN_TIE, pmos(1, 8, "IB", "VIN", "tsv"), pmos(0.5, 4, "tsv", "VIN", "fsn"), pmos(0.5, 0.4, "armb", "fsn", "fst"),
+        pmos(0.5, 0.4, "en", "VIN", "sp1"), pmos(0.5, 0.4, "en", "VIN", "sp2"), VIN_TIE,
+        pmos(8, 8, "sp1", "VIN", "sp1"), pmos(8, 8, "sp1", "VIN", "sn1"), VIN_TIE,
+        pmos(7.7, 8, "sp2", "VIN", "VIN"), pmos(8, 8, "sp2", "VIN", "vsv"), pmos(8, 8, "sp2", "VIN", "sp2"), VIN_TIE]),
 ]
 
 check(UNITS, unit_owners)
 check([PAIR_LOW, PAIR_HIGH], pair_owners)
+check([TRIM], trim_owners)
 check(COPIES, copy_owners)
+check([SENSE], sense_owners)
+check([DETECTOR], detector_owners)
 
 PORTS = ["VIN", "VSS", "VREF", "VFB", "VSNS", "VG", "IB", "ENB"]
-PROBES = ["arm", "hd_n"]
+PROBES = ["arm", "hd_n", "vsv", "fst", "zs", "yr"]
 
 
 def nets_of(entries, *order):
@@ -158,12 +231,16 @@ def nets_of(entries, *order):
     return gates, strips
 
 
-# Spines from the capacitor column rightwards. The nets that load the rate and
-# hold timing come last, nearest the rows, so that their Metal2 tracks are short.
-NETS = ["VSS", "VIN", "IB", "ENB", "en", "vbn", "vcas", "vcasp", "vbz", "vbp", "tail", "VFB", "VREF", "sak",
-        "arm", "armb", "sa", "set", "q_p", "qb_p", "set_p", "hd_n", "st1", "st2", "kv", "qc", "cr", "kp", "kd",
-        "ck", "y2", "z2", "nks", "nkr", "vks", "vkr", "gs1", "gr1", "a2", "a1", "VG", "yr", "zs", "wr", "ws",
-        "r1", "s1", "hold"]
+# Spines from the capacitor column rightwards. The nets that load the rate,
+# hold and servo timing and the arm detector's path to the latch come last,
+# nearest the rows, so that their Metal2 tracks are short. detect_tail runs
+# between near and far to keep far's swing off near.
+NETS = ["VSS", "VIN", "IB", "ENB", "en", "vbn", "vcas", "vcasp", "vbz", "vbp", "tail", "VFB", "VREF", "tailt",
+        "vsv", "svr", "fsn", "fst", "stb", "sts", "sak", "sa", "q_p", "qb_p", "seen_p", "seen", "seenb_p", "seenb_n",
+        "far_late", "near_late", "far_source", "detect_switch", "set_p1", "set_p2", "set_n", "hd_n", "st1", "st2",
+        "kv", "qc", "cr", "kp", "kd", "ck", "y2", "z2", "nks", "nkr", "vks", "vkr", "gs1", "gr1", "a2", "a1", "VG",
+        "yr", "zs", "wr", "ws", "r1", "s1", "hold", "tsv", "sn1", "sp1", "sp2", "arm", "armb", "set", "seenb",
+        "detect_diode", "near", "detect_tail", "far"]
 
 # Check that every net has a spine, and a track in a row that lists its own
 for name, entries, *order in ROWS:
@@ -172,8 +249,14 @@ for name, entries, *order in ROWS:
     if missing:
         sys.exit(f"nlc: row {name} uses nets without a spine or a track: {sorted(missing)}")
 
+# Capacitor column, as (name, side, top plate, bottom plate) from the top
+CAPACITORS = [("XCF", 7.2, "tsv", "VSS"), ("XCSS", 25.8, "VSNS", "s1"), ("XCSR", 25.8, "VSNS", "r1"),
+              ("XCSV", 36.5, "vsv", "VSS"), ("XCVC", 18.0, "vcas", "VSS"), ("XCVCP", 18.0, "VIN", "vcasp"),
+              ("XCH", 4.6, "hold", "VSS")]
+CAP_SPACE = 4.0
 CAP_X = 1.0
-SPINE_X0 = CAP_X + 25.8 + 8.0
+COLUMN = max(size for _, size, _, _ in CAPACITORS)
+SPINE_X0 = CAP_X + COLUMN + 8.0
 draw = Drawing("nlc", NETS, SPINE_X0)
 spine_x, spine_ends = draw.spine_x, draw.spine_ends
 box, via, label, pcell, place, strap = draw.box, draw.via, draw.label, draw.pcell, draw.place, draw.strap
@@ -193,10 +276,9 @@ for name, entries, *order in ROWS:
     row_y[name] = y
     y = draw_row(entries, y, *order) + 1.5
 
-# Place the capacitor column left of the spines, the sense capacitors at the top, far from the VG rows
-CAPACITORS = [("XCSS", 25.8, "VSNS", "s1"), ("XCSR", 25.8, "VSNS", "r1"), ("XCVC", 18.0, "vcas", "VSS"),
-              ("XCVCP", 18.0, "VIN", "vcasp"), ("XCH", 4.6, "hold", "VSS")]
-CAP_SPACE = 4.0
+# Place the capacitor column left of the spines. The timer capacitor and the
+# sense capacitors come first, beside the servo, pair and copy rows and far
+# from the VG rows.
 stack = pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
 
 cap_top = y - 1.5
@@ -206,7 +288,7 @@ for name, size, plus, minus in CAPACITORS:
 
     # Put the hold capacitor beside the logic rows, right-aligned with the column
     if name == "XCH":
-        x, bottom = CAP_X + 25.8 - size, row_y["logic"]
+        x, bottom = CAP_X + COLUMN - size, row_y["logic"]
     place(pcell("cmim", w=f"{size:g}u", l=f"{size:g}u"), x, bottom)
     print(f"nlc: {name} at ({x:.2f}, {bottom:.2f}), {plus} over {minus}")
 

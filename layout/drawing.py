@@ -61,15 +61,19 @@ def distance(point, target):
 class Drawing:
     """One top cell, its PCell variants, and the spines that its rows run their tracks from."""
 
-    def __init__(self, name, nets, spine_x0):
+    def __init__(self, name, nets, spine_x0, shared=None):
         self.name = name
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.variants = {}
         self.spine_x = {net: spine_x0 + n * SPINE for n, net in enumerate(nets)}
-        self.spine_ends = {net: [] for net in nets}
         self.row_x = self.spine_x[nets[-1]] + 2.5
+
+        # A shared net runs on the column of its mate, below or above the mate's spine
+        for net, mate in (shared or {}).items():
+            self.spine_x[net] = self.spine_x[mate]
+        self.spine_ends = {net: [] for net in self.spine_x}
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -198,12 +202,19 @@ class Drawing:
         return y + height + 1.1 + len(gate_nets) * TRACK, x
 
     def spines(self, labelled):
-        """Draw each used spine on Metal3 and label the named nets at its top"""
+        """Draw each used spine on Metal3 and label the named nets at its top. Two spines
+        on one column must stay 1 um apart, or the drawing stops."""
+        drawn = {}
         for net, ends in self.spine_ends.items():
             if not ends:
                 continue
             x = self.spine_x[net]
-            self.box("Metal3", x - 0.2, min(ends) - 0.4, x + 0.2, max(ends) + 0.4)
+            low, high = min(ends) - 0.4, max(ends) + 0.4
+            for other, (other_low, other_high) in drawn.get(x, {}).items():
+                if low < other_high + 1.0 and other_low < high + 1.0:
+                    sys.exit(f"{self.name}: the spines of {net} and {other} meet on their column at x = {x:.2f} um")
+            drawn.setdefault(x, {})[net] = (low, high)
+            self.box("Metal3", x - 0.2, low, x + 0.2, high)
             if net in labelled:
                 self.label("Metal3", net, x, max(ends))
 

@@ -89,9 +89,9 @@ DETECTOR = "|RFRR|"
 # onto near adds to the Miller capacitance of XMAFN and delays the arming.
 ROWS = [
     ("enable", [
-        VIN_TIE, pmos(1, 0.4, "ENB", "VIN", "en"), pmos(0.5, 0.4, "en", "VIN", "IB"),
-        pmos(0.5, 0.4, "en", "VIN", "sak"), pmos(1, 0.4, "sak", "VIN", "sa"), pmos(1, 8, "IB", "VIN", "hold"),
-        pmos(0.5, 4, "hold", "VIN", "hd_n"), VIN_TIE, pmos(2, 0.4, "ENB", "VIN", "q_p"),
+        VIN_TIE, pmos(1, 8, "IB", "VIN", "hold"), pmos(0.5, 4, "hold", "VIN", "hd_n"),
+        pmos(1, 0.4, "ENB", "VIN", "en"), pmos(0.5, 0.4, "en", "VIN", "IB"), pmos(0.5, 0.4, "en", "VIN", "sak"),
+        pmos(1, 0.4, "sak", "VIN", "sa"), VIN_TIE, pmos(2, 0.4, "ENB", "VIN", "q_p"),
         pmos(0.5, 0.4, "arm", "VIN", "q_p"), pmos(2, 0.4, "armb", "q_p", "arm"),
         pmos(2, 0.4, "set", "VIN", "qb_p"), pmos(2, 0.4, "arm", "qb_p", "armb"), VIN_TIE,
         pmos(2, 0.4, "ENB", "VIN", "seen_p"), pmos(2, 0.4, "seenb", "seen_p", "seen"),
@@ -101,8 +101,8 @@ ROWS = [
      ["VIN", "hold", "IB", "en", "sak", "sa", "hd_n", "q_p", "arm", "qb_p", "armb", "seen_p", "seen", "seenb_p",
       "seenb"]),
     ("logic", [
-        VSS_TIE, nmos(0.5, 0.45, "sak", "VSS", "sa"), nmos(0.5, 0.45, "ENB", "VSS", "hold"),
-        nmos(2, 0.45, "hold", "VSS", "hd_n"), VSS_TIE, nmos(1, 0.45, "ENB", "VSS", "arm"),
+        VSS_TIE, nmos(0.5, 0.45, "ENB", "VSS", "hold"), nmos(2, 0.45, "hold", "VSS", "hd_n"),
+        nmos(0.5, 0.45, "sak", "VSS", "sa"), VSS_TIE, nmos(1, 0.45, "ENB", "VSS", "arm"),
         nmos(1, 0.45, "armb", "VSS", "arm"), nmos(1, 0.45, "set", "VSS", "armb"), nmos(1, 0.45, "arm", "VSS", "armb"),
         VSS_TIE, nmos(1, 0.45, "ENB", "VSS", "seen"), nmos(1, 0.45, "seenb", "VSS", "seen"),
         nmos(1, 0.45, "seen", "VSS", "seenb"), nmos(1, 0.45, "far_late", "seenb", "seenb_n"),
@@ -193,12 +193,14 @@ ROWS = [
         VSS_TIE, nmos(0.5, 0.45, "armb", "VSS", "tsv"), nmos(2, 0.45, "tsv", "VSS", "fst"),
         nmos(0.5, 0.45, "armb", "VSS", "fst"), nmos(0.5, 0.45, "ENB", "VSS", "sn1"), nmos(0.5, 0.45, "ENB", "VSS", "vsv"),
         nmos(1, 0.45, "armb", "svr", "vsv"), nmos(1, 0.45, "en", "VREF", "svr"), VSS_TIE,
-        nmos(8, 8, "sn1", "VSS", "sn1"), nmos(8, 8, "sn1", "VSS", "vsv"), VSS_TIE]),
+        nmos(8, 8, "sn1", "VSS", "sn1"), nmos(8, 8, "sn1", "VSS", "vsv"), VSS_TIE],
+     ["tsv", "ENB", "armb", "en", "sn1"], ["VSS", "tsv", "fst", "sn1", "vsv", "svr", "VREF"]),
     ("servo mirrors", [
         VIN_TIE, pmos(1, 8, "IB", "VIN", "tsv"), pmos(0.5, 4, "tsv", "VIN", "fsn"), pmos(0.5, 0.4, "armb", "fsn", "fst"),
         pmos(0.5, 0.4, "en", "VIN", "sp1"), pmos(0.5, 0.4, "en", "VIN", "sp2"), VIN_TIE,
         pmos(8, 8, "sp1", "VIN", "sp1"), pmos(8, 8, "sp1", "VIN", "sn1"), VIN_TIE,
-        pmos(7.7, 8, "sp2", "VIN", "VIN"), pmos(8, 8, "sp2", "VIN", "vsv"), pmos(8, 8, "sp2", "VIN", "sp2"), VIN_TIE]),
+        pmos(7.7, 8, "sp2", "VIN", "VIN"), pmos(8, 8, "sp2", "VIN", "vsv"), pmos(8, 8, "sp2", "VIN", "sp2"), VIN_TIE],
+     ["tsv", "IB", "en", "armb", "sp1", "sp2"], ["VIN", "tsv", "fsn", "fst", "sp1", "sp2", "sn1", "vsv"]),
 ]
 
 check(UNITS, unit_owners)
@@ -232,20 +234,26 @@ def nets_of(entries, *order):
 
 
 # Spines from the capacitor column rightwards. The nets that load the rate,
-# hold and servo timing and the arm detector's path to the latch come last,
-# nearest the rows, so that their Metal2 tracks are short. detect_tail runs
-# between near and far to keep far's swing off near.
+# hold and servo timing come last, nearest the rows, so that their Metal2
+# tracks are short.
 NETS = ["VSS", "VIN", "IB", "ENB", "en", "vbn", "vcas", "vcasp", "vbz", "vbp", "tail", "VFB", "VREF", "tailt",
-        "vsv", "svr", "fsn", "fst", "stb", "sts", "sak", "sa", "q_p", "qb_p", "seen_p", "seen", "seenb_p", "seenb_n",
-        "far_late", "near_late", "far_source", "detect_switch", "set_p1", "set_p2", "set_n", "hd_n", "st1", "st2",
-        "kv", "qc", "cr", "kp", "kd", "ck", "y2", "z2", "nks", "nkr", "vks", "vkr", "gs1", "gr1", "a2", "a1", "VG",
-        "yr", "zs", "wr", "ws", "r1", "s1", "hold", "tsv", "sn1", "sp1", "sp2", "arm", "armb", "set", "seenb",
-        "detect_diode", "near", "detect_tail", "far"]
+        "vsv", "svr", "fsn", "fst", "stb", "sts", "sak", "sa", "st1", "st2", "kv", "qc", "cr", "kp", "kd", "ck",
+        "y2", "z2", "nks", "nkr", "vks", "vkr", "gs1", "gr1", "a2", "a1", "VG", "yr", "zs", "wr", "ws", "r1", "s1",
+        "sn1", "sp1", "sp2", "armb", "tsv"]
+
+# Nets of the four bottom rows, each on the column of a net that stays above
+# the output row. The two timers take the last column, and the arm
+# detector's path to the latch the columns before it, with detect_tail
+# between near and far to keep far's swing off near.
+SHARED = {"q_p": "kd", "qb_p": "ck", "seen_p": "y2", "seenb_p": "z2", "seenb_n": "nks", "set_p1": "nkr",
+          "set_p2": "vks", "set_n": "vkr", "far_source": "gs1", "detect_switch": "gr1", "near_late": "a2",
+          "far_late": "a1", "seen": "yr", "hd_n": "zs", "arm": "wr", "set": "ws", "seenb": "r1",
+          "detect_diode": "s1", "near": "sn1", "detect_tail": "sp1", "far": "sp2", "hold": "tsv"}
 
 # Check that every net has a spine, and a track in a row that lists its own
 for name, entries, *order in ROWS:
     used = set(sum(nets_of(entries), []))
-    missing = (used - set(NETS)) | (used - set(sum(order, [])) if order else set())
+    missing = (used - set(NETS) - set(SHARED)) | (used - set(sum(order, [])) if order else set())
     if missing:
         sys.exit(f"nlc: row {name} uses nets without a spine or a track: {sorted(missing)}")
 
@@ -257,7 +265,7 @@ CAP_SPACE = 4.0
 CAP_X = 1.0
 COLUMN = max(size for _, size, _, _ in CAPACITORS)
 SPINE_X0 = CAP_X + COLUMN + 8.0
-draw = Drawing("nlc", NETS, SPINE_X0)
+draw = Drawing("nlc", NETS, SPINE_X0, SHARED)
 spine_x, spine_ends = draw.spine_x, draw.spine_ends
 box, via, label, pcell, place, strap = draw.box, draw.via, draw.label, draw.pcell, draw.place, draw.strap
 
@@ -286,9 +294,11 @@ sense = []
 for name, size, plus, minus in CAPACITORS:
     x, bottom = CAP_X, cap_top - size
 
-    # Put the hold capacitor beside the logic rows, right-aligned with the column
+    # Right-align the timer capacitors with the column, and put the hold capacitor beside the logic rows
+    if name in ("XCF", "XCH"):
+        x = CAP_X + COLUMN - size
     if name == "XCH":
-        x, bottom = CAP_X + COLUMN - size, row_y["logic"]
+        bottom = row_y["logic"]
     place(pcell("cmim", w=f"{size:g}u", l=f"{size:g}u"), x, bottom)
     print(f"nlc: {name} at ({x:.2f}, {bottom:.2f}), {plus} over {minus}")
 

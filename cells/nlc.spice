@@ -89,29 +89,47 @@ XMD2 a2 a2 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.
 
 * sink branch input: level copy, rate at the cascode source
 XMC1 s1 a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side
-XMCC1 ws vcas s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ wide, weak inversion: low impedance for the rate current
+XMCC1 ws bs1 s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ wide, weak inversion: low impedance for the rate current
+
+* Gain boost of the sink cascode. It holds s1 within about 10 mV on the
+* step's law, so that Cs dV/dt reaches ws without the 9 ns lag of the plain
+* cascode at 4 uA.
+XMBS1 bs1 s1 VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ wide: deep weak inversion keeps s1 low enough for XMCC1 to stay saturated at 1.6 V
+XMBS1P bs1 IB VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 uA: at 0.25 uA bs1 slewed too slowly and s1 followed Cs
+XMBS1OFF bs1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSS VSNS s1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMS1OFF s1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sink threshold at the diode node, 0.52 of the tail
 XMTHS ws IB VIN VIN sg13_hv_pmos w=33.36u l=2u ng=4 as=8.84p ad=6.338p ps=52.16u pd=34.88u $ 4.17 units
-XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion, carries 0.2 uA to tens of uA
+XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short, as XMGS1
 XMKS ws vks VSS ws sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ takes the deficit, so ws never leaves its working level; own well
 
 * gate of the sink's deficit follower: at the threshold XMDWS and XMKS each carry 0.2 uA
-XMRS1 nks nks VIN VIN sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRS1 nks nks VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of XMDWS
 XMRS2 vks vks nks nks sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ own well, like XMKS
 XMRS3 vks vbn VSS VSS sg13_hv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA
 XMKSOFF vks en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sink gain, x10 then x5
-XMGS1 gs1 ws VIN VIN sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XMGS1 gs1 ws VIN VIN sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ half the gate area of a 1 um gate on ws
 XMGS1C zs vcasp gs1 VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ cascode keeps the x10 ratio at every supply
 XMDZS zs zs VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDZS2 zs zs z2 VSS sg13_hv_nmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ takes three quarters of zs once the pass current is high
 XMZSW z2 kd VSS VSS sg13_hv_nmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u $ passes 9 times the replica current
 XMBZS zs vbz VSS VSS sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 4 uA, twice the edge current into zs
 XMZOFF zs armb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the sink off until armed; ws stays live, since XMKS would draw tens of uA from a ws held at VIN
+
+* Rest level of zs. A follower holds zs where a replica stack at 31 nA puts
+* it, about 0.1 V at fast and 0.37 V at slow, so XMOS leaks little and
+* still turns on within 0.5 V. The follower carries the bleed less the
+* first stage's current and lets go once the branch trips.
+XMZF VIN vzf zs VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, so zs rises only about 40 mV at 10 mV of VFB
+XMZR1 vzf vzf nz VSS sg13_hv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ sets the follower's offset against the replica
+XMZR2 nz nz VSS VSS sg13_hv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ replica of XMOS, at 0.06 nA a square
+XMZRP vzf IB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/32 unit
+XMZFOFF vzf armb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ follower off until armed, against XMZOFF
+XMNZOFF nz ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOS VG zs VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * bleed reference
@@ -138,24 +156,37 @@ XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.12u l=2u ng=4 as=8.247p ad=5.913p ps=48.8u pd=32.64u $ 3.89 units, 0.486 of the tail
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
-XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion
+XMCC2 wr br1 r1 r1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion; own well, so br1 keeps its sink out of triode at 1.6 V
+
+* gain boost of the source cascode
+XMBR1 br1 r1 VIN VIN sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ wide, as XMBS1: r1 stays above wr at 1.6 V
+XMBR1N br1 vbn VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+XMBR1OFF br1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC2 wr a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side: less current as VOUT rises
-XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the width of the sink's pmos, against the larger nmos mismatch
+XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the width of the sink's pmos, against the larger nmos mismatch; short, as XMGR
 XMKR VIN vkr wr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ supplies the deficit; wide against its body effect
 
 * gate of the source's deficit follower: 0.15 uA in the replica
 XMRR0 vkr IB VIN VIN sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.15 uA
 XMRR1 vkr vkr nkr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XMRR2 nkr nkr VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMRR2 nkr nkr VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of XMDWR
 XMKROFF vkr ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * source gain, x10 then x5
-XMGR gr1 wr VSS VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMGR gr1 wr VSS VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ half the gate area on wr
 XMGRC yr vcas gr1 VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ cascode
 XMDYR yr yr VIN VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDYR2 yr yr y2 VIN sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half, so the source branch still acts at 5 mA
 XMYSW y2 kp VIN VIN sg13_hv_pmos w=18u l=1u ng=2 as=6.12p ad=3.42p ps=37.36u pd=18.76u
 XMBYR yr vbp VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 uA
+
+* rest level of yr, as for zs
+XMYF VSS vyf yr VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMYR1 vyf vyf ny VIN sg13_hv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
+XMYR2 ny ny VIN VIN sg13_hv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ replica of XMOR
+XMYRN vyf vbn VSS VSS sg13_hv_nmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ about 50 nA
+XMYFOFF vyf en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNYOFF ny en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOR VG yr VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * source bleed reference

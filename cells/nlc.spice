@@ -103,11 +103,11 @@ XMS1OFF s1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd
 * sink threshold at the diode node, 0.52 of the tail
 XMTHS ws IB VIN VIN sg13_hv_pmos w=33.36u l=2u ng=4 as=8.84p ad=6.338p ps=52.16u pd=34.88u $ 4.17 units
 XMDWS ws ws VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ short, as XMGS1
-XMKS ws vks VSS ws sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ takes the deficit, so ws never leaves its working level; own well
+XMKS ws vks VSS ws sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ takes the deficit, so ws never leaves its working level; own well; 16 um, since its well and drain load ws
 
 * gate of the sink's deficit follower: at the threshold XMDWS and XMKS each carry 0.2 uA
 XMRS1 nks nks VIN VIN sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ replica of XMDWS
-XMRS2 vks vks nks nks sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ own well, like XMKS
+XMRS2 vks vks nks nks sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ own well, like XMKS
 XMRS3 vks vbn VSS VSS sg13_hv_nmos w=0.4u l=2u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ 0.2 uA
 XMKSOFF vks en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -153,7 +153,7 @@ XMCKD ck ck VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * source branch input: threshold and rate at the cascode source, level copy at the diode
-XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.12u l=2u ng=4 as=8.247p ad=5.913p ps=48.8u pd=32.64u $ 3.89 units, 0.486 of the tail
+XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.92u l=2u ng=4 as=8.459p ad=6.065p ps=50u pd=33.44u $ 3.99 units, 0.499 of the tail: the boosted cascode moved the edge out by 5 mV
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMCC2 wr br1 r1 r1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion; own well, so br1 keeps its sink out of triode at 1.6 V
@@ -164,11 +164,11 @@ XMBR1N br1 vbn VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMBR1OFF br1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC2 wr a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side: less current as VOUT rises
 XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the width of the sink's pmos, against the larger nmos mismatch; short, as XMGR
-XMKR VIN vkr wr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ supplies the deficit; wide against its body effect
+XMKR VIN vkr wr VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ supplies the deficit; wide against its body effect, no wider, since it loads wr
 
 * gate of the source's deficit follower: 0.15 uA in the replica
 XMRR0 vkr IB VIN VIN sg13_hv_pmos w=1.2u l=2u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 0.15 uA
-XMRR1 vkr vkr nkr VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+XMRR1 vkr vkr nkr VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMRR2 nkr nkr VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of XMDWR
 XMKROFF vkr ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

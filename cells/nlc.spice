@@ -89,14 +89,8 @@ XMD2 a2 a2 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.
 
 * sink branch input: level copy, rate at the cascode source
 XMC1 s1 a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side
-XMCC1 ws bs1 s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ wide, weak inversion: low impedance for the rate current
+XMCC1 ws vcas s1 VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ wide, weak inversion: low impedance for the rate current
 
-* Gain boost of the sink cascode. It holds s1 within about 10 mV on the
-* step's law, so that Cs dV/dt reaches ws without the 9 ns lag of the plain
-* cascode at 4 uA.
-XMBS1 bs1 s1 VSS VSS sg13_hv_nmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ wide: deep weak inversion keeps s1 low enough for XMCC1 to stay saturated at 1.6 V
-XMBS1P bs1 IB VIN VIN sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 1 uA: at 0.25 uA bs1 slewed too slowly and s1 followed Cs
-XMBS1OFF bs1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSS VSNS s1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMS1OFF s1 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -153,15 +147,11 @@ XMCKD ck ck VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * source branch input: threshold and rate at the cascode source, level copy at the diode
-XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.92u l=2u ng=4 as=8.459p ad=6.065p ps=50u pd=33.44u $ 3.99 units, 0.499 of the tail: the boosted cascode moved the edge out by 5 mV
+XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.12u l=2u ng=4 as=8.247p ad=5.913p ps=48.8u pd=32.64u $ 3.89 units, 0.486 of the tail
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
-XMCC2 wr br1 r1 r1 sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion; own well, so br1 keeps its sink out of triode at 1.6 V
+XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion
 
-* gain boost of the source cascode
-XMBR1 br1 r1 VIN VIN sg13_hv_pmos w=60u l=0.5u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ wide, as XMBS1: r1 stays above wr at 1.6 V
-XMBR1N br1 vbn VSS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-XMBR1OFF br1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMC2 wr a1 VSS VSS sg13_hv_nmos w=8u l=8u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ copy of the sink side: less current as VOUT rises
 XMDWR wr wr VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the width of the sink's pmos, against the larger nmos mismatch; short, as XMGR
 XMKR VIN vkr wr VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u $ supplies the deficit; wide against its body effect, no wider, since it loads wr

@@ -905,3 +905,86 @@ tail, the diode node has a switch of its own, and far is held low from
 arming while its pull-up is cut. At 6b2da33 ``startup``, ``startup_charged``
 and ``startup_step`` ran at tt, slow and fast, ``rest_vg`` at tt and slow,
 ``iq`` at tt and ``disabled`` at fast, each without a stop.
+
+Slow onset of the correction branches
+-------------------------------------
+
+Not fixed. Each branch took 27 to 29 ns to reach 100 uA on the step's
+t-squared law (``t100_sink_ns`` and ``t100_source_ns`` of ``nlc_block``),
+against 20 ns in the own rows and an aim of 17 ns on the schematic, which
+leaves room for about 3 ns of drawn wiring. At feac017, ``signoff sim
+signoff/mbarel.toml nlc_block --corner tt --samples 0 --schematic`` gave
+27.19 ns (sink) and 26.79 ns (source), with the output gates at rest at
+54 mV (``zs``) and 39 mV below VIN (``yr``) and an idle current of 32.1 uA.
+
+Cause: each output gate collapsed at rest, because its first stage fed less
+than the 4 uA bleed and the bleed's device sat in triode. On a step the gate
+had to climb about 0.55 V on the difference of the two currents before the
+output device conducted. The sense node lagged Cs dV/dt by about 9 ns, since
+its cascode runs at 4 uA.
+
+First attempt (commit 21ed9ab). A follower holds each output gate at rest
+(``XMZF``, ``XMYF``), and a stack of two diodes at 31 nA (sink) or about
+50 nA (source), one of them a replica of the output device, sets its gate.
+The follower carries the bleed less the first stage's current and lets go
+once the first stage passes the bleed, so the edges stay where they were.
+Each sense cascode is gain-boosted by one device at 1 uA (``XMBS1``,
+``XMBR1``). The mirror at each threshold node was shortened from 1 um to
+0.5 um, with its class-AB replica, to halve the gate area on ``ws`` and
+``wr``. ``nlc_block`` (same command, schematic) gave 18.75 ns and 21.04 ns
+at tt and 19.10 ns and 20.27 ns at slow. The source edge moved out to
++35.0 mV at tt and +33.5 mV at slow, because the boosted cascode holds
+``r1`` about 0.1 V lower than ``vcasp`` did.
+
+The sizes came from a reduced deck with the sources and loads of
+``nlc_block`` (rest, 10 mV of VFB to either side, and both t-squared runs),
+run outside sign-off. It showed the following.
+
+* A narrow follower (0.5 um or 1 um wide) runs in strong inversion near the
+  bleed current. Its rest level then fell from 0.23 V at tt to 0.07 V at
+  slow, so the gate had to travel 0.77 V at slow. A follower 5 um wide stays
+  in weak inversion, rises only about 40 mV when 10 mV of VFB takes most of
+  its current, and tracks its replica over the corners.
+* Shortening the threshold node's diode without its class-AB replica
+  (``XMRS1``, ``XMRR2``) moved the rest point of ``ws``, so that the first
+  stage fed more than the bleed and ``XMOS`` carried 4.2 uA at rest.
+* A boost at 0.25 uA moved the cascode's gate by 8 mV while ``s1`` fell by
+  31 mV, and gained nothing over the plain cascode. At 1 uA ``s1`` stays
+  within about 10 mV on the step's law.
+* At 1.6 V and -20 C the sink of the source boost sat at 0.1 V, in triode,
+  until ``XMCC2`` was given a well of its own at ``r1`` and ``XMBR1`` was
+  widened to 60 um.
+* At fast each output device leaks about 0.9 nA from its drain junction at
+  85 C whatever its gate, so the 1 nA budget at rest leaves little for the
+  gate.
+
+Second attempt (commit f4d1666). ``XMTHR`` was raised from 3.89 to 3.99
+units to bring the source edge back, and the class-AB followers and their
+replicas that load the threshold nodes were narrowed (``XMKS`` and
+``XMRS2`` from 40 um to 16 um, ``XMKR`` and ``XMRR1`` from 40 um to
+20 um). ``nlc_block`` on the schematic, same command at each corner:
+
+======================================  ==========  ==========  ==========
+figure                                  tt          slow        fast
+======================================  ==========  ==========  ==========
+band edges, sink/source (mV)            -30.7/29.5  -27.8/28.7  -31.4/30.6
+time to 100 uA, sink (ns)               18.28       18.51       19.09
+time to 100 uA, source (ns)             20.52       19.82       21.82
+time to 10 uA, sink/source (ns)         16.04/17.78 15.26/16.89 17.01/18.72
+rest current (nA)                       0.95        0.65        4.26
+zs at rest (mV)                         226         373         86
+VIN - yr at rest (mV)                   206         356         85
+rate that fires sink/source (V/us)      0.74/0.71   0.67/0.69   0.74/0.71
+peak of the sweep, sink/source (uA)     59/51       63/51       63/46
+idle current (uA)                       37.9        37.5        38.1
+======================================  ==========  ==========  ==========
+
+At 100 uA ``zs`` stands at 0.85 V and ``yr`` 0.99 V below VIN at slow
+(reduced deck), so the sink's gate travels 0.47 V and the source's 0.63 V,
+over the 0.6 V budget. On the sink at tt the rate current reaches ``ws``
+from about 3 ns, but ``ws`` still moves about 75 mV before the first stage
+passes the bleed near 11 ns, and ``zs`` then travels 0.5 V in about 6 ns.
+The threshold node is a diode node at a fraction of a microampere, so
+its swing is set by the ratio of the first stage's current at the trip
+point to its rest current, and 30 mV would need the first stage to idle
+near 10 uA a branch.

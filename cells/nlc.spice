@@ -147,7 +147,7 @@ XMCKD ck ck VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * source branch input: threshold and rate at the cascode source, level copy at the diode
-XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.12u l=2u ng=4 as=8.247p ad=5.913p ps=48.8u pd=32.64u $ 3.89 units, 0.486 of the tail
+XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.92u l=2u ng=4 as=8.459p ad=6.065p ps=50u pd=33.44u $ 3.99 units, 0.499 of the tail: the shorter source mirror moved the edge out by 5 mV
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion

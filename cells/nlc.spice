@@ -147,7 +147,7 @@ XMCKD ck ck VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCKX zs ck VSS VSS sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * source branch input: threshold and rate at the cascode source, level copy at the diode
-XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.92u l=2u ng=4 as=8.459p ad=6.065p ps=50u pd=33.44u $ 3.99 units, 0.499 of the tail: the shorter source mirror moved the edge out by 5 mV
+XMTHR r1 IB VIN VIN sg13_hv_pmos w=31.92u l=2u ng=4 as=8.459p ad=6.065p ps=50u pd=33.44u $ 3.99 units, 0.499 of the tail: at 3.89 the rest-level follower and the shorter mirror left the edge 5 mV out
 XR1OFF r1 en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCSR VSNS r1 cap_cmim w=25.8u l=25.8u $ 1 pF
 XMCC2 wr vcasp r1 VIN sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ wide, weak inversion
@@ -174,7 +174,7 @@ XMBYR yr vbp VIN VIN sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 XMYF VSS vyf yr VIN sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMYR1 vyf vyf ny VIN sg13_hv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 XMYR2 ny ny VIN VIN sg13_hv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ replica of XMOR
-XMYRN vyf vbn VSS VSS sg13_hv_nmos w=0.4u l=8u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ about 50 nA
+XMYRN vyf vbn VSS VSS sg13_hv_nmos w=0.4u l=16u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ about 25 nA: at 50 nA the source leaked 5.2 nA at fast with VFB 10 mV high
 XMYFOFF vyf en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNYOFF ny en VIN VIN sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOR VG yr VIN VIN sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u

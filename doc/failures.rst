@@ -933,8 +933,7 @@ Each sense cascode is gain-boosted by one device at 1 uA (``XMBS1``,
 0.5 um, with its class-AB replica, to halve the gate area on ``ws`` and
 ``wr``. ``nlc_block`` (same command, schematic) gave 18.75 ns and 21.04 ns
 at tt and 19.10 ns and 20.27 ns at slow. The source edge moved out to
-+35.0 mV at tt and +33.5 mV at slow, because the boosted cascode holds
-``r1`` about 0.1 V lower than ``vcasp`` did.
++35.0 mV at tt and +33.5 mV at slow.
 
 The sizes came from a reduced deck with the sources and loads of
 ``nlc_block`` (rest, 10 mV of VFB to either side, and both t-squared runs),
@@ -988,3 +987,52 @@ The threshold node is a diode node at a fraction of a microampere, so
 its swing is set by the ratio of the first stage's current at the trip
 point to its rest current, and 30 mV would need the first stage to idle
 near 10 uA a branch.
+
+The second attempt failed in the regulator. ``signoff sim
+signoff/mbarel.toml load_step --corner tt --samples 0 --schematic`` at
+f4d1666 printed no figure, because the output was still outside the band
+at the end of the record. During the first 5 mA ramp the output rose to
+1.41 V, and from there it swung between about 0.45 V and 1.41 V at a few
+megahertz for as long as the load stayed at 5 mA. The same bench on a copy
+of the cells with both cascode gates back on ``vcas`` and ``vcasp`` (the
+boost devices still in place) ran without a cycle and gave 85.5 mV of
+undershoot and 95.6 mV of overshoot. A copy with the followers cut and the
+boost kept had not finished after 4 minutes, against 3.5 minutes for the
+copy without the boost, and was stopped. Cause, as far as these runs show:
+once a large swing of VSNS cuts the boost device off, its 1 uA source pulls
+the cascode's gate to the rail, the cascode passes whatever the threshold
+node can supply, and the branch stays on at full strength until the gate
+has slewed back. ``nlc_block`` cannot show this, since VSNS stops moving
+60 ns after the start of its law. A boost for this node needs its output
+clamped near the cascode's working level and a run of ``load_step`` before
+``nlc_block``.
+
+Third attempt (commit 689b9aa). The boost devices are removed and both
+cascodes are back as they were, with the followers, the shorter mirrors and
+the narrower class-AB followers kept. The source edge stayed at +35.0 mV
+at tt, so its move in the first attempt came with these changes, not with
+the boost. Fourth attempt (commit ab3c72f): ``XMTHR`` at 3.99 units again.
+The regulator figures are from the same ``signoff sim`` commands with
+``--schematic``, at 689b9aa for ``load_step`` and at ab3c72f for the rest.
+
+======================================  ==========  ==========  ==========
+figure                                  tt          slow        fast
+======================================  ==========  ==========  ==========
+band edges, sink/source (mV)            -31.8/29.6  SLOW_EDGES  FAST_EDGES
+time to 100 uA, sink/source (ns)        23.56/25.21 SLOW_T100   FAST_T100
+rest current (nA)                       0.96        SLOW_REST   FAST_REST
+idle current of the NLC (uA)            35.9        SLOW_IQ     FAST_IQ
+``load_step`` undershoot (mV)           83.8        82.1
+``load_step`` overshoot (mV)            98.9        99.4
+settling after rise/fall (us)           0.22/0.45   0.23/0.76
+pair overshoot/undershoot (mV)          98.3/77.1   98.8/78.8
+``loop_ac`` phase margin (degrees)      68.4 to 81.5
+======================================  ==========  ==========  ==========
+
+Before these changes the undershoot was about 100 mV at tt (100.7 mV in
+the servo's figures in ``doc/nlc.rst``, with the amplifier extracted), so
+the stretch figure of 90 mV is now met on the schematic at tt and slow. The
+time to 100 uA is 23.6 and 25.2 ns at tt, 2 to 4 ns better than at feac017
+but short of 20 ns, because the plain cascode again lags Cs dV/dt by about
+9 ns. The
+threshold node still moves about 75 mV before its trip point.

@@ -963,20 +963,20 @@ replicas that load the threshold nodes were narrowed (``XMKS`` and
 ``XMRS2`` from 40 um to 16 um, ``XMKR`` and ``XMRR1`` from 40 um to
 20 um). ``nlc_block`` on the schematic, same command at each corner:
 
-======================================  ==========  ==========  ==========
-figure                                  tt          slow        fast
-======================================  ==========  ==========  ==========
-band edges, sink/source (mV)            -30.7/29.5  -27.8/28.7  -31.4/30.6
-time to 100 uA, sink (ns)               18.28       18.51       19.09
-time to 100 uA, source (ns)             20.52       19.82       21.82
-time to 10 uA, sink/source (ns)         16.04/17.78 15.26/16.89 17.01/18.72
-rest current (nA)                       0.95        0.65        4.26
-zs at rest (mV)                         226         373         86
-VIN - yr at rest (mV)                   206         356         85
-rate that fires sink/source (V/us)      0.74/0.71   0.67/0.69   0.74/0.71
-peak of the sweep, sink/source (uA)     59/51       63/51       63/46
-idle current (uA)                       37.9        37.5        38.1
-======================================  ==========  ==========  ==========
+======================================  ============  ============  ============
+figure                                  tt            slow          fast
+======================================  ============  ============  ============
+band edges, sink/source (mV)            -30.7/29.5    -27.8/28.7    -31.4/30.6
+time to 100 uA, sink (ns)               18.28         18.51         19.09
+time to 100 uA, source (ns)             20.52         19.82         21.82
+time to 10 uA, sink/source (ns)         16.04/17.78   15.26/16.89   17.01/18.72
+rest current (nA)                       0.95          0.65          4.26
+zs at rest (mV)                         226           373           86
+VIN - yr at rest (mV)                   206           356           85
+rate that fires sink/source (V/us)      0.74/0.71     0.67/0.69     0.74/0.71
+peak of the sweep, sink/source (uA)     59/51         63/51         63/46
+idle current (uA)                       37.9          37.5          38.1
+======================================  ============  ============  ============
 
 At 100 uA ``zs`` stands at 0.85 V and ``yr`` 0.99 V below VIN at slow
 (reduced deck), so the sink's gate travels 0.47 V and the source's 0.63 V,
@@ -1015,24 +1015,41 @@ the boost. Fourth attempt (commit ab3c72f): ``XMTHR`` at 3.99 units again.
 The regulator figures are from the same ``signoff sim`` commands with
 ``--schematic``, at 689b9aa for ``load_step`` and at ab3c72f for the rest.
 
-======================================  ==========  ==========  ==========
-figure                                  tt          slow        fast
-======================================  ==========  ==========  ==========
-band edges, sink/source (mV)            -31.8/29.6  SLOW_EDGES  FAST_EDGES
-time to 100 uA, sink/source (ns)        23.56/25.21 SLOW_T100   FAST_T100
-rest current (nA)                       0.96        SLOW_REST   FAST_REST
-idle current of the NLC (uA)            35.9        SLOW_IQ     FAST_IQ
-``load_step`` undershoot (mV)           83.8        82.1
-``load_step`` overshoot (mV)            98.9        99.4
-settling after rise/fall (us)           0.22/0.45   0.23/0.76
-pair overshoot/undershoot (mV)          98.3/77.1   98.8/78.8
+======================================  ============  ============  ============
+figure                                  tt            slow          fast
+======================================  ============  ============  ============
+band edges, sink/source (mV)            -31.8/29.6    -29.6/29.2    -30.6/30.0
+time to 100 uA, sink/source (ns)        23.56/25.21   22.88/24.65   23.38/26.50
+rest current (nA)                       0.96          0.60          5.21
+idle current of the NLC (uA)            35.9          35.6          36.1
+``load_step`` undershoot (mV)           83.8          82.1
+``load_step`` overshoot (mV)            98.9          99.4
+settling after rise/fall (us)           0.22/0.45     0.23/0.76
+pair overshoot/undershoot (mV)          98.3/77.1     98.8/78.8
 ``loop_ac`` phase margin (degrees)      68.4 to 81.5
-======================================  ==========  ==========  ==========
+======================================  ============  ============  ============
+
+``hold`` at tt shows at most 0.011 mV of ripple at every load, and ``iq``
+at tt gives 51.9 uA for the whole regulator (all blocks on the schematic).
 
 Before these changes the undershoot was about 100 mV at tt (100.7 mV in
 the servo's figures in ``doc/nlc.rst``, with the amplifier extracted), so
 the stretch figure of 90 mV is now met on the schematic at tt and slow. The
 time to 100 uA is 23.6 and 25.2 ns at tt, 2 to 4 ns better than at feac017
 but short of 20 ns, because the plain cascode again lags Cs dV/dt by about
-9 ns. The
-threshold node still moves about 75 mV before its trip point.
+9 ns. The threshold node still moves about 75 mV before its trip point.
+
+At fast the rest current of the fourth attempt was 5.21 nA with VFB 10 mV
+high, over the 5 nA row. Fifth attempt (commit fc5536b): the source's
+replica current ``XMYRN`` is halved to about 25 nA, which lowers ``yr``'s
+rest level at fast from 86 mV to 69 mV below VIN. ``nlc_block`` at fast
+then gives 4.41 nA of rest current (the sink side, VFB 10 mV low, is now
+the larger), edges of -30.6 and +30.1 mV, 23.37 and 26.51 ns to 100 uA and
+35.7 uA of idle current. The tt and slow figures above and the regulator
+benches were not rerun on this change. At slow it lengthens the source
+gate's travel, which was already 0.63 V against 0.6 V.
+
+Open: the time to 100 uA (20 ns in the rows, 17 ns aimed), the threshold
+node's distance from its trip point, the source gate's travel at slow, and
+the margin of the rest current at fast. A sense node of 5 ns needs a boost
+whose gate cannot wind up, which the second attempt did not have.

@@ -45,7 +45,7 @@ Gain
   (40u/0.5u) mirrors the node's diode x5. At rest a follower (``XMZF``,
   ``XMYF``) holds each output gate at a level set by a stack of two diodes,
   one of them a replica of the output device, so the gate no longer
-  collapses to the rail and starts its travel within about 0.5 V of 100 uA
+  collapses to the rail and starts its travel 0.45 to 0.65 V short of 100 uA
   (``doc/failures.rst``, slow onset). K is 50 from the threshold node to
   VG, so K Cs is 50 pF at light load, and the level gain past an edge is
   about 0.95 mS.

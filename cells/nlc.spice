@@ -120,7 +120,7 @@ XMZOFF zs armb VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8
 * first stage's current and lets go once the branch trips.
 XMZF VIN vzf zs VSS sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ weak inversion, so zs rises only about 40 mV at 10 mV of VFB
 XMZR1 vzf vzf nz VSS sg13_hv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ sets the follower's offset against the replica
-XMZR2 nz nz VSS VSS sg13_hv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ replica of XMOS, at 0.06 nA a square
+XMZR2 nz nz VSS VSS sg13_hv_nmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ replica of XMOS, at 0.24 nA a square
 XMZRP vzf IB VIN VIN sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/32 unit
 XMZFOFF vzf armb VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ follower off until armed, against XMZOFF
 XMNZOFF nz ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -164,10 +164,12 @@ end
 
 * Fast time constant just after arming: the arming ends with VFB 1 mV above
 * VREF, so the fast servo moves vsv by an exponential, read from three
-* samples 0.3 us apart once the VFB ramp has ended and 0.6 us after arming.
-* Then the trim law's slope, and the figures that it converts. The run goes
-* on to 8.5 us because the drawn wiring on hold and tsv arms the extracted
-* block about 0.2 us later and lengthens its fast window by about 0.7 us.
+* samples 0.3 us apart once the VFB ramp has ended. Then the trim law's
+* slope, and the figures that it converts. The run goes on to 8.5 us because
+* the drawn wiring on hold and tsv arms the extracted block about 0.2 us
+* later and lengthens its fast window by about 0.7 us. Armed after the ramp,
+* the extracted servo sees only a small step, and its samples need not fall
+* as one exponential, so the time constant is printed only where they do.
 echo "nlc_block: fast servo after arming"
 reset
 alter @vofs[pwl] = [ 0 -0.04 4u -0.04 4.5u 0.001 ]
@@ -175,7 +177,7 @@ tran 2n 8.5u 0 10n
 let vsv = v(xdut.vsv)
 meas tran tarmf when v(xdut.arm)=0.5 rise=1
 meas tran tfastf when v(xdut.fst)=0.5 fall=1 from=4u
-let t1 = max(tarmf + 0.6u, 4.8u)
+let t1 = max(tarmf, 4.5u) + 0.3u
 let t2 = t1 + 0.3u
 let t3 = t2 + 0.3u
 meas tran vsvf1 find vsv at=$&t1
@@ -185,8 +187,12 @@ let tsettled = tfastf - 50n
 meas tran vsvfb find vsv at=$&tsettled
 if $started = 1
   let r = (vsvf3 - vsvf2) / (vsvf2 - vsvf1)
-  let v = -0.3 / ln(r)
-  echo "servo_fast_tau_us = $&v"
+  if r gt 0 and r lt 1
+    let v = -0.3 / ln(r)
+    echo "servo_fast_tau_us = $&v"
+  else
+    echo "nlc_block: vsv after arming is no single exponential, ratio $&r"
+  end
   let slope = 1e-3 / (vsvfb - $vsvfa)
   let v = slope * 1e3
   echo "servo_trim_mv_per_v = $&v"

@@ -393,19 +393,19 @@ def main():
 
     # correction circuit: level from the transfer sweep, rate and delay from its timing runs
     folder, nlc_figures = run_block("nlc_block", setting)
-    tau_us, fast_us, window_us, step_mv, range_mv, arm_us = fit.require(
-        nlc_figures, ["servo_tau_us", "servo_fast_tau_us", "servo_fast_us", "servo_step_mv", "servo_range_mv",
-                      "tarm_us"], "nlc_block")
+    tau_us, window_us, step_mv, range_mv, arm_us = fit.require(
+        nlc_figures, ["servo_tau_us", "servo_fast_us", "servo_step_mv", "servo_range_mv", "tarm_us"], "nlc_block")
     params["servo_tau"], params["servo_width"], params["servo_range"] = fit.fit_servo(
         tau_us * 1e-6, step_mv * 1e-3, range_mv * 1e-3, *SERVO_STEP)
 
-    # Take the servo's move out of the sweep, integrated from arming as the model's servo would
-    # follow the record, so that the level law is read against the reference the pair saw.
+    # Take the servo's move out of the sweep, integrated as the model's servo would follow the
+    # record, so that the level law is read against the reference the pair saw. The integration
+    # starts centred where the fast window ends, since the fast servo has nulled the pair by then.
     table = measure.read_table(os.path.join(folder, "nlc_transfer.txt"))
-    armed = ENABLE + arm_us * 1e-6
+    settled = ENABLE + (arm_us + window_us) * 1e-6
     raw = table["d"] / params["div_beta"]
     trim = fit.servo_reference(table["time"], raw, params["servo_tau"], params["servo_width"], params["servo_range"],
-                               armed, fast_us * 1e-6, armed + window_us * 1e-6)
+                               settled)
     sweep = (table["time"] > SWEEP[0]) & (table["time"] < SWEEP[1])
     error, current = (raw - trim)[sweep], table["inet"][sweep]
     for side, sign in (("sink", -1), ("source", 1)):

@@ -67,6 +67,16 @@ Correction circuit (``mbarel_nlc``)
   counted down from VIN, drives VG from VIN, and stops near 20 uA of pass
   current, where a 10 uA keeper holds the pass current.
 
+Servo (``mbarel_nlc``)
+  The level currents read the output error against the servo's reference,
+  e = (V_FB − V_REF)/β − r. The reference r = range·tanh(s) follows an
+  unbounded state s, τ_v·ds/dt = (w/range)·tanh(e/w) − 10⁻³·s, so r moves
+  as e/τ_v for a small error, at most w/τ_v for a large one, and never
+  beyond range, while s may wind on during an overload. The small leak
+  gives s a DC solution when the error cannot be nulled. The fast window
+  after arming is not modelled, because the model starts from its
+  operating point.
+
 The output limit, the clamp currents, the keeper and the replicas' lag are
 taken from the schematic's sizing and are not fitted.
 
@@ -88,9 +98,17 @@ divider                         ``fb_div_block``: a DC and a 1 MHz AC run of
                                 ``fb_div`` with both input pairs on VFB
 C_out, Cc                       ``capacitors``: the kit's cap_cmim units of the
                                 cells, AC at 1 MHz
+τ_v, w, range                   ``nlc_block``: the servo's time constant on
+                                a 1 mV step of VFB (``servo_tau_us``), its
+                                range (``servo_range_mv``), and w solved from
+                                the reference's move after 60 mV of VFB low
+                                for 1 us (``servo_step_mv``), which the law
+                                gives as (1 us/τ_v)·w·tanh(120 mV/w)
 level, width, threshold         ``nlc_block``: VFB swept from 260 mV below
                                 VREF to 260 mV above at 10 mV/us, each side
-                                past 5 uA
+                                past 5 uA, against the reference that the
+                                model's servo gives along the same record
+                                from the end of the fast window
 K against pass current          ``nlc_load``: the correction circuit with VG
                                 held where the pass device carries 50 uA, 0.2,
                                 0.5, 1 and 2 mA into 1.2 V, VOUT 100 mV off

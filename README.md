@@ -105,6 +105,7 @@ make layout  # the drawn error amplifier and correction circuit, build/gds/ea_fc
 make crossings  # block and regulator benches at the crossings of the ranges, outside CI; writes doc/crossings.rst
 make model   # the Verilog-A loop model, build/model/mbarel.osdi
 make burst   # a 1.2 ms burst of load steps on the model fitted at tt, outside CI; writes doc/burst.rst
+make overload  # VOUT pulled to 1.0 V for 100 us at 5 mA, then released, at tt and slow, outside CI (runs/overload.toml)
 make plots   # the datasheet's curves and results table from the records of build/signoff/mbarel
 ```
 
@@ -120,6 +121,7 @@ make plots   # the datasheet's curves and results table from the records of buil
 | `benches/` | ngspice testbenches, and the waveform measurements in `measure.py` |
 | `layout/` | `ea_fc.py` and `nlc.py` (the klayout.db scripts that draw the error amplifier and the correction circuit), `drawing.py` (the rows, spines and measured rules that both share) and `image.py` (their datasheet pictures) |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `runs/`, `crossings/` | configurations of runs outside CI: the overload and its release, and the crossings of the specification's ranges |
 | `tests/` | tests of the measurements, of the model's fits and of the results table, with their cases in `tests/cases/`, a test that the firing deck's copy of the regulator follows `cells/mbarel.spice`, and the planted faults in `tests/faults/` |
 | `model/` | the Verilog-A loop model (`mbarel.va`), its wiring as the regulator (`mbarel_model.spice`), the fits of its parameters (`fit.py`) and the burst record (`burst.py`) |
 | `tools/` | `junctions.py` (fills and checks junction areas), `sim_table.py` (the table of `make sim`), `results_table.py` (the results table of this file and of the datasheet), `crossings.py` (the runs of `make crossings` and `doc/crossings.rst`), `plots.py` (the datasheet's curves) |

@@ -200,9 +200,8 @@ Not met, or open
   over 100 us afterwards (within the 12 mV bound). A clamp of ``vsv`` a
   little beyond the trim's steer would shorten this. The sense pair's
   offset (about 2 mV at the loads, 0.7 mV of VFB, per sample) is as large
-  as the main pair's own. The drawn cell, ``layout/nlc.py`` and the
-  threshold fault's layout hunk do not have the servo yet, and the
-  extracted figures above predate it.
+  as the main pair's own. The drawn servo's figures are under Sign-off
+  below.
 
 Ports
 -----
@@ -221,8 +220,10 @@ ENB   low to run; clears the arm latch and removes every bias when high
 Figures
 -------
 
-From ``signoff run signoff/mbarel.toml`` (bench ``nlc_block``) on the
-extracted layout of ``layout/nlc.py``, without mismatch. The transfer sweep
+From ``signoff run signoff/mbarel.toml`` (bench ``nlc_block``), recorded at commit
+06c9a7b, on the extracted layout of ``layout/nlc.py`` as drawn before the
+servo and the arm detector, without mismatch. Sign-off below gives the
+figures of the present drawing. The transfer sweep
 holds VG at the 50 uA level; the rate and timing runs load VG with the pass
 device and Cc through 100 kOhm.
 
@@ -284,8 +285,8 @@ bcab2f8 gave an undershoot of 104.3 to 108.9 mV: the drawn wiring adds about
 Arming
 ~~~~~~
 
-The drawn layout (see Layout below) predates the arm detector, so these
-figures come from the schematic of the correction circuit. They were run at
+These figures come from the schematic of the correction circuit, and
+Sign-off below gives ``startup_step`` with the drawn one. They were run at
 commit 6b2da33 with a copy of ``signoff/mbarel.toml`` from which the
 ``[[cell]]`` entry of nlc is left out, so that the amplifier stays
 extracted, as ``signoff sim COPY BENCH --corner CORNER --samples 0``.
@@ -330,6 +331,8 @@ Budgets not met
   47.7 uA (``iq``, extracted, the run above) against 80 uA.
 * The edges spread too far under mismatch and move with the supply at the
   slow corner (``doc/failures.rst``, ``doc/crossings.rst``).
+* The drawn cell takes 68,123 um2 (Sign-off below) against 5,000 um2. Its
+  seven capacitors alone take 3,385 um2.
 
 Layout
 ------
@@ -350,63 +353,102 @@ Floorplan
 ~~~~~~~~~
 
 Every transistor is drawn as its ng fingers, each a single-gate PCell of
-width w/ng and length l. The fingers stand in 17 rows, listed below from the
-bottom. Each row has its gate tracks on Metal2 above it and its source and
+width w/ng and length l. The fingers stand in 22 rows, listed below from the
+top. Each row has its gate tracks on Metal2 above it and its source and
 drain tracks on Metal2 below it, and every track runs left to a Metal3 spine
-of its net. The 48 spines lie between the rows and a column of capacitors on
-the left. The spines of hold, s1, r1, ws, wr, zs, yr and VG are the ones
-nearest the rows, so that these nets have short tracks.
+of its net. The spines lie in 52 columns between the rows and a column of
+capacitors on the left. The 22 nets that appear only in the four bottom rows
+(enable, logic and the two detector rows) each run on the column of a net
+that stays above the output row, so the two spines of a column never meet.
+The script stops if they come within 1 um of each other. The columns
+nearest the rows carry the nets whose wiring sets a time: the two timers
+(``hold`` and ``tsv``), the arm detector's path to the latch (``far``,
+``detect_tail``, ``near``, ``detect_diode``, ``seenb``, ``set`` and
+``arm``), the servo's mirror nodes, and the rate path (``s1``, ``r1``,
+``ws``, ``wr``, ``zs`` and ``yr``).
 
-The two 1 pF sense capacitors XCSS and XCSR are placed at the top of the
-capacitor column, beside the pair and copy rows and about 140 um above the
-highest row that carries VG. XCVC and XCVCP are placed below them, and the
-hold capacitor XCH sits beside the logic rows at the bottom. A top plate is
-taken out on a TopMetal1 strap and a via stack, a bottom plate on a Metal5
-tab, and both reach their spines on Metal4. The top plates of XCSS and XCSR
-are joined on TopMetal1, which carries the VSNS label.
+The arm detector, its set gate and the late inverters share the two
+detector rows just above the logic, with the devices on ``near`` and
+``far`` at the left end of each row. Their tracks have an ENB or VSS track
+between them, and their spines the column of ``detect_tail``, because the
+swing of ``far`` coupled onto ``near`` adds to the Miller capacitance of
+XMAFN and delays the arming. The servo's sense pair has a row of its own
+between the copy rows and the pair rows, on the same ``a1`` and ``a2``
+spines as the loads. The servo's mirrors, preset and timer fill the two top
+rows, with the timer at their left end.
 
-=============  =================================================  =====================================
-Row            Devices                                            Arrangement
-=============  =================================================  =====================================
-pair (2)       XMP1 (A), XMP2 (B)                                 DABBA ABBAD over DBAAB BAABD,
-                                                                  NWell on tail
-copies (4)     XMD1 (A), XMD2 (B), XMC1 (C), XMC2 (E), XMSAC (S)  DAB D ECD, DCE S BAD, DAB S ECD,
-                                                                  DCE D BAD
-units (2)      XMT (T), XMTHS (S), XMTHR (R), XMSAR (A),          DTSRT AINZ TRSTD over DTRST ZVOA
-               XMBZ (Z), XMIB (I), XMBN (N), XMVC (V),            TSRTD, then XMCC2 and XR1OFF
-               XMRR0 (O)
-source gain    XMCC1, XMS1OFF, XMGR, XMDWR, XMKR, XMGRC,          in order
-               XMR1OFF, XMRR1, XMRR2, XMKROFF
-sink side      XMKS, then XMDWS, XMGS1, XMGS1C, XMG1OFF, XMRS1,   XMKS in an NWell on ws, XMRS2 in an
-               XMKSOFF, XMDVCP, XMVCPOFF, then XMRS2              NWell on nks
-bias           XMCRR, XMDBN, XMBP, XMVCP, XMRS3, then XMBNOFF,    the vbn copies side by side
-               XMTOFF, XMENN, XMDVC, XMVCOFF
-sink gain      XMDZS, XMDZS2, XMZSW, XMZ2OFF, XMKD, XMKN,         XMBZS in two halves around XMDBZ
-               XMBZS, XMDBZ, XMZOFF, XMCKX, XMCKD, XMCKR,
-               XMBZOFF
-source side    XMOR, XMDYR, XMDYR2, XMYSW, XMY2OFF, XMKPD,        XMBYR in two halves around XMDBP
-               XMBYR, XMDBP, XMBPOFF
-clamps         XMRG, XMRKS, XMRS, XMCRD, XMCRY, XMCRM             in order
-output         XMOS, XMKV, XMKVS, XMKVOFF, XMST1, XMST2, XMCQD,   in order
-               XMST3, XMSTOFF
-logic          XMSAN1, XMHR, XMHKN, XMSEN1, XMSEN2, XMQN1,        in order
-               XMQN2, XMBN1, XMBN2
-enable         XMENP, XMIBOFF, XMSAOFF, XMSAP1, XMHC, XMHKP,      in order
-               XMSEP1, XMSEP2, XMQP1, XMQP2, XMBP1, XMBP2
-=============  =================================================  =====================================
+The capacitor column is 36.5 um wide, the side of XCSV. From the top it
+holds the 78 fF timer capacitor XCF beside the servo rows, the two 1 pF
+sense capacitors XCSS and XCSR beside the pair rows, about 190 um above the
+highest row that carries VG, then the 2 pF servo capacitor XCSV, XCVC and
+XCVCP. The hold capacitor XCH sits beside the logic rows at the bottom. XCF
+and XCH are right-aligned with the column, which shortens their straps. A
+top plate is taken out on a TopMetal1 strap and a via stack, a bottom plate
+on a Metal5 tab, and both reach their spines on Metal4. The top plates of
+XCSS and XCSR are joined on TopMetal1, which carries the VSNS label.
+
+==============  =================================================  =====================================
+Row             Devices                                            Arrangement
+==============  =================================================  =====================================
+servo mirrors   XMFC, XMFP1, XMFP2, XMSP1OFF, XMSP2OFF, then       in order
+                XMSVL1, XMSVO1, then XMSVK, XMSVO2, XMSVL2
+servo           XMFR, XMFN1, XMFN2, XMSN1OFF, XMSVOFF, XMSVR1,     in order
+                XMSVR2, then XMSVN1, XMSVN2
+pair (2)        XMP1 (A), XMP2 (B), XMPT1 (P), XMPT2 (Q)           DABBA ABBAD over DBAAB BAABD,
+                                                                   NWell on tail; DPQD beside the
+                                                                   lower row, NWell on tailt
+sense           XMSVA1 (A), XMSVA2 (B), then XMSVT, XMSVB, XMSVS,  DABBA ABBAD, then in order
+                XMSTSOFF, XMSTBOFF, XMTTOFF
+copies (4)      XMD1 (A), XMD2 (B), XMC1 (C), XMC2 (E), XMSAC (S)  DAB D ECD, DCE S BAD, DAB S ECD,
+                                                                   DCE D BAD
+units (2)       XMT (T), XMTHS (S), XMTHR (R), XMSAR (A),          DTSRT AIUNZ TRSTD over DTRST ZVOA
+                XMBZ (Z), XMIB (I), XMBN (N), XMVC (V),            TSRTD, then XMCC2 and XR1OFF
+                XMRR0 (O), XMTT (U)
+source gain     XMCC1, XMS1OFF, XMGR, XMDWR, XMKR, XMGRC,          in order
+                XMR1OFF, XMRR1, XMRR2, XMKROFF
+sink side       XMKS, then XMDWS, XMGS1, XMGS1C, XMG1OFF, XMRS1,   XMKS in an NWell on ws, XMRS2 in an
+                XMKSOFF, XMDVCP, XMVCPOFF, then XMRS2              NWell on nks
+bias            XMCRR, XMDBN, XMBP, XMVCP, XMRS3, then XMBNOFF,    the vbn copies side by side
+                XMTOFF, XMENN, XMDVC, XMVCOFF
+sink gain       XMDZS, XMDZS2, XMZSW, XMZ2OFF, XMKD, XMKN,         XMBZS in two halves around XMDBZ
+                XMBZS, XMDBZ, XMZOFF, XMCKX, XMCKD, XMCKR,
+                XMBZOFF
+source side     XMOR, XMDYR, XMDYR2, XMYSW, XMY2OFF, XMKPD,        XMBYR in two halves around XMDBP
+                XMBYR, XMDBP, XMBPOFF
+clamps          XMRG, XMRKS, XMRS, XMCRD, XMCRY, XMCRM             in order
+output          XMOS, XMKV, XMKVS, XMKVOFF, XMST1, XMST2, XMCQD,   in order
+                XMST3, XMSTOFF
+detector        XMAR (R), XMAF (F), then XMAFP, XMAFS, XMSEP1,     RFRR in an NWell on detect_tail,
+                XMSEP2, XMALP1, XMSEP3, XMSEP4, XMALP2, XMAT,      then in order
+                XMAS
+detector loads  XMAFN, XMAL2, XMANOFF, XMANARM, XMAL1, XMADOFF,    in order
+                XMAFARM, XMAFOFF, XMSEN1, XMSEN2, XMSEN3, XMSEN4,
+                XMALN1, XMALN2, XMATOFF
+logic           XMHR, XMHKN, XMSAN1, XMQN1, XMQN2, XMBN1, XMBN2,   in order
+                XMSNN1, XMSNN2, XMSBN3, XMSBN1, XMSBN2, XMSBOFF
+enable          XMHC, XMHKP, XMENP, XMIBOFF, XMSAOFF, XMSAP1,      in order
+                XMQP1, XMQPH, XMQP2, XMBP1, XMBP2, XMSNP1,
+                XMSNP2, XMSNPH, XMSBP1, XMSBP2, XMSBP3
+==============  =================================================  =====================================
 
 Matching
 ~~~~~~~~
 
 In the arrangements above a letter is one finger, a space is a tie and D is
-a dummy. A dummy has its gate, source and drain on one net (tail, VIN or
-VSS), so LVS drops it. The input pair is common-centroid over two rows, with
-a dummy at each end of both rows. The four rows of long NMOS copies place
-each of XMD1, XMD2, XMC1 and XMC2 once in every row, mirrored from row to row
-about a common centre, with the two fingers of XMSAC in the middle. The 8u/2u
-PMOS units on IB are interdigitated over two rows with a common centroid for
-the tail, both thresholds, XMSAR and XMBZ, and the single units (XMIB, XMBN,
-XMVC, XMRR0) in the middle.
+a dummy. A dummy has its gate, source and drain on one net (tail, tailt,
+VIN or VSS), so LVS drops it. The input pair is common-centroid over two
+rows, with a dummy at each end of both rows. The trim pair's two single
+fingers stand between dummies in their own well at the end of the lower
+pair row. The servo's sense pair is common-centroid in its row, with a
+dummy at each end. The four rows of long NMOS copies place each of XMD1,
+XMD2, XMC1 and XMC2 once in every row, mirrored from row to row about a
+common centre, with the two fingers of XMSAC in the middle. The 8u/2u PMOS
+units on IB are interdigitated over two rows with a common centroid for the
+tail, both thresholds, XMSAR and XMBZ, and the single units (XMIB, XMBN,
+XMVC, XMRR0 and the trim tail XMTT) in the middle. The other copies of IB
+are placed with their circuits, because they need no match to the tail:
+XMFC beside the servo's timer, and XMAT and XMAFP in the detector row. Each
+8u/8u mirror of the servo has its diode beside its output.
 
 The sizes of the tuned devices are set in ``SIZES`` at the top of the
 script. A pattern letter must occur exactly ng times over its rows, or else
@@ -415,14 +457,16 @@ the script stops before it draws.
 Ties, wells and labels
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every NMOS row has a ptap1 at each end and between its groups of fingers,
-and no group is wider than 27 um. Every PMOS row sits in an NWell with an
-ntap1 at each end and between its groups in the same way. Apart from VIN,
-there are NWells on tail (pair rows), ws (XMKS) and nks (XMRS2), each tied
-by its own ntap1 and 6 um tie to tie from its neighbour. The ports VIN, VSS, VREF, VFB, VG, IB and
-ENB are labelled on their Metal3 spines, VSNS on the TopMetal1 of the sense
-capacitors. The inner nets arm and hd_n, which the block testbench probes,
-are labelled on their spines.
+Every NMOS row has a ptap1 at each end and between its groups of fingers.
+Every PMOS row sits in an NWell with an ntap1 at each end and between its
+groups in the same way. Apart from VIN, there are NWells on tail (the main
+pair), tailt (the trim pair), detect_tail (the arm detector's pair), ws
+(XMKS) and nks (XMRS2), each tied by its own ntap1 and 6 um tie to tie from
+its neighbour. The ports VIN, VSS, VREF, VFB, VG, IB and ENB are labelled on
+their Metal3 spines, VSNS on the TopMetal1 of the sense capacitors. The
+inner nets that the testbenches probe (arm, hd_n, vsv, fst, zs and yr) are
+labelled on their spines, so they keep their names in the extracted
+netlist.
 
 Note that the keeper gate qc is held only by the subthreshold diode XMCQD at
 rest. In an earlier drawing its track ran beside that of arm (15 fF), and
@@ -456,33 +500,81 @@ plates of XCVC and XCVCP.
 Sign-off
 ~~~~~~~~
 
-The drawing is 152.6 um by 292.8 um, 44,667 um2 (``nlc.area_um2``).
-``signoff run signoff/nlc.toml`` runs the PDK's DRC deck (no violation,
-with density and antenna rules not run), LVS (the circuits match uniquely,
-119 devices and 49 nets) and extraction (1,896 fF of wiring capacitance, no
-wire resistance). Its one row holds the sink band edge of the extracted
-block in the block testbench between -40 mV and -20 mV at every corner.
-The testbench takes the divider from cells/fb_div.spice, which the
-configuration includes.
+The drawing is 168.6 um by 404.1 um, 68,123 um2 (``nlc.area_um2``).
+``signoff run signoff/nlc.toml`` at commit ef3ffea runs the PDK's DRC deck
+(no violation, with density and antenna rules not run), LVS (the circuits
+match uniquely, 187 devices and 75 nets) and extraction (2,885 fF of wiring
+capacitance, no wire resistance). Its one row holds the sink band edge of
+the extracted block in the block testbench between -40 mV and -20 mV at
+every corner. The testbench takes the divider from cells/fb_div.spice,
+which the configuration includes.
 
 The figures below are from that run, on the extracted layout, without
 mismatch. The schematic column is from ``signoff sim signoff/nlc.toml
-nlc_block --corner tt --schematic`` on the same cells/nlc.spice.
+nlc_block --corner tt --schematic --samples 0`` at the same commit.
 
 ==================================  =========  =========  =========  ==========
 figure                              tt         slow       fast       schematic,
                                                                      tt
 ==================================  =========  =========  =========  ==========
-band edge, sink (mV at VOUT)        -34.6      -33.8      -31.5      -34.1
-band edge, source (mV at VOUT)      +34.9      +31.7      +39.0      +32.9
-rest current into VG (nA)           0.019      0.012      4.08       0.011
-time to 100 uA, sink/source (ns)    31.0/31.2  30.1/29.9  31.2/33.0  27.6/27.1
-rate that fires sink/source (V/us)  1.15/1.17  1.18/1.13  0.97/1.17  1.00/0.98
-hold from enable (us)               2.19       2.43       2.21       1.66
-idle supply current (uA)            31.6       31.1       35.1       31.6
+band edge, sink (mV at VOUT)        -31.5      -31.7      -27.6      -29.5
+band edge, source (mV at VOUT)      +31.6      +29.1      +34.4      +29.7
+rest current into VG (nA)           0.068      0.061      17.0       0.108
+time to 100 uA, sink/source (ns)    31.0/31.1  30.0/29.8  31.1/32.9  27.2/26.8
+rate that fires sink/source (V/us)  1.03/1.03  1.08/1.00  0.84/1.02  0.86/0.86
+hold from enable (us)               2.40       2.65       2.33       1.79
+fast window (us)                    2.51       2.82       2.57       1.86
+slow time constant (us)             50.6       44.6       59.8       38.2
+one step's move (mV at VOUT)        1.37       1.13       1.64       1.40
+range (mV at VOUT)                  8.9        7.7        10.1       8.3
+idle supply current (uA)            32.1       31.6       36.4       32.1
 ==================================  =========  =========  =========  ==========
 
-At tt the wiring adds 3.4 ns to 4.1 ns to the time to 100 uA and 0.15 V/us
-to 0.19 V/us to the rate that fires a branch. The hold is about 0.5 us
-longer than on the schematic, because the hold node carries about 20 fF of
-wiring beside the 32 fF of XCH.
+At tt the wiring adds about 4 ns to the time to 100 uA and 0.17 V/us to the
+rate that fires a branch. The hold is about 0.6 us longer than on the
+schematic, because ``hold`` carries 20 fF of wiring beside the 32 fF of
+XCH, and the fast window about 0.65 us longer, because ``tsv`` carries
+22 fF beside the 78 fF of XCF. The extracted block in ``nlc_block`` is
+therefore armed by the end of its hold, about 0.2 us after VFB is back at
+VREF, while the schematic is armed during that ramp. Its fast servo then
+sees only a small step, and the three samples of ``servo_fast_tau_us`` do
+not fall as one exponential at tt. The values printed at slow (0.10 us) and
+fast (0.59 us) are not comparable with the schematic's 0.66 us, which
+includes the servo's slewing from the ramp. The rest current at fast is
+over the 5 nA of ``nlc_rest_current`` on the schematic as well (26.2 nA
+from ``signoff sim signoff/nlc.toml nlc_block --corner fast --schematic
+--samples 0`` at commit 1d92e55), since the windows lie 10 mV of VFB to
+either side of the settled state.
+
+The wiring of the nets that set the block's speed and timing, summed over
+the extracted capacitors to ground and to other nets, is listed below.
+
+==========================================  ===========
+net                                         wiring (fF)
+==========================================  ===========
+``near``, ``far``                           14.7, 38.4
+``detect_tail``, ``detect_diode``           31.5, 22.8
+``hold``, ``tsv``                           20.0, 21.7
+``vsv``                                     65.5
+``sp1``, ``sp2``, ``sn1``                   63.1, 80.1, 43.6
+``ws``, ``wr``                              76.0, 91.4
+``zs``, ``yr``                              65.5, 65.1
+``s1``, ``r1``                              73.8, 67.5
+``gs1``                                     20.4
+==========================================  ===========
+
+On the whole regulator, with the amplifier and the correction circuit both
+extracted, ``signoff sim signoff/mbarel.toml startup_step --corner CORNER
+--samples 0`` at commit 086d454 gave the figures below against those of
+the schematic under Arming.
+
+==========================================  =============  =============
+figure                                      slow           fast
+==========================================  =============  =============
+armed before VOUT reaches 1.176 V (ns)      198 (300)      37 (65)
+VOUT when armed (V)                         1.064 (1.029)  1.067 (1.036)
+undershoot of the step at 1.176 V (mV)      138.1 (119.3)  76.9 (71.3)
+==========================================  =============  =============
+
+The arm detector trips 30 to 35 mV of VOUT later than on the schematic, and
+the undershoot stays within its 150 mV.

@@ -16,10 +16,12 @@ def main():
     (start, _), (release, _) = edges
     end = float(t[-1])
 
-    # report the level held, the peak after release and the settling to 1 percent
+    # Report the level before and while held, the peak after release and the
+    # settling to 1 percent. Through 0.1 Ohm the output leaves its level
+    # within the first percent of the pull's ramp, so read it 100 ns early.
     held = measure.value_at(t, vout, release)
     window = t >= release
-    measure.report("vout_before_v", measure.value_at(t, vout, start))
+    measure.report("vout_before_v", measure.value_at(t, vout, start - 100e-9))
     measure.report("vout_held_v", held)
     measure.report("peak_after_release_v", float(vout[window].max()))
     settle, _ = measure.settle_time(t, vout, release, end, 0.01)

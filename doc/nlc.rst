@@ -150,7 +150,7 @@ Bench
   same history, and ``edge_lo_mv`` and ``edge_hi_mv`` are extrapolated to
   zero rate, 2 e(62.5) - e(125). With the servo held still this came within
   2 mV of a slow sweep at tt, slow and fast. The rest current is taken at
-  the settled point and 5 mV of VFB to either side, in windows under 1 us.
+  the settled point and 10 mV of VFB to either side, in windows under 1 us.
   ``servo_fast_tau_us`` and the trim law's slope come from a run armed onto
   VFB 1 mV high; ``servo_tau_us`` from a 1 mV step of VFB, three samples
   5 us apart; ``servo_step_mv`` from 60 mV of VFB low for 1 us, through
@@ -158,9 +158,9 @@ Bench
   26 us of VFB 60 mV high or low. The transfer sweep records ``vsv``.
 
 Figures, from ``signoff sim`` of ``nlc_block`` at one corner each with a
-copy of ``signoff/mbarel.toml`` that simulates the NLC's schematic (the
-drawn cell lacks the servo), on the cells of the commit that added this
-section:
+copy of ``signoff/mbarel.toml`` that simulates the NLC's schematic, on the
+cells of commit 54ed619 (the rest current then with 5 mV of VFB to either
+side). The extracted figures are under Figures below.
 
 ====================================  ==========  ==========  ==========
 figure                                tt          slow        fast
@@ -193,15 +193,47 @@ degrees; ``settle_after_fall`` went from 0.38 to 0.65 us because the dip
 after the overshoot reaches 13.0 mV against the 12 mV band.
 
 Not met, or open
-  The slow time constant is about 38 us rather than 20 us (see Sizes). A
-  sustained overload winds ``vsv`` to a rail: after 100 us of VFB 100 mV low
-  at tt the reference sat at its limit, about 8 mV of VOUT low, and ``vsv``
-  climbed back at about 3 mV/us, so the reference stays at its limit for
-  over 100 us afterwards (within the 12 mV bound). A clamp of ``vsv`` a
-  little beyond the trim's steer would shorten this. The sense pair's
+  The slow time constant is about 38 us on the schematic rather than 20 us
+  (see Sizes), and 44.6 to 59.8 us extracted, over the 50 us budget at tt
+  and fast (Figures below). A sustained overload winds ``vsv`` to a rail:
+  after 100 us of VFB 100 mV low at tt (schematic) the reference sat at its
+  limit, about 8 mV of VOUT low, and ``vsv`` climbed back at about 3 mV/us,
+  so the reference stays at its limit for over 100 us afterwards (within
+  the 12 mV bound). A clamp of ``vsv`` a little beyond the trim's steer
+  would shorten this; the one tried is in ``doc/failures.rst``. The boost
+  is not cut while a branch is past its threshold, so a load step inside
+  the fast window can move the reference by up to its range. The sense pair's
   offset (about 2 mV at the loads, 0.7 mV of VFB, per sample) is as large
   as the main pair's own. The drawn servo's figures are under Sign-off
   below.
+
+Overload and release
+~~~~~~~~~~~~~~~~~~~~
+
+``make overload`` runs ``benches/overload.sp`` through ``runs/overload.toml``
+outside CI. The regulator starts at 5 mA, and from 20 us an extra sink
+pulls VOUT to 1.0 V through 0.1 Ohm for 100 us, then lets go over 200 ns.
+While it is held the servo winds to its bound, so the source edge sits
+about 8 mV of VOUT closer to the operating point once VOUT returns, and the
+source branch still stays off. Figures from ``make overload`` at commit
+4632787 (the error amplifier and the correction circuit extracted):
+
+=====================================  ========  ========
+figure                                 tt        slow
+=====================================  ========  ========
+VOUT before the pull (V)               1.194     1.194
+VOUT while held (V)                    1.004     1.002
+peak after the release (V)             1.646     1.456
+settling to 1 percent after it (us)    0.29      0.49
+=====================================  ========  ========
+
+The output settles well within the 2 us of the settling rows. The peak
+comes at the end of the release ramp and lasts about 80 ns above 1.224 V
+at tt (13 ns at slow). While held, the amplifier and the sink branch drive
+VG to ground, and the pass device delivers far more than 5 mA into the
+extra sink. When that sink lets go, the surplus charges the 100 pF output
+faster than the source branch can raise VG. The specification leaves
+current limiting for later, and no row covers this event.
 
 Ports
 -----

@@ -255,7 +255,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R27
      - medium
      - An overload held for 100 us drags an unbounded reference down with VFB, so that afterwards the source edge sits below 1.2 V and VOUT recovers only at the servo's rate.
-     - The trim pair's tail bounds the reference's move at 7.3 to 11.1 mV of VOUT over the corners (``servo_range_mv``, schematic). The servo capacitor itself winds to a rail during the overload and returns at its slew rate, while the reference stays at its bound.
+     - The trim pair's tail bounds the reference's move at 7.3 to 11.1 mV of VOUT over the corners (``servo_range_mv``, schematic). The servo capacitor itself winds to a rail during the overload and returns at its slew rate, while the reference stays at its bound. With VOUT held at 1.0 V for 100 us at 5 mA and then released, the output settles to 1 percent within 0.29 us at tt and 0.49 us at slow (``make overload`` at 4632787, extracted), after a peak of 1.646 and 1.456 V at the end of the release, which no row covers because current limiting is left for later.
      - ``make overload`` at tt and slow, outside CI (``doc/nlc.rst``)
    * - R28
      - medium
@@ -295,7 +295,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - V4
      - medium
      - The servo capacitor is not clamped, so a long overload carries it to a rail and the reference stays at its bound until the capacitor has slewed back, for up to 250 us.
-     - Holds. A cascode at VREF on the capacitor's pmos source, tried on the schematic, moved the servo's offset by 1.3 mV and its fast time constant to 1.4 us and was not kept. The overload run records the settling after release.
+     - Holds. A cascode at VREF on the capacitor's pmos source, tried on the schematic, moved the servo's offset by 1.3 mV and its fast time constant to 1.4 us and was not kept. After 100 us held at 1.0 V the output still settles within 0.49 us of the release (see R27).
      - ``make overload`` outside CI (``doc/nlc.rst``)
    * - V5
      - medium

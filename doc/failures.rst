@@ -1093,3 +1093,18 @@ product circuit is that of feac017 in its branches, because the fifth
 attempt was run only in ``nlc_block`` at fast, has no drawn layout, and was
 not run extracted, with mismatch or in ``startup_step``, whose output gate
 now charges from 31 nA after arming.
+
+Misses at the crossings with the servo
+--------------------------------------
+
+Open, on the pending list. ``make crossings`` (extracted, the run in
+``doc/crossings.rst``) found three new misses. At ss, -20 C and 3.0 V the
+start-up at 5 mA gave no figure, because ngspice's transient operating
+point stopped on "timestep too small"; the same bench at 50 uA and every
+other start-up run met their rows, and the cause was not looked into. At
+ss, 85 C and 1.6 V the load step at the 2 percent point after enable
+undershot by 162.0 mV against 150 mV, where the single step undershoots by
+149.0 mV. The sink edge moves from -20.1 mV (ss, -20 C, 3.0 V) to
+-40.0 mV (ss, 85 C, 1.6 V), so the edges do not yet hold within a few
+millivolts over temperature and supply. The servo centres the band but
+cannot set its width, which still follows the pair's transconductance.

@@ -1108,3 +1108,14 @@ undershot by 162.0 mV against 150 mV, where the single step undershoots by
 -40.0 mV (ss, 85 C, 1.6 V), so the edges do not yet hold within a few
 millivolts over temperature and supply. The servo centres the band but
 cannot set its width, which still follows the pair's transconductance.
+
+Transient stops in regulate and disabled
+----------------------------------------
+
+Open, on the pending list. In the run of ``.ci/run`` on a clean clone at
+commit 29590d4 two runs gave no figure, because ngspice stopped on
+"timestep too small" with trouble at node vin: ``regulate`` at tt sample 12
+at 1.95 us, about when the arm latch sets, and ``disabled`` at fast at
+0.98 us. Both use the extracted correction circuit with the servo and the
+arm detector. ``disabled`` at fast ran on the schematic at 6b2da33
+(0.023 uA). The cause was not looked into in that session.

@@ -260,7 +260,7 @@ The plan was broken by reading before any circuit existed, and again after each 
    * - R28
      - medium
      - The servo centres the band but does not set its width, and a step that moves the reference by 2 mV moves both edges by 4 mV of VOUT, while the fast corner had no mismatch run of the edges.
-     - One step of 60 mV of VFB for 1 us moves the reference by 1.23 to 1.77 mV of VOUT (``servo_step_mv``, schematic). The edge rows with mismatch run at tt, slow and fast.
+     - One step of 60 mV of VFB for 1 us moves the reference by 1.23 to 1.77 mV of VOUT (``servo_step_mv``, schematic). The edge rows with mismatch run at tt, slow and fast. The width does not yet hold over temperature and supply: the sink edge is -20.1 mV at ss, -20 C and 3.0 V and -40.0 mV at ss, 85 C and 1.6 V (``make crossings``, extracted, ``doc/crossings.rst``).
      - ``nlc_band_*_mismatch`` at every corner; ``make crossings`` outside CI
    * - R29
      - medium

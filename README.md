@@ -80,7 +80,7 @@ The drawn blocks pass their own configurations alone (DRC, LVS, extraction and o
 
 Every block is at transistor level, with junction areas, and every row of the specification has a bench. The error amplifier and the correction circuit are drawn (`layout/ea_fc.py`, `layout/nlc.py`), pass DRC and LVS in their own configurations, and every regulator bench simulates their extracted netlists; the bias, divider, pass device and output capacitor are simulated from their schematics and are not drawn. Every node of a disabled block is held at a rail by a device, and the sign-off options carry no shunt resistance. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs.
 
-The figures in this section come from the `signoff run signoff/mbarel.toml` of the table above, in the run of `.ci/run` at commit 29590d4, with the two drawn blocks extracted. The correction circuit now balances its own pair with a slow servo (a trim pair on the pair's loads, 7.7 to 10.1 mV of VOUT of range, about 45 to 60 us), and a comparator of its own arms it on the way up, so a load step at the moment the output first comes within 2 percent after enable meets both branches live (own row `startup_step_undershoot`). The rows still open are the time to 100 uA (30 to 33 ns against 20 ns), the rest current with VFB held 10 mV beside the servo's settled point (the in-regulator rows `nlc_rest_vg` and `nlc_rest_vg_mismatch` are met), `phase_margin_firing`, and two runs that stopped on a timestep (`vout_mismatch` in one sample, `disabled_current` at fast); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The onset of the branches (held output gates, a faster sense node) is not built: five attempts on the schematic are recorded in `doc/failures.rst`.
+The figures in this paragraph come from the `signoff run signoff/mbarel.toml` in the run of `.ci/run` on a clean clone at commit 29590d4 (the table above is still that of cf6bab5), with the two drawn blocks extracted. The correction circuit now balances its own pair with a slow servo (a trim pair on the pair's loads, 7.7 to 10.1 mV of VOUT of range, about 45 to 60 us), and a comparator of its own arms it on the way up, so a load step at the moment the output first comes within 2 percent after enable meets both branches live (own row `startup_step_undershoot`). The rows still open are the time to 100 uA (30 to 33 ns against 20 ns), the rest current with VFB held 10 mV beside the servo's settled point (the in-regulator rows `nlc_rest_vg` and `nlc_rest_vg_mismatch` are met), `phase_margin_firing`, and two runs that stopped on a timestep (`vout_mismatch` in one sample, `disabled_current` at fast); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The onset of the branches (held output gates, a faster sense node) is not built: five attempts on the schematic are recorded in `doc/failures.rst`.
 
 The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In `signoff sim signoff/mbarel.toml model --corner CORNER --samples 0` at commit 8446553 the model undershoots by 125.8 mV at tt against the transistors' 125.9 mV (0.1 percent, against the specification's 20 percent), by 113.6 against 120.3 mV at slow and by 135.2 against 124.5 mV at fast, the same figures as in the CI run of the table above. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
 

@@ -29,46 +29,51 @@ Mbarel is an output-capacitorless low-dropout regulator on IHP SG13G2. It suppli
 
 ## Results
 
-The table below gives, for every row, the worst figure over the typical, slow and fast corners and the mismatch samples, with the corner or sample where it occurs, in signoff's own words. It is written by `tools/results_table.py` from `build/signoff/mbarel/report.json` of `signoff run signoff/mbarel.toml`, the run that CI makes, here the run of `.ci/run` on a clean clone at commit cf6bab5. In that run the error amplifier and the correction circuit are simulated from their extracted layouts (wiring capacitance, no wire resistance), and the bias, divider, pass device and output capacitor from their schematics; signoff's own notes call each row's figure "on the schematic" because the regulator's top level is not drawn.
+The table below gives, for every row, the worst figure over the typical, slow and fast corners and the mismatch samples, with the corner or sample where it occurs, in signoff's own words. It is written by `tools/results_table.py` from `build/signoff/mbarel/report.json` of `signoff run signoff/mbarel.toml`, the run that CI makes, here the run of `.ci/run` on a clean clone at commit 29590d4. In that run the error amplifier and the correction circuit are simulated from their extracted layouts (wiring capacitance, no wire resistance), and the bias, divider, pass device and output capacitor from their schematics; signoff's own notes call each row's figure "on the schematic" because the regulator's top level is not drawn.
 
 | Row | Worst figure over the corners and mismatch, with its limit | Result |
 |---|---|---|
 | vout_typical | 1.19405 V (at least 1.188, at most 1.212) at tt; 2 values from 1.1941 to 1.1991 | pass |
 | vout | 1.19382 V (at least 1.176, at most 1.224) at slow; 6 values from 1.1938 to 1.1994 | pass |
-| vout_mismatch | 1.18905 V (at least 1.176, at most 1.224) at tt sample 7; 40 values from 1.189 to 1.2029 | pass |
-| undershoot | 125.9 mV (at most 150) at tt; 3 values from 120.3 to 125.9 | pass |
-| overshoot | 106.7 mV (at most 150) at fast; 3 values from 94.4 to 106.7 | pass |
-| settle_after_rise | 0.2254 us (at most 2) at fast; 3 values from 0.2182 to 0.2254 | pass |
-| settle_after_fall | 1.321 us (at most 2) at slow; 3 values from 0.5848 to 1.321 | pass |
-| undershoot_mismatch | 129.7 mV (at most 150) at tt sample 3; 20 values from 110.5 to 129.7 | pass |
-| overshoot_mismatch | 107.5 mV (at most 150) at tt sample 7; 20 values from 95.16 to 107.5 | pass |
-| phase_margin | 61.02 deg (at least 45) at fast iload=5e-05; 9 values from 61.02 to 81.7 | pass |
-| startup_time | 3.326 us (at most 5) at slow iload=0.005; 6 values from 1.092 to 3.326 | pass |
-| startup_peak | 1.26 V (at most 1.32) at fast iload=5e-05; 6 values from 1.194 to 1.26 | pass |
-| bias_startup | 0.8471483 uA (at least 0.5) at slow; 3 values from 0.84715 to 1.2552 | pass |
-| iq | 47.724 uA (at most 80) at tt | pass |
-| iq_mismatch | 49.5861 uA (at most 80) at tt sample 4; 10 values from 43.306 to 49.586 | pass |
-| disabled_current | 0.022302 uA (at most 2) at fast | pass |
-| psr_100k | 31.9207 dB (at least 30) at slow; 3 values from 31.921 to 32.693 | pass |
-| model_agreement | 0.08361 % (at most 20) at tt | pass |
-| startup_charged_time | 3.749 us (at most 5) at slow vpre=1.1; 6 values from 0.5951 to 3.749 | pass |
-| startup_charged_peak | 1.241 V (at most 1.32) at tt vpre=1.1; 6 values from 1.199 to 1.241 | pass |
-| nlc_band_low | -34.5913 mV (at least -40, at most -20) at tt; 3 values from -34.591 to -31.451 | pass |
-| nlc_band_high | 38.9605 mV (at least 20, at most 40) at fast; 3 values from 31.741 to 38.961 | pass |
-| nlc_band_low_mismatch | -38.0199 mV (at least -40, at most -20) at tt sample 4; 20 values from -38.02 to -24.305 | pass |
-| nlc_band_high_mismatch | 40.2047 mV (at least 20, at most 40) at tt sample 5; 20 values from 27.532 to 40.205, 1 outside | fail |
-| nlc_sink_time | 31.2 ns (at most 20) at fast; 3 values from 30.07 to 31.2, 3 outside | fail |
-| nlc_source_time | 33.02 ns (at most 20) at fast; 3 values from 29.86 to 33.02, 3 outside | fail |
-| nlc_rest_current | 4.0771 nA (at most 5) at fast; 3 values from 0.012167 to 4.0771 | pass |
-| nlc_rest_current_mismatch | 514.129 nA (at most 5) at tt sample 8; 10 values from 0.013586 to 514.13, 2 outside | fail |
-| phase_margin_mismatch | 67.14 deg (at least 45) at tt iload=5e-05 sample 5; 20 values from 67.14 to 81.92 | pass |
-| phase_margin_firing | 9 of 18 runs gave no value: at tt iload=5e-05 nlcofs=-0.025, no line 'pm_deg = number' was printed (only: none); see build/signoff/mbarel/spec/firing/tt_iload_5e-05_nlcofs_-0.025/run.log | fail |
-| settle_after_rise_mismatch | 0.2201 us (at most 2) at tt sample 9; 10 values from 0.2145 to 0.2201 | pass |
-| settle_after_fall_mismatch | 1.059 us (at most 2) at tt sample 7; 10 values from 0.3983 to 1.059 | pass |
-| hold_ripple | 0.05933 mV (at most 2) at fast iload=5e-05; 18 values from 0.0004815 to 0.05933 | pass |
-| hold_ripple_mismatch | 0.007204 mV (at most 2) at tt iload=0.0002 sample 8; 20 values from 0.0002939 to 0.007204 | pass |
-| model_undershoot | 135.2 mV (at most 150) at fast; 3 values from 113.6 to 135.2 | pass |
-| model_overshoot | 94.63 mV (at most 150) at fast; 3 values from 70.21 to 94.63 | pass |
+| vout_mismatch | 1 of 20 runs gave no value: at tt sample 12, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.94756e-06, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted and 1 more; see build/signoff/mbarel/spec/regulate/tt_sample_12/run.log | error |
+| undershoot | 125.1 mV (at most 150) at tt; 3 values from 120.3 to 125.1 | pass |
+| overshoot | 101.9 mV (at most 150) at fast; 3 values from 93.92 to 101.9 | pass |
+| settle_after_rise | 0.2241 us (at most 2) at slow; 3 values from 0.2171 to 0.2241 | pass |
+| settle_after_fall | 1.344 us (at most 2) at slow; 3 values from 0.7316 to 1.344 | pass |
+| undershoot_mismatch | 133.2 mV (at most 150) at tt sample 3; 20 values from 113.1 to 133.2 | pass |
+| overshoot_mismatch | 104.8 mV (at most 150) at tt sample 2; 20 values from 88.14 to 104.8 | pass |
+| phase_margin | 60.01 deg (at least 45) at fast iload=5e-05; 9 values from 60.01 to 81 | pass |
+| startup_time | 3.546 us (at most 5) at slow iload=0.005; 6 values from 1.009 to 3.546 | pass |
+| startup_peak | 1.236 V (at most 1.32) at fast iload=5e-05; 6 values from 1.194 to 1.236 | pass |
+| bias_startup | 0.847153 uA (at least 0.5) at slow; 3 values from 0.84715 to 1.2552 | pass |
+| iq | 48.1679 uA (at most 80) at tt | pass |
+| iq_mismatch | 48.5041 uA (at most 80) at tt sample 4; 10 values from 43.621 to 48.504 | pass |
+| disabled_current | 1 of 1 runs gave no value: at fast, ngspice: doAnalyses: TRAN:  Timestep too small; time = 9.82387e-07, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted and 1 more; see build/signoff/mbarel/spec/disabled/fast/run.log | error |
+| psr_100k | 32.0861 dB (at least 30) at slow; 3 values from 32.086 to 32.827 | pass |
+| model_agreement | 0.2295 % (at most 20) at tt | pass |
+| startup_charged_time | 3.18 us (at most 5) at slow vpre=0.6; 6 values from 0.7623 to 3.18 | pass |
+| startup_charged_peak | 1.215 V (at most 1.32) at fast vpre=1.1; 6 values from 1.199 to 1.215 | pass |
+| startup_step_undershoot | 138.114 mV (at most 150) at slow; 3 values from 76.915 to 138.11 | pass |
+| nlc_band_low | -27.5942 mV (at least -40, at most -20) at fast; 3 values from -31.733 to -27.594 | pass |
+| nlc_band_high | 34.3687 mV (at least 20, at most 40) at fast; 3 values from 29.122 to 34.369 | pass |
+| nlc_band_low_mismatch | -20.4387 mV (at least -40, at most -20) at fast sample 10; 30 values from -37.841 to -20.439 | pass |
+| nlc_band_high_mismatch | 22.5005 mV (at least 20, at most 40) at slow sample 2; 30 values from 22.5 to 37.026 | pass |
+| nlc_sink_time | 31.08 ns (at most 20) at fast; 3 values from 30.03 to 31.08, 3 outside | fail |
+| nlc_source_time | 32.9 ns (at most 20) at fast; 3 values from 29.82 to 32.9, 3 outside | fail |
+| nlc_rest_current | 17.0387 nA (at most 5) at fast; 3 values from 0.060648 to 17.039, 1 outside | fail |
+| nlc_rest_current_mismatch | 894.745 nA (at most 5) at tt sample 2; 10 values from 0.024646 to 894.75, 4 outside | fail |
+| nlc_rest_vg | 1.61001 nA (at most 5) at fast; 3 values from 0.17653 to 1.61 | pass |
+| nlc_rest_vg_mismatch | 3.86176 nA (at most 5) at fast sample 9; 30 values from 0.11591 to 3.8618 | pass |
+| phase_margin_mismatch | 66.53 deg (at least 45) at tt iload=5e-05 sample 5; 20 values from 66.53 to 81.11 | pass |
+| phase_margin_firing | 11 of 18 runs gave no value: at tt iload=5e-05 nlcofs=-0.025, no line 'pm_deg = number' was printed (only: none); see build/signoff/mbarel/spec/firing/tt_iload_5e-05_nlcofs_-0.025/run.log | fail |
+| settle_after_rise_mismatch | 0.2229 us (at most 2) at tt sample 7; 10 values from 0.2154 to 0.2229 | pass |
+| settle_after_fall_mismatch | 1.026 us (at most 2) at tt sample 6; 10 values from 0.3848 to 1.026 | pass |
+| hold_ripple | 0.06505 mV (at most 2) at fast iload=5e-05; 18 values from 0.001583 to 0.06505 | pass |
+| hold_ripple_mismatch | 0.01335 mV (at most 2) at tt iload=0.0002 sample 3; 20 values from 0.001516 to 0.01335 | pass |
+| model_undershoot | 132.8 mV (at most 150) at fast; 3 values from 113.8 to 132.8 | pass |
+| model_overshoot | 97.33 mV (at most 150) at fast; 3 values from 70.36 to 97.33 | pass |
+
+Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from its extracted layout.
 
 Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from its extracted layout.
 
@@ -80,7 +85,7 @@ The drawn blocks pass their own configurations alone (DRC, LVS, extraction and o
 
 Every block is at transistor level, with junction areas, and every row of the specification has a bench. The error amplifier and the correction circuit are drawn (`layout/ea_fc.py`, `layout/nlc.py`), pass DRC and LVS in their own configurations, and every regulator bench simulates their extracted netlists; the bias, divider, pass device and output capacitor are simulated from their schematics and are not drawn. Every node of a disabled block is held at a rail by a device, and the sign-off options carry no shunt resistance. The correction circuit sums a level current and a rate current (a 1 pF sense capacitor on VSNS) against a threshold that is a fraction of its pair's tail, so it needs no weakened outputs.
 
-The figures in this paragraph come from the `signoff run signoff/mbarel.toml` in the run of `.ci/run` on a clean clone at commit 29590d4 (the table above is still that of cf6bab5), with the two drawn blocks extracted. The correction circuit now balances its own pair with a slow servo (a trim pair on the pair's loads, 7.7 to 10.1 mV of VOUT of range, about 45 to 60 us), and a comparator of its own arms it on the way up, so a load step at the moment the output first comes within 2 percent after enable meets both branches live (own row `startup_step_undershoot`). The rows still open are the time to 100 uA (30 to 33 ns against 20 ns), the rest current with VFB held 10 mV beside the servo's settled point (the in-regulator rows `nlc_rest_vg` and `nlc_rest_vg_mismatch` are met), `phase_margin_firing`, and two runs that stopped on a timestep (`vout_mismatch` in one sample, `disabled_current` at fast); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The onset of the branches (held output gates, a faster sense node) is not built: five attempts on the schematic are recorded in `doc/failures.rst`.
+The figures in this paragraph come from the `signoff run signoff/mbarel.toml` in the run of `.ci/run` on a clean clone at commit 29590d4, with the two drawn blocks extracted. The correction circuit now balances its own pair with a slow servo (a trim pair on the pair's loads, 7.7 to 10.1 mV of VOUT of range, about 45 to 60 us), and a comparator of its own arms it on the way up, so a load step at the moment the output first comes within 2 percent after enable meets both branches live (own row `startup_step_undershoot`). The rows still open are the time to 100 uA (30 to 33 ns against 20 ns), the rest current with VFB held 10 mV beside the servo's settled point (the in-regulator rows `nlc_rest_vg` and `nlc_rest_vg_mismatch` are met), `phase_margin_firing`, and two runs that stopped on a timestep (`vout_mismatch` in one sample, `disabled_current` at fast); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The onset of the branches (held output gates, a faster sense node) is not built: five attempts on the schematic are recorded in `doc/failures.rst`.
 
 The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In `signoff sim signoff/mbarel.toml model --corner CORNER --samples 0` at commit 8446553 the model undershoots by 125.8 mV at tt against the transistors' 125.9 mV (0.1 percent, against the specification's 20 percent), by 113.6 against 120.3 mV at slow and by 135.2 against 124.5 mV at fast, the same figures as in the CI run of the table above. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
 

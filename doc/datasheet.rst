@@ -39,10 +39,14 @@ load current               50 uA to 5 mA
 temperature                -20 C to 85 C
 reference VREF             0.6 V, from an ideal source through 10 kOhm
 sense input VSNS           joined to VOUT at the load
-enable EN                  CMOS level between VSS and VIN, high to run
+enable EN                  CMOS level between VSS and VIN, high to run, held
+                           low while VIN ramps up
 output capacitance         100 pF, on chip
 trim                       none
 =========================  ====================================================
+
+Raise EN only once VIN has reached its level. With EN tied to VIN, a fast
+supply ramp at 3.0 V drives VOUT well above 1.32 V.
 
 You must supply the reference. The regulator benches, which simulate the
 whole of Mbarel, drive VREF from an ideal 0.6 V source through 10 kOhm and
@@ -58,8 +62,12 @@ Results
 
 .. include:: datasheet_table.rst
 
+At ss, 1.6 V and 85 C a 50 uA to 5 mA step that starts soon after the output
+first comes within 2 percent after enable undershoots by more than 150 mV
+(162.0 mV at that moment, ``doc/crossings.rst``).
+
 The table is generated from the report of ``signoff run signoff/mbarel.toml``
-at commit cf6bab5, the run of ``.ci/run`` on a clean clone.
+at commit 29590d4, the run of ``.ci/run`` on a clean clone.
 In that run the error amplifier and the NLC are simulated from their extracted
 layouts, and the bias, pass device, divider and output capacitor from their
 schematics. Each row gives the worst figure over the typical, slow and fast
@@ -177,8 +185,8 @@ A continuous Verilog-A model of the loop and the NLC (``model/mbarel.va``) is
 fitted at each corner to the block benches and stepped beside the
 transistors. You can use it for records that are too long for the
 transistors, such as a burst of load steps (``doc/burst.rst``). Its
-undershoot on the 50 uA to 5 mA step lies within 0.1 percent of the
-extracted transistors' at tt, and within 5.6 and 8.6 percent at slow and
+undershoot on the 50 uA to 5 mA step lies within 0.23 percent of the
+extracted transistors' at tt, and within 5.4 and 8.9 percent at slow and
 fast, in the run of the table above (``doc/model.rst``). On two steps that arrive 0.6 us apart it is
 pessimistic, so treat the burst record as a bound.
 

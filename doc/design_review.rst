@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built, M1 to M6 from a comparison of the loop model with the extracted transistors, made on the model bench's header and netlist, R21 to R31 from the reading of the plan that gives the correction circuit a servo of its own and a faster onset, and V1 to V9 from a reading of the servo as it was to be built (a trim pair on the pair's loads), given only the specification and that plan. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
+The plan was broken by reading before any circuit existed, and again after each change. Each row below is a failing case worked through the plan, the fix that the circuit carries, and the bench or run that covers it. Rows R1 to R11 come from the first reading, S1 and S2 from the second, K1 to K6 from a reading of the first correction circuit, R12 to R20 from the reading of the plan in which each branch sums a level and a rate current, N1 to N8 from a reading of the rebuilt correction circuit, given only the specification and a description of it as built, M1 to M6 from a comparison of the loop model with the extracted transistors, made on the model bench's header and netlist, R21 to R31 from the reading of the plan that gives the correction circuit a servo of its own and a faster onset, R32 from a reading of the datasheet's conditions for EN, and V1 to V9 from a reading of the servo as it was to be built (a trim pair on the pair's loads), given only the specification and that plan. The last column names what covers each row and where it runs. A bench without a note runs in ``signoff run signoff/mbarel.toml`` (CI) at the typical, slow and fast corners, and under mismatch where its row asks for it. ``make burst`` and ``make crossings`` run outside CI, and pytest runs in ``make test``. The error amplifier and the correction circuit are drawn, so every regulator bench simulates their extracted netlists (wiring capacitance, no wire resistance), with the bias, divider, pass device and output capacitor from their schematics. Figures named below as schematic come from runs made before the layouts were taken in. The rows that are still missed, and the gaps, are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +277,11 @@ The plan was broken by reading before any circuit existed, and again after each 
      - At the slow corner a 50 uA to 5 mA step started as soon as the output came within 1 percent after enable undershot by more than 400 mV, because the arm latch still held the sink branch.
      - A comparator of VFB against VREF, sized to trip about 180 mV of VOUT below regulation on the way up, sets the latch once a second latch has seen the output low, and its currents are cut once armed. The latch now sets 65 to 300 ns before the output first comes within 2 percent, and the step there undershoots by 71.3 to 121.4 mV (schematic, ``startup_step`` at tt, slow and fast).
      - own row ``startup_step_undershoot`` at every corner; ``startup``; ``startup_charged``
+   * - R32
+     - high
+     - EN tied to VIN on a fast 3.0 V ramp: the arm latch rises set, the pass gate lags, and VOUT passes 1.32 V.
+     - EN held low while VIN ramps (datasheet, README).
+     - No bench ramps VIN with EN high.
    * - V1
      - high
      - A range of 7.6 to 10.7 mV of VOUT over temperature is below the 11 mV that the offsets can reach, so a sample with large offsets keeps the rest of them against its edges.

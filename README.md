@@ -22,7 +22,7 @@ Mbarel is an output-capacitorless low-dropout regulator on IHP SG13G2. It suppli
 |---|---|
 | VIN | input supply, 1.6 V to 3.0 V |
 | VSS | ground |
-| EN | enable, VIN-level CMOS input, high to run |
+| EN | enable, VIN-level CMOS input, high to run, held low while VIN ramps up |
 | VREF | 0.6 V reference |
 | VOUT | regulated output, 1.2 V |
 | VSNS | sense input of the divider, joined to VOUT at the load |
@@ -77,7 +77,7 @@ Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from
 
 Simulated from the schematic: bias_bm, pass_pmos, fb_div; every other block from its extracted layout.
 
-The rows `model_undershoot` and `model_overshoot` are figures of the Verilog-A model, fitted at each corner by the bench `model`, and `model_agreement` compares the model's undershoot with the extracted transistors' at tt (`doc/model.rst`). The rows marked fail are on the list of open items, `signoff/pending`, with their reasons. The undershoot also misses the 90 mV stretch row (printed, not gated): 125.9 mV at tt, extracted. On the schematics alone, in `signoff run signoff/mbarel.toml` at commit bcab2f8 before the layouts were taken in, the undershoot was 104.3 to 108.9 mV over the corners; the drawn wiring adds about 16 mV (`doc/nlc.rst`).
+The rows `model_undershoot` and `model_overshoot` are figures of the Verilog-A model, fitted at each corner by the bench `model`, and `model_agreement` compares the model's undershoot with the extracted transistors' at tt (`doc/model.rst`). The rows marked fail are on the list of open items, `signoff/pending`, with their reasons. The undershoot also misses the 90 mV stretch row (printed, not gated): 125.1 mV at tt, extracted, in the run of the table. On the schematics alone, in `signoff run signoff/mbarel.toml` at commit bcab2f8 before the layouts were taken in, the undershoot was 104.3 to 108.9 mV over the corners; the drawn wiring adds about 16 mV (`doc/nlc.rst`).
 
 The drawn blocks pass their own configurations alone (DRC, LVS, extraction and one row each on their block bench): `signoff run signoff/ea_fc.toml` gives the extracted amplifier a phase margin of 73.0, 73.4 and 73.9 degrees at 5 mA at tt, slow and fast against 60 degrees, and `signoff run signoff/nlc.toml` gives the extracted correction circuit's sink band edge as -34.6, -33.8 and -31.5 mV at tt, slow and fast against its row of -40 to -20 mV. Both end in SIGNOFF PASS.
 
@@ -87,9 +87,9 @@ Every block is at transistor level, with junction areas, and every row of the sp
 
 The figures in this paragraph come from the `signoff run signoff/mbarel.toml` in the run of `.ci/run` on a clean clone at commit 29590d4, with the two drawn blocks extracted. The correction circuit now balances its own pair with a slow servo (a trim pair on the pair's loads, 7.7 to 10.1 mV of VOUT of range, about 45 to 60 us), and a comparator of its own arms it on the way up, so a load step at the moment the output first comes within 2 percent after enable meets both branches live (own row `startup_step_undershoot`). The rows still open are the time to 100 uA (30 to 33 ns against 20 ns), the rest current with VFB held 10 mV beside the servo's settled point (the in-regulator rows `nlc_rest_vg` and `nlc_rest_vg_mismatch` are met), `phase_margin_firing`, and two runs that stopped on a timestep (`vout_mismatch` in one sample, `disabled_current` at fast); `doc/nlc.rst`, `doc/failures.rst` and `signoff/pending` give the figures and the attempts. The onset of the branches (held output gates, a faster sense node) is not built: five attempts on the schematic are recorded in `doc/failures.rst`.
 
-The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In `signoff sim signoff/mbarel.toml model --corner CORNER --samples 0` at commit 8446553 the model undershoots by 125.8 mV at tt against the transistors' 125.9 mV (0.1 percent, against the specification's 20 percent), by 113.6 against 120.3 mV at slow and by 135.2 against 124.5 mV at fast, the same figures as in the CI run of the table above. A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
+The Verilog-A loop model (`model/mbarel.va`, `doc/model.rst`) is compiled by OpenVAF and fitted at each corner by the bench `model` to the block benches on the extracted blocks. Each correction branch keeps its output gate as a node, charged by its gain stage against the bleed and read through the output device's law, with every parameter from `nlc_block` and `nlc_gate`, and the amplifier has a slew law fitted to a step of `ea_fc_block`. In the run of the table above (`.ci/run` at commit 29590d4) the model undershoots by 124.8 mV at tt against the transistors' 125.1 mV (0.23 percent, against the specification's 20 percent), by 113.8 against 120.3 mV at slow (5.4 percent) and by 132.8 against 122.0 mV at fast (8.9 percent). A burst of load steps on the model is recorded by `make burst` in `doc/burst.rst`, and the datasheet is `doc/datasheet.rst`.
 
-Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low` (-48.2 mV at tt); the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row, where the model fitted to the weakened branch undershoots by 176.9 to 219.3 mV over the corners in the CI run of the table above (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step, hold and startup meet their rows at every crossing (the undershoot at slow, 85 C and 1.6 V by 1.1 mV), and the band edges and rest current miss at three of them (`signoff/pending`).
+Three planted faults run in CI (`tests/faults/`): a sink threshold drawn 2 um too wide in the correction circuit, caught by `nlc_band_low`; the sink's sense capacitor drawn at a quarter of its area, caught by the model's own undershoot row (`doc/model.rst`); and the error amplifier's sink row drawn without substrate ties, caught by the layout script's own LU.b measurement. The crossings of the specification's ranges were run once outside CI with the extracted blocks (`make crossings`, `doc/crossings.rst`): load_step and hold meet their rows at every crossing (the undershoot at ss, 85 C and 1.6 V by 1.0 mV), startup at every crossing but ss, -20 C and 3.0 V, where the run at 5 mA stopped on a timestep, and the band edges and rest current miss at three of them, and at ss, 85 C and 1.6 V a step at the moment the output first comes within 2 percent after enable undershoots by 162.0 mV against 150 mV (`signoff/pending`).
 
 ## Use
 

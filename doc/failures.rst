@@ -1119,3 +1119,17 @@ at 1.95 us, about when the arm latch sets, and ``disabled`` at fast at
 0.98 us. Both use the extracted correction circuit with the servo and the
 arm detector. ``disabled`` at fast ran on the schematic at 6b2da33
 (0.023 uA). The cause was not looked into in that session.
+
+Model bench stopped at its time-out under a planted fault
+----------------------------------------------------------
+
+Fixed. In the run of ``.ci/run`` for commit b75f7f1 on the landing machine
+the faults check failed: with ``nlc_sense_cap_small`` applied, the model
+bench at slow had not finished after the 20 minutes that
+``signoff/mbarel.toml`` allowed it, so ``model_undershoot`` gave no value
+there and the fault was not counted as caught. Cause: the time-out had been
+set for a run at typical alone. The bench runs seven block benches and a
+load step on transistors, and signoff runs its three corners at once on two
+cores; in the run of ``.ci/run`` on a clean clone at b75f7f1 here, the
+model bench at slow took 18 min 15 s in the spec check and 17 min 0 s under
+the fault. Fix: the bench's time-out is 45 minutes.
